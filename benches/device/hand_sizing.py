@@ -1,0 +1,707 @@
+"""Hand sizing of the CFIA port devices"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BENCH_DIR = Path(__file__).resolve().parent
+REPO_ROOT = BENCH_DIR.parents[1]
+RESULTS_FILE = REPO_ROOT / "build" / "hand_sizing" / "results.md"
+
+NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
+
+CORNERS = {
+    "tt27": ("tt", 27.0, 3.3),
+    "ff85": ("ff", 85.0, 3.6),
+    "ss_cold": ("ss", -40.0, 3.0),
+}
+
+REFERENCE_SIZE = (40.0, 1.0)
+NMOS_SIZES = [(128.0, 2.0), (64.0, 4.0), (96.0, 2.5), (44.0, 6.0)]
+
+# Add larger NMOS sizes, because every listed one misses the one-pair case at ff and 85 C
+NMOS_ADDED_SIZES = [(320.0, 2.0), (448.0, 1.5), (384.0, 2.0), (512.0, 2.0)]
+PMOS_SIZES = [(64.0, 2.0), (128.0, 2.0), (48.0, 4.0), (96.0, 2.0)]
+UNIT_FINGERS = (2, 4)
+CURRENTS = (25e-6, 50e-6)
+STUDY_VDS = 1.0
+PORT_BUDGET = 15e-9
+OFFSET_SIGMA = 2e-3
+
+TAIL_CURRENT = 50e-6
+NMOS_TAIL = (20.0, 2.0)
+PMOS_TAIL = (40.0, 2.0)
+PMOS_DRAIN = 0.8
+NMOS_DRAIN_BELOW_VDD = 0.8
+VCM_MARGIN = 0.3
+VCM_STEP = 0.01
+STEERING_WINDOW = 0.45
+
+OP_KEYS = ("id", "vgs", "vth", "vdsat", "gm", "gds", "cgg", "vn1k", "vn10k", "vn100k")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    name: str
+    deck: str
+    text: str
+    expected: tuple = ()
+    table: str = ""
+    rows: int = 0
+    meta: dict = field(default_factory=dict)
+
+
+def pdk_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    kit = Path(root) / "sky130A" / "libs.tech"
+    library = kit / "combined" / "sky130.lib.spice"
+    spinit = kit / "ngspice" / "spinit"
+    for path in (library, spinit):
+        if not path.is_file():
+            sys.exit(f"missing kit file {path}")
+    return library, spinit
+
+
+def template(deck):
+    return (BENCH_DIR / deck).read_text()
+
+
+def fmt(value):
+    return f"{value:g}"
+
+
+def model_ref(instance, model, quantity):
+    return f"@m.{instance}.m{model}[{quantity}]"
+
+
+def instance_sum(instances, model, quantity):
+    return " + ".join(model_ref(name, model, quantity) for name in instances)
+
+
+# Device bench
+
+def dut_lines(model, width, length, units, fingers):
+    if units == 1:
+        lines = [f"xdut drain gate 0 0 {model} w={fmt(width)} l={fmt(length)} nf={fingers}"]
+        return lines, ["xdut"]
+    names = [f"xdut{index}" for index in range(units)]
+    unit_width = width / units
+    lines = [f"{name} drain gate 0 0 {model} w={fmt(unit_width)} l={fmt(length)} nf={fingers}"
+             for name in names]
+    return lines, names
+
+
+def device_run(library, name, model, width, length, corner, units=1, fingers=1):
+    section, temperature, _ = CORNERS[corner]
+    lines, names = dut_lines(model, width, length, units, fingers)
+    pmos = model == PMOS
+    sign = -1.0 if pmos else 1.0
+    text = template("device_point.spice").format(
+        library=library,
+        corner=section,
+        temperature=fmt(temperature),
+        vds=fmt(sign * STUDY_VDS),
+        dut="\n".join(lines),
+        vg_start=fmt(-sign * 1.0),
+        vg_stop=fmt(sign * 3.0),
+        vg_step=fmt(sign * 0.002),
+        targets=" ".join(fmt(current) for current in CURRENTS),
+        current_sign=fmt(-sign),
+        gate_sign=fmt(sign),
+        gm=instance_sum(names, model, "gm"),
+        gds=instance_sum(names, model, "gds"),
+        cgg=instance_sum(names, model, "cgg"),
+        vth=model_ref(names[0], model, "vth"),
+        vdsat=model_ref(names[0], model, "vdsat"),
+    )
+    expected = tuple(f"{fmt(current)} {key}" for current in CURRENTS for key in OP_KEYS)
+    meta = dict(kind="device", model=model, w=width, l=length, corner=corner,
+                units=units, fingers=fingers)
+    return Run(name, "device_point.spice", text, expected, meta=meta)
+
+
+# Unit split bench
+
+def split_run(library, name, model, sizes, gate_voltages, corner="tt27"):
+    section, temperature, _ = CORNERS[corner]
+    sign = -1.0 if model == PMOS else 1.0
+    circuits, prints, expected, variants = [], [], [], {}
+    for index, ((width, length), vgs) in enumerate(zip(sizes, gate_voltages)):
+        circuits.append(f"vg{index} g{index} 0 {fmt(sign * vgs)}")
+        forms = [("whole_nf1", 1, 1)]
+        for fingers in UNIT_FINGERS:
+            forms.append((f"whole_nf{4 * fingers}", 1, 4 * fingers))
+            forms.append((f"units_nf{fingers}", 4, fingers))
+        for label, units, fingers in forms:
+            node = f"d{index}_{label}"
+            circuits.append(f"vd{index}_{label} {node} 0 {fmt(sign * STUDY_VDS)}")
+            unit_width = width / units
+            for unit in range(units):
+                circuits.append(f"x{index}_{label}_{unit} {node} g{index} 0 0 {model} "
+                                f"w={fmt(unit_width)} l={fmt(length)} nf={fingers}")
+            key = f"{index}_{label}"
+            prints.append(f"let i_{key} = abs(i(vd{index}_{label}))")
+            prints.append(f"echo RESULT {key} id $&i_{key}")
+            expected.append(f"{key} id")
+            variants[key] = (width, length, label)
+        circuits.append("")
+    text = template("unit_split.spice").format(
+        library=library, corner=section, temperature=fmt(temperature),
+        circuits="\n".join(circuits), prints="\n".join(prints))
+    meta = dict(kind="split", model=model, variants=variants, corner=corner)
+    return Run(name, "unit_split.spice", text, tuple(expected), meta=meta)
+
+
+# Pair sweep bench
+
+PAIR_DEVICES = {
+    "xna": NMOS, "xnb": NMOS, "xnt": NMOS,
+    "xpa": PMOS, "xpb": PMOS, "xpt": PMOS,
+    "xva": NATIVE, "xvb": NATIVE, "xvt": NMOS,
+}
+PAIR_QUANTITIES = ("id", "gm", "vds", "vdsat")
+
+
+def pair_columns():
+    return [(device, quantity) for device in PAIR_DEVICES for quantity in PAIR_QUANTITIES]
+
+
+def pair_run(library, name, corner, nmos_size, pmos_size, native_size):
+    section, temperature, vdd = CORNERS[corner]
+    start, stop = VCM_MARGIN, vdd - VCM_MARGIN
+    rows = int(round((stop - start) / VCM_STEP)) + 1
+    saves = " ".join(model_ref(device, PAIR_DEVICES[device], quantity)
+                     for device, quantity in pair_columns())
+    text = template("pair_sweep.spice").format(
+        library=library, corner=section, temperature=fmt(temperature),
+        vdd=fmt(vdd), vcm_mid=fmt(vdd / 2),
+        n_drain=fmt(vdd - NMOS_DRAIN_BELOW_VDD), p_drain=fmt(PMOS_DRAIN),
+        nmos=NMOS, pmos=PMOS, native=NATIVE,
+        n_w=fmt(nmos_size[0]), n_l=fmt(nmos_size[1]), n_nf=nmos_size[2],
+        p_w=fmt(pmos_size[0]), p_l=fmt(pmos_size[1]), p_nf=pmos_size[2],
+        v_w=fmt(native_size[0]), v_l=fmt(native_size[1]), v_nf=native_size[2],
+        nt_w=fmt(NMOS_TAIL[0]), nt_l=fmt(NMOS_TAIL[1]),
+        pt_w=fmt(PMOS_TAIL[0]), pt_l=fmt(PMOS_TAIL[1]),
+        tail_current=fmt(TAIL_CURRENT), saves=saves, table="pair_sweep.txt",
+        vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(VCM_STEP))
+    meta = dict(kind="pair", corner=corner, vdd=vdd)
+    return Run(name, "pair_sweep.spice", text, table="pair_sweep.txt", rows=rows, meta=meta)
+
+
+# Run one deck
+
+def execute(run, run_root, spinit):
+    folder = Path(run_root) / run.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(spinit, folder / ".spiceinit")
+    (folder / run.deck).write_text(run.text)
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", run.deck], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    elapsed = time.monotonic() - started
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if status != 0:
+        raise RunError(f"{folder}: ngspice exited with {status}")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise RunError(f"{folder}: {errors[0].strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"RESULT (\S+) (\S+) (\S+)\s*$", line)
+        if match:
+            values[f"{match.group(1)} {match.group(2)}"] = float(match.group(3))
+    missing = [key for key in run.expected if key not in values]
+    if missing:
+        raise RunError(f"{folder}: missing figure '{missing[0]}'")
+    table = None
+    if run.table:
+        path = folder / run.table
+        if not path.is_file():
+            raise RunError(f"{folder}: missing table {run.table}")
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        if table.shape[0] != run.rows or not np.all(np.isfinite(table)):
+            raise RunError(f"{folder}: table {run.table} has {table.shape[0]} rows, "
+                           f"expected {run.rows} finite rows")
+    return run.name, values, table, elapsed
+
+
+def run_all(runs, run_root, spinit, workers):
+    results = {}
+    total = len(runs)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(execute, run, run_root, spinit): run for run in runs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            run = futures[future]
+            try:
+                name, values, table, elapsed = future.result()
+            except RunError as error:
+                for pending in futures:
+                    pending.cancel()
+                sys.exit(f"FAILED {error}")
+            results[name] = (run, values, table)
+            print(f"[{done:2d}/{total}] {name} done in {elapsed:.1f} s", flush=True)
+    return results
+
+
+# Study 1 figures
+
+def run_name(model, width, length, corner, units=1, fingers=1):
+    kind = {NMOS: "nmos", PMOS: "pmos", NATIVE: "native"}[model]
+    name = f"device_{kind}_w{fmt(width)}_l{fmt(length)}_{corner}"
+    if units > 1:
+        name += f"_units{units}_nf{fingers}"
+    return name.replace(".", "p")
+
+
+def point(values, current):
+    return {key: values[f"{fmt(current)} {key}"] for key in OP_KEYS}
+
+
+def port_noise(nmos, pmos):
+    """Both-port noise for the two cases of the budget"""
+    only_n = 2.0 * nmos[CURRENTS[1]]["vn100k"]
+    only_p = 2.0 * pmos[CURRENTS[1]]["vn100k"]
+    gm_n, vn_n = nmos[CURRENTS[0]]["gm"], nmos[CURRENTS[0]]["vn100k"]
+    gm_p, vn_p = pmos[CURRENTS[0]]["gm"], pmos[CURRENTS[0]]["vn100k"]
+    both = 2.0 * math.hypot(gm_n * vn_n, gm_p * vn_p) / (gm_n + gm_p)
+    return only_n, only_p, both
+
+
+def choose_sizes(devices):
+    best = None
+    for n_size in NMOS_SIZES + NMOS_ADDED_SIZES:
+        for p_size in PMOS_SIZES:
+            nmos = devices[(NMOS, n_size, "ff85")]
+            pmos = devices[(PMOS, p_size, "ff85")]
+            only_n, only_p, both = port_noise(nmos, pmos)
+            worst = max(only_n, only_p, both)
+            area = n_size[0] * n_size[1] + p_size[0] * p_size[1]
+            meets = worst <= PORT_BUDGET
+            score = (not meets, area if meets else worst, worst)
+            if best is None or score < best[0]:
+                best = (score, n_size, p_size, (only_n, only_p, both), meets)
+    return best[1:]
+
+
+def choose_fingers(split_values, variants, size):
+    errors = {}
+    whole = None
+    for key, (width, length, label) in variants.items():
+        if (width, length) == size and label == "whole_nf1":
+            whole = split_values[f"{key} id"]
+    for fingers in UNIT_FINGERS:
+        for key, (width, length, label) in variants.items():
+            if (width, length) == size and label == f"units_nf{fingers}":
+                errors[fingers] = split_values[f"{key} id"] / whole - 1.0
+    passing = [fingers for fingers in UNIT_FINGERS if abs(errors[fingers]) <= 0.01]
+    pool = passing or list(UNIT_FINGERS)
+    return min(pool, key=lambda fingers: abs(errors[fingers])), errors
+
+
+# Study 2 figures
+
+def pair_figures(table, vdd):
+    columns = {column: index + 1 for index, column in enumerate(pair_columns())}
+    vcm = table[:, 0]
+
+    def column(device, quantity):
+        return np.abs(table[:, columns[(device, quantity)]])
+
+    gm_n = column("xna", "gm") + column("xnb", "gm")
+    gm_p = column("xpa", "gm") + column("xpb", "gm")
+    gm_v = column("xva", "gm") + column("xvb", "gm")
+    total = gm_n + gm_p
+    fraction = np.divide(gm_n, total, out=np.zeros_like(total), where=total > 0)
+    slope = np.gradient(fraction, vcm)
+    middle = vdd / 2
+    at_middle = int(np.argmin(np.abs(vcm - middle)))
+    window = np.abs(vcm - middle) <= STEERING_WINDOW + 1e-9
+
+    def onset_rising(gm):
+        above = np.nonzero(gm > 0.1 * gm.max())[0]
+        return vcm[above[0]]
+
+    def onset_falling(gm):
+        above = np.nonzero(gm > 0.1 * gm.max())[0]
+        return vcm[above[-1]]
+
+    def last_saturated(device, rising):
+        margin = column(device, "vds") - column(device, "vdsat")
+        good = np.nonzero(margin > 0)[0]
+        if good.size == 0:
+            return float("nan")
+        return vcm[good[0]] if rising else vcm[good[-1]]
+
+    def window_edge(gm, rising):
+        share = np.nonzero(gm > 0.9 * gm.max())[0]
+        return vcm[share[0]] if rising else vcm[share[-1]]
+
+    slope_middle = abs(slope[at_middle])
+    slope_window = np.abs(slope[window]).max()
+    worst_vcm = vcm[window][np.argmax(np.abs(slope[window]))]
+    figures = dict(
+        vcm=vcm, gm_n=gm_n, gm_p=gm_p, gm_v=gm_v, fraction=fraction,
+        n_on=onset_rising(gm_n), p_on=onset_falling(gm_p), v_on=onset_rising(gm_v),
+        n_full=window_edge(gm_n, True), p_full=window_edge(gm_p, False),
+        n_tail_sat=last_saturated("xnt", True), p_tail_sat=last_saturated("xpt", False),
+        v_tail_sat=last_saturated("xvt", True),
+        n_pair_sat=last_saturated("xna", False), p_pair_sat=last_saturated("xpa", True),
+        v_pair_sat=last_saturated("xva", False),
+        fraction_middle=fraction[at_middle], slope_middle=slope_middle,
+        slope_window=slope_window, worst_vcm=worst_vcm,
+        gm_n_middle=gm_n[at_middle], gm_p_middle=gm_p[at_middle],
+        gm_v_middle=gm_v[at_middle],
+        gm_v_window=(gm_v[window].min(), gm_v[window].max()),
+        n_vgs=vcm[at_middle] - column("xnt", "vds")[at_middle],
+        p_vgs=vdd - column("xpt", "vds")[at_middle] - vcm[at_middle],
+        v_vgs=vcm[at_middle] - column("xvt", "vds")[at_middle],
+        n_tail_vdsat=column("xnt", "vdsat")[at_middle],
+        p_tail_vdsat=column("xpt", "vdsat")[at_middle],
+        sum_ratio=total[window].max() / total[window].min(),
+    )
+    for label, value in (("cmrr_middle", slope_middle), ("cmrr_window", slope_window)):
+        figures[label] = (20 * math.log10(1 / (value * OFFSET_SIGMA))
+                          if value > 0 else float("inf"))
+    return figures
+
+
+def mismatch_coefficient(library, model):
+    """Read the Pelgrom VT coefficient of a device from the kit model text"""
+    models = library.parent / "continuous"
+    fets = (models / "models_fet.spice").read_text()
+    start = fets.index(f".subckt  {model} ")
+    block = fets[start:fets.index(".model", start)]
+    match = re.search(r"(sw_mm_vth0_\w+)\*mismatch_factor", block)
+    if not match:
+        return None, None
+    parameter = match.group(1)
+    globals_text = (models / "models_global.spice").read_text()
+    value = re.search(rf"{parameter}\s*=\s*([0-9.eE+-]+)", globals_text)
+    return parameter, float(value.group(1)) if value else None
+
+
+# Report
+
+def table_lines(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+DEVICE_HEADER = ["run", "device", "W/L (um)", "form", "corner", "ID (uA)", "VGS (V)",
+                 "VDSAT (V)", "gm (uS)", "gm/ID (1/V)", "gds (nS)", "CGG (fF)",
+                 "vn 1 kHz (nV/rtHz)", "vn 100 kHz (nV/rtHz)"]
+
+
+def device_rows(results, names):
+    rows = []
+    for name in names:
+        run, values, _ = results[name]
+        meta = run.meta
+        kind = {NMOS: "nfet", PMOS: "pfet", NATIVE: "native"}[meta["model"]]
+        form = "whole, nf=1" if meta["units"] == 1 else f"{meta['units']} units, nf={meta['fingers']}"
+        for current in CURRENTS:
+            op = point(values, current)
+            rows.append([
+                name, kind, f"{fmt(meta['w'])}/{fmt(meta['l'])}", form, meta["corner"],
+                f"{op['id'] * 1e6:.1f}", f"{op['vgs']:.3f}", f"{op['vdsat']:.3f}",
+                f"{op['gm'] * 1e6:.0f}", f"{op['gm'] / op['id']:.1f}",
+                f"{op['gds'] * 1e9:.0f}", f"{op['cgg'] * 1e15:.0f}",
+                f"{op['vn1k'] * 1e9:.0f}", f"{op['vn100k'] * 1e9:.2f}"])
+    return rows
+
+
+def noise_rows(devices, n_sizes, p_sizes, corner="ff85"):
+    rows = []
+    for n_size in n_sizes:
+        for p_size in p_sizes:
+            only_n, only_p, both = port_noise(devices[(NMOS, n_size, corner)],
+                                              devices[(PMOS, p_size, corner)])
+            worst = max(only_n, only_p, both)
+            rows.append([f"{fmt(n_size[0])}/{fmt(n_size[1])}",
+                         f"{fmt(p_size[0])}/{fmt(p_size[1])}",
+                         fmt(n_size[0] * n_size[1] + p_size[0] * p_size[1]),
+                         f"{only_n * 1e9:.2f}", f"{only_p * 1e9:.2f}", f"{both * 1e9:.2f}",
+                         f"{worst * 1e9:.2f}", "yes" if worst <= PORT_BUDGET else "no"])
+    return rows
+
+
+NOISE_HEADER = ["NMOS W/L", "PMOS W/L", "gate area N + P (um2)", "NMOS pairs only",
+                "PMOS pairs only", "both pairs, 25 uA a device", "worst", "meets 15"]
+
+
+def split_rows(results, names):
+    rows = []
+    for name in names:
+        run, values, _ = results[name]
+        wholes = {}
+        for key, (width, length, label) in run.meta["variants"].items():
+            if label == "whole_nf1":
+                wholes[(width, length)] = values[f"{key} id"]
+        for key, (width, length, label) in run.meta["variants"].items():
+            if label == "whole_nf1":
+                continue
+            current = values[f"{key} id"]
+            error = current / wholes[(width, length)] - 1.0
+            shape, fingers = label.split("_nf")
+            form = (f"4 units of {fmt(width / 4)}, nf={fingers}" if shape == "units"
+                    else f"whole, nf={fingers}")
+            rows.append([name, f"{fmt(width)}/{fmt(length)}", form,
+                         f"{current * 1e6:.2f}", f"{error * 100:+.2f}",
+                         "yes" if abs(error) <= 0.01 else "no"])
+    return rows
+
+
+def handover_rows(sweeps):
+    rows = []
+    for name, (vdd, figures) in sweeps.items():
+        rows.append([name, fmt(vdd), f"{figures['n_on']:.2f}", f"{figures['n_full']:.2f}",
+                     f"{figures['p_on']:.2f}", f"{figures['p_full']:.2f}",
+                     f"{figures['fraction_middle']:.2f}", f"{figures['slope_middle']:.2f}",
+                     f"{figures['slope_window']:.2f} at {figures['worst_vcm']:.2f}",
+                     f"{figures['cmrr_middle']:.0f}", f"{figures['cmrr_window']:.0f}",
+                     f"{figures['sum_ratio']:.2f}"])
+    return rows
+
+
+HANDOVER_HEADER = ["run", "VDD (V)", "NMOS on above (V)", "NMOS 90 % above (V)",
+                   "PMOS on below (V)", "PMOS 90 % below (V)", "fN at VDD/2",
+                   "dfN/dVCM at VDD/2 (1/V)", "max dfN/dVCM in VDD/2 +- 0.45 V (1/V)",
+                   "CMRR at VDD/2 (dB)", "CMRR worst in window (dB)",
+                   "gmN + gmP max/min in window"]
+
+
+def headroom_rows(sweeps):
+    rows = []
+    for name, (vdd, figures) in sweeps.items():
+        rows.append([name, f"{figures['n_vgs']:.3f}", f"{figures['n_tail_vdsat']:.3f}",
+                     f"{figures['n_tail_sat']:.2f}", f"{figures['n_pair_sat']:.2f}",
+                     f"{figures['p_vgs']:.3f}", f"{figures['p_tail_vdsat']:.3f}",
+                     f"{figures['p_tail_sat']:.2f}", f"{figures['p_pair_sat']:.2f}"])
+    return rows
+
+
+HEADROOM_HEADER = ["run", "NMOS VGS at VDD/2 (V)", "NMOS tail VDSAT (V)",
+                   "NMOS tail saturated above (V)", "NMOS pair saturated below (V)",
+                   "PMOS VSG at VDD/2 (V)", "PMOS tail VDSAT (V)",
+                   "PMOS tail saturated below (V)", "PMOS pair saturated above (V)"]
+
+
+def native_rows(sweeps):
+    rows = []
+    for name, (vdd, figures) in sweeps.items():
+        low, high = figures["gm_v_window"]
+        rows.append([name, f"{figures['v_on']:.2f}", f"{figures['v_vgs']:.3f}",
+                     f"{figures['v_tail_sat']:.2f}", f"{figures['v_pair_sat']:.2f}",
+                     f"{figures['gm_v_middle'] * 1e6:.0f}", f"{high / low:.3f}"])
+    return rows
+
+
+NATIVE_HEADER = ["run", "native pair on above (V)", "native VGS at VDD/2 (V)",
+                 "tail saturated above (V)", "native pair saturated below (V)",
+                 "pair gm at VDD/2 (uS)", "pair gm max/min in window"]
+
+
+def trace_rows(sweeps):
+    rows = []
+    for vcm in np.arange(0.3, 3.3001, 0.1):
+        row = [f"{vcm:.1f}"]
+        for _, figures in sweeps.values():
+            index = np.nonzero(np.abs(figures["vcm"] - vcm) < 1e-6)[0]
+            if index.size:
+                i = index[0]
+                row.append(f"{figures['gm_n'][i] * 1e6:.0f} / {figures['gm_p'][i] * 1e6:.0f}"
+                           f" / {figures['fraction'][i]:.2f} / {figures['gm_v'][i] * 1e6:.0f}")
+            else:
+                row.append("")
+        rows.append(row)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="/tmp/sizing_runs",
+                        help="folder for the run folders, outside the repository")
+    parser.add_argument("--workers", type=int, default=6)
+    args = parser.parse_args()
+    workers = max(1, min(args.workers, 6))
+    run_root = Path(args.runs).resolve()
+    if run_root == REPO_ROOT or REPO_ROOT in run_root.parents:
+        sys.exit("run folders must be outside the repository")
+    library, spinit = pdk_paths()
+    started = time.monotonic()
+    nmos_sizes = NMOS_SIZES + NMOS_ADDED_SIZES
+
+    # Run the reference point and the candidates
+    print("stage 1: reference and candidate devices", flush=True)
+    device_runs = []
+    for model in (NMOS, PMOS):
+        width, length = REFERENCE_SIZE
+        device_runs.append(device_run(library, run_name(model, width, length, "tt27"),
+                                      model, width, length, "tt27"))
+    for model, sizes in ((NMOS, nmos_sizes), (PMOS, PMOS_SIZES)):
+        for width, length in sizes:
+            for corner in ("tt27", "ff85"):
+                device_runs.append(device_run(library, run_name(model, width, length, corner),
+                                              model, width, length, corner))
+    results = run_all(device_runs, run_root, spinit, workers)
+    devices = {}
+    for run, values, _ in results.values():
+        meta = run.meta
+        devices[(meta["model"], (meta["w"], meta["l"]), meta["corner"])] = {
+            current: point(values, current) for current in CURRENTS}
+
+    # Check the unit split at the 50 uA gate voltage
+    print("stage 2: unit split check", flush=True)
+    split_runs = []
+    for model, sizes, kind in ((NMOS, nmos_sizes, "nmos"), (PMOS, PMOS_SIZES, "pmos")):
+        gates = [devices[(model, size, "tt27")][CURRENTS[1]]["vgs"] for size in sizes]
+        split_runs.append(split_run(library, f"split_{kind}_tt27", model, sizes, gates))
+    results.update(run_all(split_runs, run_root, spinit, workers))
+
+    # Pick the sizes and fingers
+    n_size, p_size, noise, meets = choose_sizes(devices)
+    n_split, p_split = results["split_nmos_tt27"], results["split_pmos_tt27"]
+    n_fingers, _ = choose_fingers(n_split[1], n_split[0].meta["variants"], n_size)
+    p_fingers, _ = choose_fingers(p_split[1], p_split[0].meta["variants"], p_size)
+    print(f"chosen NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as 4 units of nf={n_fingers}, "
+          f"PMOS {fmt(p_size[0])}/{fmt(p_size[1])} as 4 units of nf={p_fingers}", flush=True)
+
+    # Run the array form, the native device and the pair sweeps
+    print("stage 3: array form, native device and pair sweeps", flush=True)
+    native_size = (n_size[0], max(n_size[1], 0.9))
+    array_names = {}
+    final_runs = []
+    for model, size, fingers in ((NMOS, n_size, n_fingers), (PMOS, p_size, p_fingers)):
+        for corner in ("tt27", "ff85"):
+            name = run_name(model, *size, corner, 4, fingers)
+            array_names[(model, corner)] = name
+            final_runs.append(device_run(library, name, model, *size, corner, 4, fingers))
+    native_names = [run_name(NATIVE, *native_size, corner, 4, n_fingers) for corner in CORNERS]
+    for name, corner in zip(native_names, CORNERS):
+        final_runs.append(device_run(library, name, NATIVE, *native_size, corner, 4, n_fingers))
+    for corner in CORNERS:
+        final_runs.append(pair_run(library, f"pair_{corner}", corner,
+                                   (*n_size, 4 * n_fingers), (*p_size, 4 * p_fingers),
+                                   (*native_size, 4 * n_fingers)))
+    results.update(run_all(final_runs, run_root, spinit, workers))
+    arrays = {}
+    for (model, corner), name in array_names.items():
+        size = n_size if model == NMOS else p_size
+        arrays[(model, size, corner)] = {current: point(results[name][1], current)
+                                         for current in CURRENTS}
+    array_noise = port_noise(arrays[(NMOS, n_size, "ff85")], arrays[(PMOS, p_size, "ff85")])
+    sweeps = {}
+    for corner in CORNERS:
+        run, _, table = results[f"pair_{corner}"]
+        sweeps[run.name] = (run.meta["vdd"], pair_figures(table, run.meta["vdd"]))
+
+    # Write the report
+    lines = ["# Hand sizing results", "",
+             f"Made by `python3 benches/device/hand_sizing.py --runs {run_root}`. "
+             "Each run name is its folder under the run root.", ""]
+
+    lines += ["## Reference point, deck device_point.spice, W/L = 40/1, tt, 27 C", ""]
+    reference = [run_name(model, *REFERENCE_SIZE, "tt27") for model in (NMOS, PMOS)]
+    lines += table_lines(DEVICE_HEADER, device_rows(results, reference)) + [""]
+
+    lines += ["## Candidates, deck device_point.spice, VDS = 1.0 V", ""]
+    candidates = [run_name(model, *size, corner)
+                  for model, sizes in ((NMOS, NMOS_SIZES), (PMOS, PMOS_SIZES))
+                  for size in sizes for corner in ("tt27", "ff85")]
+    lines += table_lines(DEVICE_HEADER, device_rows(results, candidates)) + [""]
+
+    lines += ["## Added NMOS sizes, deck device_point.spice, VDS = 1.0 V", ""]
+    added = [run_name(NMOS, *size, corner) for size in NMOS_ADDED_SIZES
+             for corner in ("tt27", "ff85")]
+    lines += table_lines(DEVICE_HEADER, device_rows(results, added)) + [""]
+
+    lines += ["## Port noise at 100 kHz, ff, 85 C, both ports (nV/rtHz)", ""]
+    lines += table_lines(NOISE_HEADER, noise_rows(devices, nmos_sizes, PMOS_SIZES)) + [""]
+
+    lines += ["## Unit split, deck unit_split.spice, tt, 27 C, VGS for 50 uA whole", ""]
+    lines += table_lines(["run", "W/L (um)", "form", "ID (uA)", "against whole, nf=1 (%)",
+                          "within 1 %"], split_rows(results, [n_split[0].name,
+                                                              p_split[0].name])) + [""]
+
+    verdict = "meets" if meets else "misses"
+    lines += ["## Recommended sizes", "",
+              f"NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as 4 units of "
+              f"{fmt(n_size[0] / 4)}/{fmt(n_size[1])} with nf={n_fingers}, and PMOS "
+              f"{fmt(p_size[0])}/{fmt(p_size[1])} as 4 units of "
+              f"{fmt(p_size[0] / 4)}/{fmt(p_size[1])} with nf={p_fingers}. "
+              f"Whole devices give a worst port noise of {max(noise) * 1e9:.2f} nV/rtHz at ff "
+              f"and 85 C, which {verdict} 15 nV/rtHz. The array form gives "
+              f"{array_noise[0] * 1e9:.2f} (NMOS pairs only), {array_noise[1] * 1e9:.2f} "
+              f"(PMOS pairs only) and {array_noise[2] * 1e9:.2f} nV/rtHz (both pairs).", ""]
+    lines += table_lines(DEVICE_HEADER, device_rows(results, list(array_names.values()))) + [""]
+
+    lines += ["## Native NMOS at the NMOS size, deck device_point.spice", ""]
+    lines += table_lines(DEVICE_HEADER, device_rows(results, native_names)) + [""]
+
+    tails = (f"Tails are {fmt(NMOS_TAIL[0])}/{fmt(NMOS_TAIL[1])} NMOS and "
+             f"{fmt(PMOS_TAIL[0])}/{fmt(PMOS_TAIL[1])} PMOS mirror devices at "
+             f"{fmt(TAIL_CURRENT * 1e6)} uA, NMOS pair drains at VDD - "
+             f"{fmt(NMOS_DRAIN_BELOW_VDD)} V, PMOS pair drains at {fmt(PMOS_DRAIN)} V.")
+    lines += ["## Handover, deck pair_sweep.spice", "", tails, ""]
+    lines += table_lines(HANDOVER_HEADER, handover_rows(sweeps)) + [""]
+    lines += ["## Headroom, deck pair_sweep.spice", ""]
+    lines += table_lines(HEADROOM_HEADER, headroom_rows(sweeps)) + [""]
+    lines += ["## Native NMOS pair alone, deck pair_sweep.spice", ""]
+    lines += table_lines(NATIVE_HEADER, native_rows(sweeps)) + [""]
+    lines += ["## Pair gm against VCM: gmN / gmP (uS) / fN / native gm (uS)", ""]
+    lines += table_lines(["VCM (V)"] + list(sweeps), trace_rows(sweeps)) + [""]
+
+    lines += ["## Mismatch coefficients read from the kit model text", ""]
+    rows = []
+    areas = {NMOS: n_size[0] * n_size[1], PMOS: p_size[0] * p_size[1],
+             NATIVE: native_size[0] * native_size[1]}
+    sigmas = {}
+    for model in (NMOS, PMOS, NATIVE):
+        parameter, value = mismatch_coefficient(library, model)
+        if value is None:
+            rows.append([model, "not found", "", "", ""])
+            continue
+        sigmas[model] = math.sqrt(2) * value / math.sqrt(areas[model])
+        rows.append([model, parameter, f"{value * 1e3:.1f}", fmt(areas[model]),
+                     f"{sigmas[model] * 1e3:.2f}"])
+    lines += table_lines(["device", "parameter", "A_VT per device (mV um)", "area (um2)",
+                          "sigma of the pair VT difference (mV)"], rows) + [""]
+    if NMOS in sigmas and PMOS in sigmas:
+        between = math.hypot(sigmas[NMOS], sigmas[PMOS])
+        lines += [f"Sigma of the NMOS pair offset less the PMOS pair offset: "
+                  f"{between * 1e3:.2f} mV.", ""]
+
+    elapsed = time.monotonic() - started
+    lines += [f"Wall time {elapsed:.0f} s with {workers} workers and {len(results)} "
+              "ngspice runs.", ""]
+    report = "\n".join(lines)
+    RESULTS_FILE.parent.mkdir(parents=True, exist_ok=True)
+    RESULTS_FILE.write_text(report)
+    print(report)
+    print(f"wrote {RESULTS_FILE}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

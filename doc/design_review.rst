@@ -1,0 +1,78 @@
+Design review table
+===================
+
+This table holds every finding of the design review of the CFIA plan, and the cases of its second review, in the project's own terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part and its test exist.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 6 26 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - THD was budgeted with the loop gain at the fundamental.
+     - thd_1mhz at tt: 2 to 3 % open-loop distortion of the class-AB stage with the loop crossing at 10 MHz leaves 0.75 to 1.35 %, because \|1 + T\| is only 3.5 at 3 MHz.
+     - high
+     - Budget the distortion with the loop gain at 2f and 3f, put the loop crossing near 30 MHz, and measure the output stage open loop before closing the loop.
+     - Open-loop output-stage bench at 1.6 Vpp per side into the real load, and the THD bench at tt and ss_hot. Not yet run, the output stage is not built (``sahel:bench:thd``).
+   * - 2
+     - Each port's common mode follows the signal through the NMOS to PMOS handover.
+     - thd_1mhz at ss_cold: Gm_A + Gm_B moves from 1.35 to 1 at twice the signal frequency, about 0.8 % THD on its own.
+     - high
+     - Steer the tail current between the NMOS and PMOS pairs so that gm_N + gm_P stays within 10 % over VDD/2 +- 0.45 V.
+     - Port gm sweep at every corner, maximum over minimum at most 1.1, and the THD bench at ss_cold. Not yet run, cfia_port is not built (``sahel:bench:port_gm_flatness``). See also second-review case 2.
+   * - 3
+     - The gain equation read 1.5, with R1 taken as the two-unit string.
+     - The gain prediction at tt was off by a factor of 1.33.
+     - medium
+     - R1 and R2 are the per-side legs to the floating midpoint FBM.
+     - A unit test that counts the resistor units of the generated netlist and compares the equation with the AC gain at 1 kHz within 1 %. Not yet run, the equations and generator are not written (``sahel:equations``).
+   * - 4
+     - The DC level of an averager's sense node is set by junction leakage and gmin, not by its pseudoresistors.
+     - OCM - ICM of -0.55 V at ICM = 1.0 V and +0.42 V at 2.0 V with a 4-element output averager and a 2-element input averager, with both ports fully steered.
+     - high
+     - The plan made both averagers identical. Second-review case 1 shows that the output-averager reset still breaks the cancellation, so the common-mode loop is to be redesigned (see there).
+     - Operating-point bench of OCM - ICM at ICM of 0.3 V, VDD/2 and VDD - 0.3 V at every corner and with gmin at 1e-15. Not yet run (``sahel:bench:averagers``).
+   * - 5
+     - The noise budget did not close at ff and 85 C.
+     - The network gave 16.6 nV/rtHz with low passives and tc1, the folded-cascode sources 11.4 nV/rtHz, 25.3 nV/rtHz in all against 25.
+     - high
+     - Size at each corner's own passives and temperature, with C1 = C2 near 75 pF or more gate area in the ports and sources, chosen by the sizing tool.
+     - The noise row at ff_hot and a per-source comparison of the tool with ngspice. Not yet run (``sahel:sizing``, ``sahel:bench:noise``). The port arrays' hand sizes were set at ff and 85 C (see the hand sizing note).
+   * - 6
+     - The kit's res_xhigh_po model has no thermal noise in its body.
+     - A 100 kOhm unit shows under 2 nV/rtHz instead of 41, so deleting the bypass capacitors would still pass the noise row.
+     - high
+     - The noise bench injects each unit's thermal noise current at its corner value with no DC effect, and the README records the limitation.
+     - A test of one unit against 4kTR within 20 % at 27 C and 85 C, and the planted fault with the bypass capacitors deleted, which must fail spec:input_noise. Not yet run (``sahel:bench:resistor_noise``, ``sahel:fault:bypass_caps_deleted``).
+   * - 7
+     - Leaving power-down starts the output averager at 0 V.
+     - OCM settles 40 to 79 mV above ICM and decays over seconds, and an input reset would short INP to INN.
+     - medium
+     - Keep the output-averager switches closed briefly after PD falls, with no reset on the input averager. Second-review case 1 replaces this scheme.
+     - PD-release transient at tt, ss_cold and ff_hot, OCM - ICM below 10 mV and the gain within 1 % at 50 us. Not yet run (``sahel:bench:pd_release``).
+   * - 8
+     - SG13G2 runs fail with PDK=sky130A in the environment.
+     - The kit's .spiceinit opens the OSDI models under $PDK_ROOT/$PDK, and a one-device deck exits 1.
+     - medium
+     - The kit description sets PDK and PDK_ROOT for every run.
+     - A one-point SG13G2 sweep with PDK=sky130A and with PDK unset, and a missing OSDI file that must fail and name the run folder. Not yet run (``sahel:lut:sg13g2``).
+   * - 9
+     - CI runs past 60 minutes.
+     - Both configurations and the layout faults came to about 65 minutes on 2 cores.
+     - high
+     - Short bench forms, faults that rebuild only the touched cell and the top, and stage times printed by CI.
+     - ``.ci/run`` prints the time of every stage, and ``doc/ci.md`` holds the measured times of the first cells with a projection for 2 cores.
+   * - 10
+     - A fully-on switch with no current voids .noise.
+     - An on nfet_g5v0d10v5 at VDS = 0 gives nan or negative thermal noise.
+     - medium
+     - Every power-down device is a clamp that is off in normal operation. A series switch that carries a bias current, as in second-review case 3, is not at VDS = 0 with no current and stays allowed.
+     - The noise bench fails on nan, with a test on a deliberate on-switch deck. Not yet run (``sahel:bench:noise``).

@@ -1,0 +1,120 @@
+"""Netlists and layouts of the CFIA port arrays."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from .design import ROOT, DesignError, kit_file, load_quads
+
+TEMPLATES = ROOT / "templates"
+LAYOUT_SCRIPT = {"sky130": ROOT / "layout" / "sky130" / "cfia_quad.tcl"}
+
+
+def fmt(value):
+    """Print a size in um without float noise."""
+    return f"{value:.6g}"
+
+
+def render_netlist(quad, kit, design_path):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template("cfia_quad.spice.j2")
+    return template.render(quad=quad, kit=kit, design=_relative(design_path), fmt=fmt)
+
+
+def render_layout_params(quad, spacing):
+    """Write the Tcl array that layout/sky130/cfia_quad.tcl reads."""
+    devices = quad.devices()
+    letters = "ABCD"
+    entries = {
+        "cell": quad.cell,
+        "device": quad.device,
+        "diff_type": quad.diff_layer,
+        "tap_type": quad.tap_layer,
+        "tap_contact": quad.tap_contact,
+        "well": "{" + quad.well + "}",
+        "finger_w": fmt(quad.finger_w),
+        "l": fmt(quad.l),
+        "fingers": str(quad.fingers),
+        "units": str(quad.units),
+        "body": quad.body,
+        "gate": "{" + " ".join(f"{letter} {d['gate']}" for letter, d in zip(letters, devices)) + "}",
+        "drain": "{" + " ".join(f"{letter} {d['drain']}" for letter, d in zip(letters, devices)) + "}",
+        "source": "{" + " ".join(f"{letter} {d['source']}" for letter, d in zip(letters, devices)) + "}",
+        "ports": "{" + " ".join(quad.ports) + "}",
+    }
+    entries.update({key: fmt(value) for key, value in spacing.items()})
+    lines = [f"# {quad.cell} layout parameters, written by `sahel quad` from the design point", "array set quad {"]
+    lines += [f"    {key} {value}" for key, value in entries.items()]
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def write_netlists(design_path, netlist_dir):
+    kit, _, quads = load_quads(design_path)
+    netlist_dir = Path(netlist_dir)
+    netlist_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for quad in quads:
+        target = netlist_dir / f"{quad.cell}.spice"
+        target.write_text(render_netlist(quad, kit["name"], design_path))
+        print(f"sahel quad: wrote {_relative(target)} ({4 * quad.units} units, {fmt(quad.gate_area)} um2 of gate a device)")
+        written.append(target)
+    return written
+
+
+def write_layouts(design_path, layout_dir):
+    """Draw each array with Magic and check that both views came out."""
+    kit, spacing, quads = load_quads(design_path)
+    script = LAYOUT_SCRIPT.get(kit["name"])
+    if script is None:
+        raise DesignError(f"kit {kit['name']}: no port-array layout script")
+    magic = shutil.which("magic")
+    if magic is None:
+        raise DesignError("magic is not on PATH")
+    magicrc = kit_file(kit, "magicrc")
+    layout_dir = Path(layout_dir).resolve()
+    layout_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for quad in quads:
+        params = layout_dir / f"{quad.cell}.params.tcl"
+        params.write_text(render_layout_params(quad, spacing))
+        views = [layout_dir / f"{quad.cell}.mag", layout_dir / f"{quad.cell}.gds"]
+        for view in views:
+            view.unlink(missing_ok=True)
+        log = layout_dir / f"{quad.cell}.magic.log"
+        environment = {"QUAD_PARAMS": str(params), "QUAD_OUT": str(layout_dir)}
+        print(f"sahel quad: drawing {quad.cell} with Magic")
+        with log.open("w") as handle:
+            result = subprocess.run(
+                [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                cwd=layout_dir, env={**_environment(), **environment},
+                stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, timeout=600,
+            )
+        text = log.read_text()
+        missing = [view for view in views if not view.is_file()]
+        if result.returncode != 0 or missing or "Error" in text:
+            raise DesignError(f"magic failed on {quad.cell} (exit {result.returncode}); see {_relative(log)}")
+        for line in text.splitlines():
+            if line.startswith("cfia_quad:"):
+                print(f"  {line}")
+        written += views
+    return written
+
+
+def _environment():
+    import os
+    return dict(os.environ)

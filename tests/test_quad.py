@@ -1,0 +1,122 @@
+"""Port-array netlists and layout parameters."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sahel_gmid.cli import main
+from sahel_gmid.design import ROOT, DesignError, load_kit, load_quads
+from sahel_gmid.quad import render_layout_params, write_netlists
+
+DESIGN = ROOT / "design" / "cfia_sky130.toml"
+
+
+def design_copy(tmp_path, old="", new=""):
+    text = DESIGN.read_text()
+    if old:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "cfia_sky130.toml"
+    path.write_text(text)
+    return path
+
+
+def device_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_netlists_match_the_design_point(tmp_path):
+    print("writing both port-array netlists from the design point")
+    written = write_netlists(DESIGN, tmp_path)
+    _, _, quads = load_quads(DESIGN)
+    for quad, path in zip(quads, written):
+        lines = device_lines(path.read_text())
+        assert len(lines) == 4 * quad.units
+        for name in ("A_IN", "A_FB", "B_IN", "B_FB"):
+            units = [line for line in lines if line[0].startswith(f"X{name}_")]
+            width = sum(float(re.search(r"w=([\d.]+)", " ".join(line)).group(1)) for line in units)
+            assert width == pytest.approx(quad.w)
+            assert all(line[5] == quad.device for line in units)
+            assert all("m=" not in " ".join(line) for line in units)
+        print(f"{quad.cell}: {len(lines)} units, {quad.w:g} um a device")
+
+
+def test_committed_netlists_are_current(tmp_path):
+    print("comparing netlist/sky130 with a fresh render")
+    for path in write_netlists(DESIGN, tmp_path):
+        assert path.read_text() == (ROOT / "netlist" / "sky130" / path.name).read_text()
+
+
+def test_ports_and_tails():
+    _, _, (quad_n, quad_p) = load_quads(DESIGN)
+    assert quad_n.ports == ["INP", "FBP", "INN", "FBN", "A_IN_D", "A_FB_D", "B_IN_D", "B_FB_D",
+                            "A_TAIL_N", "B_TAIL_N", "VSS"]
+    assert quad_p.ports[-3:] == ["A_TAIL_P", "B_TAIL_P", "VDD"]
+    sources = {device["name"]: device["source"] for device in quad_n.devices()}
+    assert sources == {"A_IN": "A_TAIL_N", "A_FB": "A_TAIL_N", "B_IN": "B_TAIL_N", "B_FB": "B_TAIL_N"}
+
+
+def test_layout_parameters_carry_the_sizes():
+    kit, spacing, (quad_n, _) = load_quads(DESIGN)
+    text = render_layout_params(quad_n, spacing)
+    assert f"finger_w {quad_n.finger_w:g}\n" in text
+    assert "ports {INP FBP INN FBN A_IN_D A_FB_D B_IN_D B_FB_D A_TAIL_N B_TAIL_N VSS}" in text
+    assert "tap_type mvpsubdiff" in text
+
+
+def test_unknown_kit_fails(capsys):
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        load_kit("nokit")
+    assert main(["quad", "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("units = 4\nfingers = 2\ndrain_current = 25e-6\nrun = \"hand_sizing\"\n\n# PMOS",
+     "units = 8\nfingers = 2\ndrain_current = 25e-6\nrun = \"hand_sizing\"\n\n# PMOS", "units must be 4, 16, 36"),
+    ("fingers = 2", "fingers = 3", "even whole number"),
+    ("l = 4.0", "l = 0.45", "below the kit's minimum"),
+    ("w = 64.0", "w = \"wide\"", "must be a number"),
+    ("w = 64.0", "w = -64.0", "must be positive"),
+    ('device = "sky130_fd_pr__nfet_g5v0d10v5"', 'device = "sky130_fd_pr__pfet_g5v0d10v5"', "not a n-channel"),
+    ('device = "sky130_fd_pr__nfet_g5v0d10v5"', 'device = "nokit_nfet"', "not in kit"),
+    ("ring_gap = 1.5\n", "", "missing key 'ring_gap'"),
+    ('kit = "sky130"', 'kit = "nokit"', "unknown kit 'nokit'"),
+])
+def test_bad_design_points_fail(tmp_path, old, new, message):
+    path = design_copy(tmp_path, old, new)
+    print(f"expecting: {message}")
+    with pytest.raises(DesignError, match=message):
+        load_quads(path)
+
+
+def test_missing_and_garbled_design_fail(tmp_path):
+    with pytest.raises(DesignError, match="no such file"):
+        load_quads(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kit = \"sky130\"\n[quad_n\nw = 1\n")
+    with pytest.raises(DesignError, match="not valid TOML"):
+        load_quads(garbled)
+
+
+def test_layout_builds_and_passes_the_guard_ring_rule(tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH"
+    print("drawing both arrays with Magic into", tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "sahel_gmid.cli", "quad", "--kit", "sky130", "--no-netlist", "--layout-dir", str(tmp_path)],
+        capture_output=True, text=True, cwd=ROOT, timeout=300,
+    )
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "36 units of which 20 dummies" in result.stdout
+    for cell, ring in (("cfia_quad_n", "p"), ("cfia_quad_p", "n")):
+        check = subprocess.run(
+            [sys.executable, str(ROOT / "rules" / "guard_ring.py"), str(tmp_path / f"{cell}.gds"), f"{cell}:{ring}"],
+            capture_output=True, text=True, timeout=120,
+        )
+        print(check.stdout)
+        assert check.returncode == 0

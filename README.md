@@ -1,0 +1,64 @@
+# sahel-gmid
+
+sahel-gmid sizes low-noise instrumentation front ends on open PDKs. It builds gm/ID tables from ngspice, sizes a design with hand equations at the least supply current, writes one design to SKY130 and SG13G2, measures it with ngspice testbenches, lays it out with Magic Tcl, and hands over a symbol, a LEF, a Verilog-A model and a datasheet.
+
+The design that proves the tool is a fully differential indirect current-feedback instrumentation amplifier (CFIA) with a gain of 2, built on a fully balanced differential-difference amplifier. Its specification is locked in `signoff/cfia_sky130.limits.toml` and `signoff/cfia_sg13g2.limits.toml`.
+
+## What is built today
+
+| part | state |
+|---|---|
+| cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, with hand sizes, a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
+| guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
+| everything else | listed in `signoff/pending`, a row for each part, row or fault that isn't built or met yet |
+
+## Set-up
+
+You need the tool machine's kits and programs on PATH: Magic, Netgen, ngspice, KLayout, Python 3.11 and the PDKs under `$PDK_ROOT` (`/opt/pdk` by default). Two commands then do all the set-up on a fresh machine.
+
+```
+make design   # venv, port-array netlists and layouts
+make test     # the test suite (pytest)
+```
+
+`make design` writes the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). `make guard-ring` runs the guard-ring rule on the built layouts.
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, which the project needs and does not ship. Run it from the project root on each configuration.
+
+```
+make signoff
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends with `SIGNOFF OPEN` failed only on rows of `signoff/pending`, the list of what is not met or not built yet. CI runs `.ci/run`, which prints that list and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Port arrays
+
+Each array holds the four matched devices of the two input ports of the core. Each device is split into equal units in a common-centroid square, so that A_IN, A_FB, B_IN and B_FB share one centroid. A ring of dummy units surrounds the square, and a closed tap ring on the body net surrounds the whole array. Tap rungs cross the array between the rows of units, so that every diffusion is within the kit's latch-up distance of a tap.
+
+| port | cfia_quad_n | cfia_quad_p |
+|---|---|---|
+| INP, FBP, INN, FBN | gates of A_IN, A_FB, B_IN, B_FB | the same |
+| A_IN_D, A_FB_D, B_IN_D, B_FB_D | drains | drains |
+| A_TAIL_N, B_TAIL_N | sources of port A and port B | |
+| A_TAIL_P, B_TAIL_P | | sources of port A and port B |
+| VSS | body, dummies and ring | |
+| VDD | | body, dummies and ring |
+
+The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand sizes from single-device ngspice runs, described in `doc/hand_sizing.md`, until the sizing tool writes that file. `sahel quad --kit sky130` renders the netlists from `templates/cfia_quad.spice.j2`, and `layout/sky130/cfia_quad.tcl` draws the layout with the kit's Magic device generators.
+
+## Repository
+
+| path | contents |
+|---|---|
+| src/sahel_gmid/ | the Python package and the `sahel` command |
+| kits/ | kit descriptions |
+| design/ | committed design points |
+| templates/ | Jinja2 SPICE templates |
+| netlist/ | generated netlists, committed, each naming its generator |
+| layout/sky130/ | Magic Tcl |
+| rules/ | the project's own KLayout checks |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, CI times and notes |
+| tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |
