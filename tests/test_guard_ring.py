@@ -1,6 +1,7 @@
 """Guard-ring rule tests."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,10 +12,21 @@ db = pytest.importorskip("klayout.db")
 
 ROOT = Path(__file__).resolve().parent.parent
 RULE = ROOT / "rules" / "guard_ring.py"
-CASES = ROOT / "tests" / "cases" / "guard_ring"
-GENERATOR = CASES / "make_cases.py"
+GENERATOR = ROOT / "tests" / "cases" / "guard_ring" / "make_cases.py"
+CASES = ROOT / "build" / "tests" / "guard_ring"
 
 PASS_LINE = "guard ring: PASS"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def cases():
+    """Write the GDS cases once a session, since the project commits no GDS"""
+    shutil.rmtree(CASES, ignore_errors=True)
+    proc = subprocess.run([sys.executable, str(GENERATOR), str(CASES)],
+                          capture_output=True, text=True, timeout=60)
+    print(proc.stdout, proc.stderr)
+    assert proc.returncode == 0, "make_cases.py failed"
+    return CASES
 
 
 def run_rule(*args, python=None):
@@ -29,7 +41,7 @@ def last_line(proc):
     return lines[-1] if lines else ""
 
 
-# ---------------------------------------------------------------- passing
+# Passing rings
 
 @pytest.mark.parametrize("gds, target, ring", [
     ("n_ring_ok.gds", "cfia_quad_n:p", "p+ tap ring"),
@@ -75,7 +87,7 @@ def test_runs_under_eda_python():
     assert last_line(proc) == PASS_LINE
 
 
-# ---------------------------------------------------------------- failing rings
+# Failing rings
 
 @pytest.mark.parametrize("gds, target, why", [
     ("n_no_ring.gds", "cfia_quad_n:p", "none found"),
@@ -149,7 +161,7 @@ def test_cell_not_in_file_fails():
     assert last_line(proc) == "guard ring: FAIL (1 cells)"
 
 
-# ---------------------------------------------------------------- input errors
+# Input errors
 
 def assert_error(proc, *words):
     assert proc.returncode == 2
@@ -210,7 +222,7 @@ def test_no_arguments_fail():
     assert_error(run_rule(), "usage")
 
 
-# ---------------------------------------------------------------- generator sync
+# Case generator
 
 def layout_shapes(path):
     """{cell: {(layer, datatype): merged Region}} over every cell, recursively."""
@@ -228,15 +240,15 @@ def layout_shapes(path):
     return out, layout
 
 
-def test_generator_in_sync(tmp_path):
+def test_generator_is_repeatable(tmp_path):
     proc = subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)],
                           capture_output=True, text=True, timeout=60)
     print(proc.stdout, proc.stderr)
     assert proc.returncode == 0
     fresh = sorted(p.name for p in tmp_path.glob("*.gds"))
-    committed = sorted(p.name for p in CASES.glob("*.gds"))
-    assert fresh == committed, "run make_cases.py and commit its output"
-    for name in committed:
+    first = sorted(p.name for p in CASES.glob("*.gds"))
+    assert fresh == first and len(first) == 16
+    for name in first:
         old, old_layout = layout_shapes(CASES / name)
         new, new_layout = layout_shapes(tmp_path / name)
         assert sorted(old) == sorted(new), f"{name}: cells differ"
@@ -247,4 +259,4 @@ def test_generator_in_sync(tmp_path):
                 assert xor.is_empty(), f"{name}/{cell} layer {ld}: shapes differ"
         same = db.LayoutDiff().compare(old_layout, new_layout, db.LayoutDiff.Silent)
         assert same, f"{name}: LayoutDiff reports a difference"
-        print(f"in sync: {name}")
+        print(f"repeatable: {name}")

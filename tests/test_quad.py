@@ -15,13 +15,25 @@ from sahel_gmid.quad import render_layout_params, write_netlists
 DESIGN = ROOT / "design" / "cfia_sky130.toml"
 
 
-def design_copy(tmp_path, old="", new=""):
-    text = DESIGN.read_text()
-    if old:
-        assert old in text
-        text = text.replace(old, new, 1)
+def design_copy(tmp_path, section="", key="", value=None):
+    """Copy the design point with one key of one table set, or dropped when value is None."""
+    lines = DESIGN.read_text().splitlines(keepends=True)
+    current = ""
+    edited = []
+    found = False
+    for line in lines:
+        header = re.match(r"\[(\w+)\]", line)
+        if header:
+            current = header.group(1)
+        if key and current == section and re.match(rf"{key}\s*=", line):
+            found = True
+            if value is not None:
+                edited.append(f"{key} = {value}\n")
+            continue
+        edited.append(line)
+    assert found or not key, f"no key {key} in [{section}]"
     path = tmp_path / "cfia_sky130.toml"
-    path.write_text(text)
+    path.write_text("".join(edited))
     return path
 
 
@@ -75,21 +87,20 @@ def test_unknown_kit_fails(capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("units = 4\nfingers = 2\ndrain_current = 25e-6\nrun = \"hand_sizing\"\n\n# PMOS",
-     "units = 8\nfingers = 2\ndrain_current = 25e-6\nrun = \"hand_sizing\"\n\n# PMOS", "units must be 4, 16, 36"),
-    ("fingers = 2", "fingers = 3", "even whole number"),
-    ("l = 4.0", "l = 0.45", "below the kit's minimum"),
-    ("w = 64.0", "w = \"wide\"", "must be a number"),
-    ("w = 64.0", "w = -64.0", "must be positive"),
-    ('device = "sky130_fd_pr__nfet_g5v0d10v5"', 'device = "sky130_fd_pr__pfet_g5v0d10v5"', "not a n-channel"),
-    ('device = "sky130_fd_pr__nfet_g5v0d10v5"', 'device = "nokit_nfet"', "not in kit"),
-    ("ring_gap = 1.5\n", "", "missing key 'ring_gap'"),
-    ('kit = "sky130"', 'kit = "nokit"', "unknown kit 'nokit'"),
+@pytest.mark.parametrize("section, key, value, message", [
+    ("quad_p", "units", "8", "units must be 4, 16, 36"),
+    ("quad_n", "fingers", "3", "even whole number"),
+    ("quad_n", "l", "0.45", "below the kit's minimum"),
+    ("quad_n", "w", '"wide"', "must be a number"),
+    ("quad_n", "w", "-128.0", "must be positive"),
+    ("quad_n", "device", '"sky130_fd_pr__pfet_g5v0d10v5"', "not of channel type n"),
+    ("quad_n", "device", '"nokit_nfet"', "not in kit"),
+    ("layout", "ring_gap", None, "missing key 'ring_gap'"),
+    ("", "kit", '"nokit"', "unknown kit 'nokit'"),
 ])
-def test_bad_design_points_fail(tmp_path, old, new, message):
-    path = design_copy(tmp_path, old, new)
-    print(f"expecting: {message}")
+def test_bad_design_points_fail(tmp_path, section, key, value, message):
+    path = design_copy(tmp_path, section, key, value)
+    print(f"setting [{section}] {key} to {value}, expecting: {message}")
     with pytest.raises(DesignError, match=message):
         load_quads(path)
 

@@ -1,4 +1,4 @@
-"""Hand sizing of the CFIA port devices"""
+"""Hand sizing of the CFIA port devices."""
 
 import argparse
 import math
@@ -37,8 +37,9 @@ PMOS_SIZES = [(64.0, 2.0), (128.0, 2.0), (48.0, 4.0), (96.0, 2.0)]
 UNIT_FINGERS = (2, 4)
 CURRENTS = (25e-6, 50e-6)
 STUDY_VDS = 1.0
+# Hold the ports to their share of the noise row with both pairs on, since the
+# noise row is measured at VDD/2. The one-pair figures are reported alongside.
 PORT_BUDGET = 15e-9
-OFFSET_SIGMA = 2e-3
 
 TAIL_CURRENT = 50e-6
 NMOS_TAIL = (20.0, 2.0)
@@ -48,6 +49,12 @@ NMOS_DRAIN_BELOW_VDD = 0.8
 VCM_MARGIN = 0.3
 VCM_STEP = 0.01
 STEERING_WINDOW = 0.45
+
+# Mismatch samples of the two ports at ss_cold, with seeds 1 to 40
+MISMATCH_CORNER = "ss_cold"
+MISMATCH_SAMPLES = 40
+MISMATCH_STEP = 0.05
+SECANT_HALF_WIDTH = 0.05
 
 OP_KEYS = ("id", "vgs", "vth", "vdsat", "gm", "gds", "cgg", "vn1k", "vn10k", "vn100k")
 
@@ -64,6 +71,7 @@ class Run:
     expected: tuple = ()
     table: str = ""
     rows: int = 0
+    header: tuple = ()
     meta: dict = field(default_factory=dict)
 
 
@@ -203,7 +211,167 @@ def pair_run(library, name, corner, nmos_size, pmos_size, native_size):
         tail_current=fmt(TAIL_CURRENT), saves=saves, table="pair_sweep.txt",
         vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(VCM_STEP))
     meta = dict(kind="pair", corner=corner, vdd=vdd)
-    return Run(name, "pair_sweep.spice", text, table="pair_sweep.txt", rows=rows, meta=meta)
+    header = ("v-sweep",) + tuple(saves.split())
+    return Run(name, "pair_sweep.spice", text, table="pair_sweep.txt", rows=rows,
+               header=header, meta=meta)
+
+
+# Port mismatch bench
+
+PORT_DEVICES = ("a_in", "a_fb", "b_in", "b_fb")
+
+
+def port_mismatch_run(library, seed, nmos_size, pmos_size, corner=MISMATCH_CORNER):
+    """Both ports at one seed, each device as its layout's units"""
+    section, temperature, vdd = CORNERS[corner]
+    n_w, n_l, n_units, n_nf = nmos_size
+    p_w, p_l, p_units, p_nf = pmos_size
+    lines, gm_saves = [], []
+    drains = {"n": fmt(vdd - NMOS_DRAIN_BELOW_VDD), "p": fmt(PMOS_DRAIN)}
+    for port in ("a", "b"):
+        lines += [f"* Port {port.upper()} tails",
+                  f"xnt_{port} ntail_{port} nbias_{port} 0 0 {NMOS} "
+                  f"w={fmt(NMOS_TAIL[0])} l={fmt(NMOS_TAIL[1])} nf=1",
+                  f"xnr_{port} nbias_{port} nbias_{port} 0 0 {NMOS} "
+                  f"w={fmt(NMOS_TAIL[0])} l={fmt(NMOS_TAIL[1])} nf=1",
+                  f"inr_{port} vdd nbias_{port} {fmt(TAIL_CURRENT)}",
+                  f"xpt_{port} ptail_{port} pbias_{port} vdd vdd {PMOS} "
+                  f"w={fmt(PMOS_TAIL[0])} l={fmt(PMOS_TAIL[1])} nf=1",
+                  f"xpr_{port} pbias_{port} pbias_{port} vdd vdd {PMOS} "
+                  f"w={fmt(PMOS_TAIL[0])} l={fmt(PMOS_TAIL[1])} nf=1",
+                  f"ipr_{port} pbias_{port} 0 {fmt(TAIL_CURRENT)}", ""]
+    for device in PORT_DEVICES:
+        port = device[0]
+        for kind, model, width, length, units, fingers in (
+                ("n", NMOS, n_w, n_l, n_units, n_nf), ("p", PMOS, p_w, p_l, p_units, p_nf)):
+            drain = f"d{kind}_{device}"
+            tail = f"{kind}tail_{port}"
+            body = "0" if kind == "n" else "vdd"
+            lines.append(f"vd{kind}_{device} {drain} 0 {drains[kind]}")
+            for unit in range(units):
+                instance = f"x{kind}_{device}_{unit}"
+                lines.append(f"{instance} {drain} cm {tail} {body} {model} "
+                             f"w={fmt(width / units)} l={fmt(length)} nf={fingers}")
+                gm_saves.append(model_ref(instance, model, "gm"))
+        lines.append("")
+    currents = [f"i(vd{kind}_{device})" for device in PORT_DEVICES for kind in ("n", "p")]
+    saves = currents + gm_saves
+    start, stop = VCM_MARGIN, vdd - VCM_MARGIN
+    rows = int(round((stop - start) / MISMATCH_STEP)) + 1
+    text = template("port_mismatch.spice").format(
+        seed=seed, library=library, section=f"{section}_mm", temperature=fmt(temperature),
+        vdd=fmt(vdd), vcm_mid=fmt(vdd / 2), circuit="\n".join(lines), saves=" ".join(saves),
+        vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(MISMATCH_STEP),
+        table="port_mismatch.txt")
+    header = ("v-sweep",) + tuple(saves)
+    meta = dict(kind="mismatch", seed=seed, corner=corner, vdd=vdd,
+                units=(n_units, p_units))
+    return Run(f"mismatch_{corner}_seed{seed}", "port_mismatch.spice", text,
+               table="port_mismatch.txt", rows=rows, header=header, meta=meta)
+
+
+def port_offsets(table, units):
+    """Offset of each port against VCM from its pair currents and gm.
+
+    A pair of NMOS drain currents I_in and I_fb balances when V(in) - V(fb)
+    is -(I_in - I_fb) / gm, a PMOS pair when it is +(|I_in| - |I_fb|) / gm.
+    The folded branches add both pairs, so the port offset is their
+    gm-weighted mean.
+    """
+    n_units, p_units = units
+    currents = {}
+    column = 1
+    for device in PORT_DEVICES:
+        for kind in ("n", "p"):
+            currents[(kind, device)] = np.abs(table[:, column])
+            column += 1
+    gm = {}
+    for device in PORT_DEVICES:
+        for kind, units_of in (("n", n_units), ("p", p_units)):
+            gm[(kind, device)] = np.abs(table[:, column:column + units_of]).sum(axis=1)
+            column += units_of
+    offsets = {}
+    for port in ("a", "b"):
+        inner, feedback = f"{port}_in", f"{port}_fb"
+        gm_n = (gm[("n", inner)] + gm[("n", feedback)]) / 2
+        gm_p = (gm[("p", inner)] + gm[("p", feedback)]) / 2
+        unbalance_n = currents[("n", inner)] - currents[("n", feedback)]
+        unbalance_p = currents[("p", inner)] - currents[("p", feedback)]
+        offsets[port] = (unbalance_p - unbalance_n) / (gm_n + gm_p)
+    return offsets
+
+
+def mismatch_figures(table, vdd, units):
+    """Offset and the CMRR that the NMOS to PMOS handover leaves, for one sample"""
+    vcm = table[:, 0]
+    offsets = port_offsets(table, units)
+    offset = offsets["a"] - offsets["b"]
+    middle = vdd / 2
+    steps = int(round(SECANT_HALF_WIDTH / MISMATCH_STEP))
+
+    def secant(index):
+        return (offset[index + steps] - offset[index - steps]) / (vcm[index + steps] - vcm[index - steps])
+
+    centre = int(np.argmin(np.abs(vcm - middle)))
+    inside = [index for index in range(steps, vcm.size - steps)
+              if abs(vcm[index] - middle) <= STEERING_WINDOW + 1e-9]
+    slopes = [abs(secant(index)) for index in inside]
+    worst = int(np.argmax(slopes))
+
+    def cmrr(slope):
+        return 20 * math.log10(1 / slope) if slope > 0 else float("inf")
+
+    return dict(offset_middle=offset[centre], slope_middle=abs(secant(centre)),
+                slope_window=slopes[worst], worst_vcm=vcm[inside[worst]],
+                cmrr_middle=cmrr(abs(secant(centre))), cmrr_window=cmrr(slopes[worst]))
+
+
+# Read one run folder
+
+def read_run(folder, run, status):
+    """Parse a finished run, failing on any sign that ngspice did not end normally"""
+    folder = Path(folder)
+    if status != 0:
+        raise RunError(f"{folder}: ngspice exited with {status}")
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise RunError(f"{folder}: missing ngspice.log")
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise RunError(f"{folder}: {errors[0].strip()}")
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        match = re.match(r"RESULT (\S+) (\S+) (\S+)\s*$", line)
+        try:
+            value = float(match.group(3)) if match else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise RunError(f"{folder}: unparsed line '{line.strip()}'")
+        values[f"{match.group(1)} {match.group(2)}"] = value
+    missing = [key for key in run.expected if key not in values]
+    if missing:
+        raise RunError(f"{folder}: missing figure '{missing[0]}'")
+    table = None
+    if run.table:
+        path = folder / run.table
+        if not path.is_file():
+            raise RunError(f"{folder}: missing table {run.table}")
+        header = tuple(path.read_text().splitlines()[0].split()) if path.stat().st_size else ()
+        if header != run.header:
+            raise RunError(f"{folder}: table {run.table} does not have the saved vectors as its header")
+        try:
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError as error:
+            raise RunError(f"{folder}: unparsed table {run.table}: {error}") from None
+        if (table.shape[0] != run.rows or table.shape[1] != len(run.header)
+                or not np.all(np.isfinite(table))):
+            raise RunError(f"{folder}: table {run.table} is {table.shape[0]} by {table.shape[1]}, "
+                           f"expected {run.rows} finite rows of {len(run.header)}")
+    return values, table
 
 
 # Run one deck
@@ -220,29 +388,7 @@ def execute(run, run_root, spinit):
         status = subprocess.run(["ngspice", "-b", run.deck], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     elapsed = time.monotonic() - started
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if status != 0:
-        raise RunError(f"{folder}: ngspice exited with {status}")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise RunError(f"{folder}: {errors[0].strip()}")
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"RESULT (\S+) (\S+) (\S+)\s*$", line)
-        if match:
-            values[f"{match.group(1)} {match.group(2)}"] = float(match.group(3))
-    missing = [key for key in run.expected if key not in values]
-    if missing:
-        raise RunError(f"{folder}: missing figure '{missing[0]}'")
-    table = None
-    if run.table:
-        path = folder / run.table
-        if not path.is_file():
-            raise RunError(f"{folder}: missing table {run.table}")
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-        if table.shape[0] != run.rows or not np.all(np.isfinite(table)):
-            raise RunError(f"{folder}: table {run.table} has {table.shape[0]} rows, "
-                           f"expected {run.rows} finite rows")
+    values, table = read_run(folder, run, status)
     return run.name, values, table, elapsed
 
 
@@ -295,10 +441,9 @@ def choose_sizes(devices):
             nmos = devices[(NMOS, n_size, "ff85")]
             pmos = devices[(PMOS, p_size, "ff85")]
             only_n, only_p, both = port_noise(nmos, pmos)
-            worst = max(only_n, only_p, both)
             area = n_size[0] * n_size[1] + p_size[0] * p_size[1]
-            meets = worst <= PORT_BUDGET
-            score = (not meets, area if meets else worst, worst)
+            meets = both <= PORT_BUDGET
+            score = (not meets, area if meets else both, both)
             if best is None or score < best[0]:
                 best = (score, n_size, p_size, (only_n, only_p, both), meets)
     return best[1:]
@@ -321,7 +466,7 @@ def choose_fingers(split_values, variants, size):
 
 # Study 2 figures
 
-def pair_figures(table, vdd):
+def pair_figures(table, vdd, offset_sigma):
     columns = {column: index + 1 for index, column in enumerate(pair_columns())}
     vcm = table[:, 0]
 
@@ -381,7 +526,7 @@ def pair_figures(table, vdd):
         sum_ratio=total[window].max() / total[window].min(),
     )
     for label, value in (("cmrr_middle", slope_middle), ("cmrr_window", slope_window)):
-        figures[label] = (20 * math.log10(1 / (value * OFFSET_SIGMA))
+        figures[label] = (20 * math.log10(1 / (value * offset_sigma))
                           if value > 0 else float("inf"))
     return figures
 
@@ -390,8 +535,11 @@ def mismatch_coefficient(library, model):
     """Read the Pelgrom VT coefficient of a device from the kit model text"""
     models = library.parent / "continuous"
     fets = (models / "models_fet.spice").read_text()
-    start = fets.index(f".subckt  {model} ")
-    block = fets[start:fets.index(".model", start)]
+    start = fets.find(f".subckt  {model} ")
+    if start < 0:
+        return None, None
+    end = fets.find(".model", start)
+    block = fets[start:end if end > 0 else len(fets)]
     match = re.search(r"(sw_mm_vth0_\w+)\*mismatch_factor", block)
     if not match:
         return None, None
@@ -443,12 +591,12 @@ def noise_rows(devices, n_sizes, p_sizes, corner="ff85"):
                          f"{fmt(p_size[0])}/{fmt(p_size[1])}",
                          fmt(n_size[0] * n_size[1] + p_size[0] * p_size[1]),
                          f"{only_n * 1e9:.2f}", f"{only_p * 1e9:.2f}", f"{both * 1e9:.2f}",
-                         f"{worst * 1e9:.2f}", "yes" if worst <= PORT_BUDGET else "no"])
+                         f"{worst * 1e9:.2f}", "yes" if both <= PORT_BUDGET else "no"])
     return rows
 
 
 NOISE_HEADER = ["NMOS W/L", "PMOS W/L", "gate area N + P (um2)", "NMOS pairs only",
-                "PMOS pairs only", "both pairs, 25 uA a device", "worst", "meets 15"]
+                "PMOS pairs only", "both pairs, 25 uA a device", "worst", "both pairs meet 15"]
 
 
 def split_rows(results, names):
@@ -521,6 +669,40 @@ def native_rows(sweeps):
 NATIVE_HEADER = ["run", "native pair on above (V)", "native VGS at VDD/2 (V)",
                  "tail saturated above (V)", "native pair saturated below (V)",
                  "pair gm at VDD/2 (uS)", "pair gm max/min in window"]
+
+
+def mismatch_lines(sample_figures, pair, handover_sigma):
+    seeds = sorted(sample_figures)
+    figures = [sample_figures[seed] for seed in seeds]
+    offsets = np.array([figure["offset_middle"] for figure in figures])
+    slopes = np.array([figure["slope_middle"] for figure in figures])
+    worst_middle = min(seeds, key=lambda seed: sample_figures[seed]["cmrr_middle"])
+    worst_window = min(seeds, key=lambda seed: sample_figures[seed]["cmrr_window"])
+    estimate = pair["slope_middle"] * handover_sigma
+    rms_slope = math.sqrt(np.mean(slopes ** 2))
+    passing = sum(figure["cmrr_middle"] >= 70 for figure in figures)
+    lines = [f"Seeds {seeds[0]} to {seeds[-1]}, one run folder each. The offset is "
+             "V(INP) - V(FBP) less V(INN) - V(FBN) at which both ports balance. Each CMRR "
+             f"takes a secant of the offset over +- {fmt(SECANT_HALF_WIDTH)} V of common "
+             "mode and leaves out every other cause.", ""]
+    rows = [[f"{seed}", f"{sample_figures[seed]['offset_middle'] * 1e3:.3f}",
+             f"{sample_figures[seed]['slope_middle'] * 1e3:.3f}",
+             f"{sample_figures[seed]['cmrr_middle']:.1f}",
+             f"{sample_figures[seed]['cmrr_window']:.1f} at {sample_figures[seed]['worst_vcm']:.2f}"]
+            for seed in seeds]
+    lines += table_lines(["seed", "offset at VDD/2 (mV)", "offset slope at VDD/2 (mV/V)",
+                          "CMRR at VDD/2 (dB)", "worst CMRR in VDD/2 +- 0.45 V (dB at V)"], rows)
+    lines += ["", "| figure | value |", "|---|---|",
+              f"| offset sigma at VDD/2 (mV) | {offsets.std(ddof=1) * 1e3:.3f} |",
+              f"| rms offset slope at VDD/2 (mV/V) | {rms_slope * 1e3:.3f} |",
+              f"| the same from the Pelgrom estimate, dfN/dVCM x {handover_sigma * 1e3:.2f} mV "
+              f"(mV/V) | {estimate * 1e3:.3f} |",
+              f"| worst CMRR at VDD/2 (dB), seed {worst_middle} | "
+              f"{sample_figures[worst_middle]['cmrr_middle']:.1f} |",
+              f"| worst CMRR in the window (dB), seed {worst_window} | "
+              f"{sample_figures[worst_window]['cmrr_window']:.1f} |",
+              f"| samples at or above 70 dB at VDD/2 | {passing} of {len(seeds)} |", ""]
+    return lines
 
 
 def trace_rows(sweeps):
@@ -612,10 +794,37 @@ def main():
         arrays[(model, size, corner)] = {current: point(results[name][1], current)
                                          for current in CURRENTS}
     array_noise = port_noise(arrays[(NMOS, n_size, "ff85")], arrays[(PMOS, p_size, "ff85")])
+
+    # Read the mismatch coefficients
+    areas = {NMOS: n_size[0] * n_size[1], PMOS: p_size[0] * p_size[1],
+             NATIVE: native_size[0] * native_size[1]}
+    coefficients, sigmas = {}, {}
+    for model in (NMOS, PMOS, NATIVE):
+        parameter, value = mismatch_coefficient(library, model)
+        if value is None:
+            sys.exit(f"FAILED no VT mismatch coefficient for {model} in the kit model text")
+        coefficients[model] = (parameter, value)
+        sigmas[model] = math.sqrt(2) * value / math.sqrt(areas[model])
+
+    # Refer the NMOS less PMOS offset of both ports to the input
+    handover_sigma = math.sqrt(2) * math.hypot(sigmas[NMOS], sigmas[PMOS])
+
+    # Sample the kit mismatch of both ports
+    print(f"stage 4: {MISMATCH_SAMPLES} mismatch samples of both ports at {MISMATCH_CORNER}",
+          flush=True)
+    mismatch_runs = [port_mismatch_run(library, seed, (*n_size, 4, n_fingers),
+                                       (*p_size, 4, p_fingers))
+                     for seed in range(1, MISMATCH_SAMPLES + 1)]
+    samples = run_all(mismatch_runs, run_root, spinit, workers)
+    sample_figures = {}
+    for name, (run, _, table) in samples.items():
+        sample_figures[run.meta["seed"]] = mismatch_figures(table, run.meta["vdd"], run.meta["units"])
+    results.update(samples)
+
     sweeps = {}
     for corner in CORNERS:
         run, _, table = results[f"pair_{corner}"]
-        sweeps[run.name] = (run.meta["vdd"], pair_figures(table, run.meta["vdd"]))
+        sweeps[run.name] = (run.meta["vdd"], pair_figures(table, run.meta["vdd"], handover_sigma))
 
     # Write the report
     lines = ["# Hand sizing results", "",
@@ -651,8 +860,9 @@ def main():
               f"{fmt(n_size[0] / 4)}/{fmt(n_size[1])} with nf={n_fingers}, and PMOS "
               f"{fmt(p_size[0])}/{fmt(p_size[1])} as 4 units of "
               f"{fmt(p_size[0] / 4)}/{fmt(p_size[1])} with nf={p_fingers}. "
-              f"Whole devices give a worst port noise of {max(noise) * 1e9:.2f} nV/rtHz at ff "
-              f"and 85 C, which {verdict} 15 nV/rtHz. The array form gives "
+              f"Whole devices give {noise[2] * 1e9:.2f} nV/rtHz with both pairs on at ff "
+              f"and 85 C, which {verdict} 15 nV/rtHz, and {noise[0] * 1e9:.2f} nV/rtHz with "
+              f"the NMOS pairs alone. The array form gives "
               f"{array_noise[0] * 1e9:.2f} (NMOS pairs only), {array_noise[1] * 1e9:.2f} "
               f"(PMOS pairs only) and {array_noise[2] * 1e9:.2f} nV/rtHz (both pairs).", ""]
     lines += table_lines(DEVICE_HEADER, device_rows(results, list(array_names.values()))) + [""]
@@ -674,24 +884,17 @@ def main():
     lines += table_lines(["VCM (V)"] + list(sweeps), trace_rows(sweeps)) + [""]
 
     lines += ["## Mismatch coefficients read from the kit model text", ""]
-    rows = []
-    areas = {NMOS: n_size[0] * n_size[1], PMOS: p_size[0] * p_size[1],
-             NATIVE: native_size[0] * native_size[1]}
-    sigmas = {}
-    for model in (NMOS, PMOS, NATIVE):
-        parameter, value = mismatch_coefficient(library, model)
-        if value is None:
-            rows.append([model, "not found", "", "", ""])
-            continue
-        sigmas[model] = math.sqrt(2) * value / math.sqrt(areas[model])
-        rows.append([model, parameter, f"{value * 1e3:.1f}", fmt(areas[model]),
-                     f"{sigmas[model] * 1e3:.2f}"])
+    rows = [[model, parameter, f"{value * 1e3:.1f}", fmt(areas[model]),
+             f"{sigmas[model] * 1e3:.2f}"]
+            for model, (parameter, value) in coefficients.items()]
     lines += table_lines(["device", "parameter", "A_VT per device (mV um)", "area (um2)",
                           "sigma of the pair VT difference (mV)"], rows) + [""]
-    if NMOS in sigmas and PMOS in sigmas:
-        between = math.hypot(sigmas[NMOS], sigmas[PMOS])
-        lines += [f"Sigma of the NMOS pair offset less the PMOS pair offset: "
-                  f"{between * 1e3:.2f} mV.", ""]
+    lines += [f"The CMRR columns of the handover table take {handover_sigma * 1e3:.2f} mV as "
+              "the sigma of the input offset that the NMOS to PMOS split moves, from the NMOS "
+              "and PMOS pairs of both ports.", ""]
+
+    lines += [f"## Mismatch samples of both ports, deck port_mismatch.spice, {MISMATCH_CORNER}", ""]
+    lines += mismatch_lines(sample_figures, sweeps[f"pair_{MISMATCH_CORNER}"][1], handover_sigma)
 
     elapsed = time.monotonic() - started
     lines += [f"Wall time {elapsed:.0f} s with {workers} workers and {len(results)} "

@@ -14,9 +14,9 @@ xnt ntail nbias 0 0 {nmos} w={nt_w} l={nt_l} nf=1
 xnr nbias nbias 0 0 {nmos} w={nt_w} l={nt_l} nf=1
 inr vdd nbias {tail_current}
 
-* PMOS pair on a PMOS mirror tail, wells at the common source
-xpa pdrain cm ptail ptail {pmos} w={p_w} l={p_l} nf={p_nf}
-xpb pdrain cm ptail ptail {pmos} w={p_w} l={p_l} nf={p_nf}
+* PMOS pair on a PMOS mirror tail, well on VDD as in cfia_quad_p
+xpa pdrain cm ptail vdd {pmos} w={p_w} l={p_l} nf={p_nf}
+xpb pdrain cm ptail vdd {pmos} w={p_w} l={p_l} nf={p_nf}
 xpt ptail pbias vdd vdd {pmos} w={pt_w} l={pt_l} nf=1
 xpr pbias pbias vdd vdd {pmos} w={pt_w} l={pt_l} nf=1
 ipr pbias 0 {tail_current}

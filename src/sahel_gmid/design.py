@@ -142,7 +142,7 @@ def load_quads(design_path):
         if info is None:
             raise DesignError(f"{where}: device {device!r} is not in kit {kit_name}")
         if info["polarity"] != polarity:
-            raise DesignError(f"{where}: {device} is not a {polarity}-channel device")
+            raise DesignError(f"{where}: {device} is not of channel type {polarity}")
         w = _number(section, "w", where)
         l = _number(section, "l", where)
         units = _number(section, "units", where)

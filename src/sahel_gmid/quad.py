@@ -1,5 +1,6 @@
 """Netlists and layouts of the CFIA port arrays."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -101,7 +102,7 @@ def write_layouts(design_path, layout_dir):
         with log.open("w") as handle:
             result = subprocess.run(
                 [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
-                cwd=layout_dir, env={**_environment(), **environment},
+                cwd=layout_dir, env={**os.environ, **environment},
                 stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, timeout=600,
             )
         text = log.read_text()
@@ -113,8 +114,3 @@ def write_layouts(design_path, layout_dir):
                 print(f"  {line}")
         written += views
     return written
-
-
-def _environment():
-    import os
-    return dict(os.environ)

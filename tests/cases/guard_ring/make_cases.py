@@ -184,7 +184,10 @@ CASES = {
 
 
 def main(argv):
-    folder = argv[0] if argv else os.path.dirname(os.path.abspath(__file__))
+    if len(argv) != 1:
+        print("usage: make_cases.py FOLDER", file=sys.stderr)
+        return 2
+    folder = argv[0]
     os.makedirs(folder, exist_ok=True)
 
     # Write each case

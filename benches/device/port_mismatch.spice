@@ -1,0 +1,25 @@
+* Two complementary ports with kit mismatch
+.option seed={seed}
+.option reltol=1e-6
+.lib {library} {section}
+.temp {temperature}
+
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm_mid}
+
+{circuit}
+
+.control
+set num_threads=1
+save {saves}
+
+* Sweep the common mode of all four gates
+dc vcm {vcm_start} {vcm_stop} {vcm_step}
+
+* Write one column a vector
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {saves}
+.endc
+
+.end

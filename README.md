@@ -10,6 +10,7 @@ The design that proves the tool is a fully differential indirect current-feedbac
 |---|---|
 | cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, with hand sizes, a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
 | guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
+| hand-sizing study | `benches/device/hand_sizing.py`, the single-device, pair and mismatch ngspice runs behind the hand sizes, described in `doc/hand_sizing.md` |
 | everything else | listed in `signoff/pending`, a row for each part, row or fault that isn't built or met yet |
 
 ## Set-up
@@ -60,5 +61,6 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand 
 | layout/sky130/ | Magic Tcl |
 | rules/ | the project's own KLayout checks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, CI times and notes |
+| benches/device/ | the hand-sizing study and its ngspice decks |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

@@ -1,12 +1,10 @@
 # Guard-ring rule test cases
 
-The `*.gds` files in this folder are written by `make_cases.py` with klayout.db
-and committed with it. Regenerate them rather than editing them.
+`make_cases.py` draws the GDS cases of the guard-ring tests with klayout.db. The project commits no GDS, so the tests run the generator once a session into `build/tests/guard_ring` and read the cases from there. To look at the cases yourself, write them to a folder of your choice.
 
-    python3 tests/cases/guard_ring/make_cases.py
+    python3 tests/cases/guard_ring/make_cases.py /tmp/guard_ring_cases
 
-The guard-ring tests run the generator again and compare its shapes with the
-committed files, then run `rules/guard_ring.py` on each case.
+A second test runs the generator again and checks that it draws the same shapes.
 
 | file | cell(s) | what it is | expected |
 | --- | --- | --- | --- |
