@@ -39,7 +39,7 @@ Findings of the first review
      - OCM - ICM of -0.55 V at ICM = 1.0 V and +0.42 V at 2.0 V with a 4-element output averager and a 2-element input averager, with both ports fully steered.
      - high
      - The plan made both averagers identical. Second-review case 1 shows that the output-averager reset still breaks the cancellation, so cfia_cmfb senses the error with complementary pairs and has no averagers (``doc/blocks.md``).
-     - Operating-point bench of OCM - ICM at ICM of 0.3 V, VDD/2 and VDD - 0.3 V at every corner and with gmin at 1e-15, on the pair detector. Not yet run (``sahel:bench:cm_detector``).
+     - Operating-point bench of OCM - ICM at ICM of 0.3 V, VDD/2 and VDD - 0.3 V at every corner and with gmin at 1e-15, on the pair detector. Not yet run (``sahel:bench:averagers``).
    * - 5
      - The noise budget did not close at ff and 85 C.
      - The network gave 16.6 nV/rtHz with low passives and tc1, the folded-cascode sources 11.4 nV/rtHz, 25.3 nV/rtHz in all against 25.
@@ -97,7 +97,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - After a minute in power-down at an input common mode of 0.3 V, the input sense node keeps a shift of up to 0.55 V while the reset ties the output sense node to the outputs, so OCM - ICM takes the whole shift at release and decays over seconds. The plan's release bench runs at VDD/2 only. Holds for the plan by reading its figures, not simulated, because cfia_cmfb is not built.
      - high
      - cfia_cmfb forms the error from two matched complementary pairs, INP against FBP and INN against FBN, with their currents added, and has no averagers and no reset.
-     - The release bench at ICM of 0.3 V, VDD/2 and VDD - 0.3 V after a minute in power-down, and the operating-point bench of the detector. Not yet run (``sahel:bench:pd_release``, ``sahel:bench:cm_detector``).
+     - The release bench at ICM of 0.3 V, VDD/2 and VDD - 0.3 V after a minute in power-down, and the operating-point bench of the detector. Not yet run (``sahel:bench:pd_release``, ``sahel:bench:averagers``).
    * - 2
      - The NMOS to PMOS handover sits inside the common-mode window at ss_cold.
      - With the hand sizes and plain 50 uA pairs at ss_cold, the PMOS pair turns off between 1.5 V and 1.9 V, and the NMOS share moves by 0.35 per volt at VDD/2 and by up to 1.09 per volt at 1.78 V (run pair_ss_cold). Forty mismatch samples of both ports give a least CMRR of 54.7 dB at VDD/2, and 17 of 40 reach 70 dB (runs mismatch_ss_cold_seed1 to 40). The review's description of the split holds at the upper end of the window. At 1.1 V both pairs still conduct with these sizes.
