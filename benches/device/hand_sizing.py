@@ -34,6 +34,7 @@ NMOS_SIZES = [(128.0, 2.0), (64.0, 4.0), (96.0, 2.5), (44.0, 6.0)]
 # Add larger NMOS sizes, because every listed one misses the one-pair case at ff and 85 C
 NMOS_ADDED_SIZES = [(320.0, 2.0), (448.0, 1.5), (384.0, 2.0), (512.0, 2.0)]
 PMOS_SIZES = [(64.0, 2.0), (128.0, 2.0), (48.0, 4.0), (96.0, 2.0)]
+ARRAY_UNITS = 4
 UNIT_FINGERS = (2, 4)
 CURRENTS = (25e-6, 50e-6)
 STUDY_VDS = 1.0
@@ -55,6 +56,7 @@ MISMATCH_CORNER = "ss_cold"
 MISMATCH_SAMPLES = 40
 MISMATCH_STEP = 0.05
 SECANT_HALF_WIDTH = 0.05
+CMRR_ROW = 70.0
 
 OP_KEYS = ("id", "vgs", "vth", "vdsat", "gm", "gds", "cgg", "vn1k", "vn10k", "vn100k")
 
@@ -156,8 +158,8 @@ def split_run(library, name, model, sizes, gate_voltages, corner="tt27"):
         circuits.append(f"vg{index} g{index} 0 {fmt(sign * vgs)}")
         forms = [("whole_nf1", 1, 1)]
         for fingers in UNIT_FINGERS:
-            forms.append((f"whole_nf{4 * fingers}", 1, 4 * fingers))
-            forms.append((f"units_nf{fingers}", 4, fingers))
+            forms.append((f"whole_nf{ARRAY_UNITS * fingers}", 1, ARRAY_UNITS * fingers))
+            forms.append((f"units_nf{fingers}", ARRAY_UNITS, fingers))
         for label, units, fingers in forms:
             node = f"d{index}_{label}"
             circuits.append(f"vd{index}_{label} {node} 0 {fmt(sign * STUDY_VDS)}")
@@ -214,6 +216,11 @@ def pair_run(library, name, corner, nmos_size, pmos_size, native_size):
     header = ("v-sweep",) + tuple(saves.split())
     return Run(name, "pair_sweep.spice", text, table="pair_sweep.txt", rows=rows,
                header=header, meta=meta)
+
+
+def cmrr_db(offset_slope):
+    """CMRR from the slope of the input offset against common mode"""
+    return 20 * math.log10(1 / offset_slope) if offset_slope > 0 else float("inf")
 
 
 # Port mismatch bench
@@ -317,13 +324,10 @@ def mismatch_figures(table, vdd, units):
               if abs(vcm[index] - middle) <= STEERING_WINDOW + 1e-9]
     slopes = [abs(secant(index)) for index in inside]
     worst = int(np.argmax(slopes))
-
-    def cmrr(slope):
-        return 20 * math.log10(1 / slope) if slope > 0 else float("inf")
-
-    return dict(offset_middle=offset[centre], slope_middle=abs(secant(centre)),
+    slope_middle = abs(secant(centre))
+    return dict(offset_middle=offset[centre], slope_middle=slope_middle,
                 slope_window=slopes[worst], worst_vcm=vcm[inside[worst]],
-                cmrr_middle=cmrr(abs(secant(centre))), cmrr_window=cmrr(slopes[worst]))
+                cmrr_middle=cmrr_db(slope_middle), cmrr_window=cmrr_db(slopes[worst]))
 
 
 # Read one run folder
@@ -526,8 +530,7 @@ def pair_figures(table, vdd, offset_sigma):
         sum_ratio=total[window].max() / total[window].min(),
     )
     for label, value in (("cmrr_middle", slope_middle), ("cmrr_window", slope_window)):
-        figures[label] = (20 * math.log10(1 / (value * offset_sigma))
-                          if value > 0 else float("inf"))
+        figures[label] = cmrr_db(value * offset_sigma)
     return figures
 
 
@@ -613,7 +616,7 @@ def split_rows(results, names):
             current = values[f"{key} id"]
             error = current / wholes[(width, length)] - 1.0
             shape, fingers = label.split("_nf")
-            form = (f"4 units of {fmt(width / 4)}, nf={fingers}" if shape == "units"
+            form = (f"{ARRAY_UNITS} units of {fmt(width / ARRAY_UNITS)}, nf={fingers}" if shape == "units"
                     else f"whole, nf={fingers}")
             rows.append([name, f"{fmt(width)}/{fmt(length)}", form,
                          f"{current * 1e6:.2f}", f"{error * 100:+.2f}",
@@ -680,7 +683,7 @@ def mismatch_lines(sample_figures, pair, handover_sigma):
     worst_window = min(seeds, key=lambda seed: sample_figures[seed]["cmrr_window"])
     estimate = pair["slope_middle"] * handover_sigma
     rms_slope = math.sqrt(np.mean(slopes ** 2))
-    passing = sum(figure["cmrr_middle"] >= 70 for figure in figures)
+    passing = sum(figure["cmrr_middle"] >= CMRR_ROW for figure in figures)
     lines = [f"Seeds {seeds[0]} to {seeds[-1]}, one run folder each. The offset is "
              "V(INP) - V(FBP) less V(INN) - V(FBN) at which both ports balance. Each CMRR "
              f"takes a secant of the offset over +- {fmt(SECANT_HALF_WIDTH)} V of common "
@@ -701,7 +704,7 @@ def mismatch_lines(sample_figures, pair, handover_sigma):
               f"{sample_figures[worst_middle]['cmrr_middle']:.1f} |",
               f"| worst CMRR in the window (dB), seed {worst_window} | "
               f"{sample_figures[worst_window]['cmrr_window']:.1f} |",
-              f"| samples at or above 70 dB at VDD/2 | {passing} of {len(seeds)} |", ""]
+              f"| samples at or above {fmt(CMRR_ROW)} dB at VDD/2 | {passing} of {len(seeds)} |", ""]
     return lines
 
 
@@ -767,8 +770,8 @@ def main():
     n_split, p_split = results["split_nmos_tt27"], results["split_pmos_tt27"]
     n_fingers, _ = choose_fingers(n_split[1], n_split[0].meta["variants"], n_size)
     p_fingers, _ = choose_fingers(p_split[1], p_split[0].meta["variants"], p_size)
-    print(f"chosen NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as 4 units of nf={n_fingers}, "
-          f"PMOS {fmt(p_size[0])}/{fmt(p_size[1])} as 4 units of nf={p_fingers}", flush=True)
+    print(f"chosen NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as {ARRAY_UNITS} units of nf={n_fingers}, "
+          f"PMOS {fmt(p_size[0])}/{fmt(p_size[1])} as {ARRAY_UNITS} units of nf={p_fingers}", flush=True)
 
     # Run the array form, the native device and the pair sweeps
     print("stage 3: array form, native device and pair sweeps", flush=True)
@@ -777,16 +780,16 @@ def main():
     final_runs = []
     for model, size, fingers in ((NMOS, n_size, n_fingers), (PMOS, p_size, p_fingers)):
         for corner in ("tt27", "ff85"):
-            name = run_name(model, *size, corner, 4, fingers)
+            name = run_name(model, *size, corner, ARRAY_UNITS, fingers)
             array_names[(model, corner)] = name
-            final_runs.append(device_run(library, name, model, *size, corner, 4, fingers))
-    native_names = [run_name(NATIVE, *native_size, corner, 4, n_fingers) for corner in CORNERS]
+            final_runs.append(device_run(library, name, model, *size, corner, ARRAY_UNITS, fingers))
+    native_names = [run_name(NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers) for corner in CORNERS]
     for name, corner in zip(native_names, CORNERS):
-        final_runs.append(device_run(library, name, NATIVE, *native_size, corner, 4, n_fingers))
+        final_runs.append(device_run(library, name, NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers))
     for corner in CORNERS:
         final_runs.append(pair_run(library, f"pair_{corner}", corner,
-                                   (*n_size, 4 * n_fingers), (*p_size, 4 * p_fingers),
-                                   (*native_size, 4 * n_fingers)))
+                                   (*n_size, ARRAY_UNITS * n_fingers), (*p_size, ARRAY_UNITS * p_fingers),
+                                   (*native_size, ARRAY_UNITS * n_fingers)))
     results.update(run_all(final_runs, run_root, spinit, workers))
     arrays = {}
     for (model, corner), name in array_names.items():
@@ -812,8 +815,8 @@ def main():
     # Sample the kit mismatch of both ports
     print(f"stage 4: {MISMATCH_SAMPLES} mismatch samples of both ports at {MISMATCH_CORNER}",
           flush=True)
-    mismatch_runs = [port_mismatch_run(library, seed, (*n_size, 4, n_fingers),
-                                       (*p_size, 4, p_fingers))
+    mismatch_runs = [port_mismatch_run(library, seed, (*n_size, ARRAY_UNITS, n_fingers),
+                                       (*p_size, ARRAY_UNITS, p_fingers))
                      for seed in range(1, MISMATCH_SAMPLES + 1)]
     samples = run_all(mismatch_runs, run_root, spinit, workers)
     sample_figures = {}
@@ -856,10 +859,10 @@ def main():
 
     verdict = "meets" if meets else "misses"
     lines += ["## Recommended sizes", "",
-              f"NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as 4 units of "
-              f"{fmt(n_size[0] / 4)}/{fmt(n_size[1])} with nf={n_fingers}, and PMOS "
-              f"{fmt(p_size[0])}/{fmt(p_size[1])} as 4 units of "
-              f"{fmt(p_size[0] / 4)}/{fmt(p_size[1])} with nf={p_fingers}. "
+              f"NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as {ARRAY_UNITS} units of "
+              f"{fmt(n_size[0] / ARRAY_UNITS)}/{fmt(n_size[1])} with nf={n_fingers}, and PMOS "
+              f"{fmt(p_size[0])}/{fmt(p_size[1])} as {ARRAY_UNITS} units of "
+              f"{fmt(p_size[0] / ARRAY_UNITS)}/{fmt(p_size[1])} with nf={p_fingers}. "
               f"Whole devices give {noise[2] * 1e9:.2f} nV/rtHz with both pairs on at ff "
               f"and 85 C, which {verdict} 15 nV/rtHz, and {noise[0] * 1e9:.2f} nV/rtHz with "
               f"the NMOS pairs alone. The array form gives "
