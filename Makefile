@@ -7,9 +7,9 @@ PY := $(VENV)/bin/python
 LAYOUT := build/layout/$(KIT)
 SAHEL := $(PY) -m sahel_gmid.cli
 
-.PHONY: design venv netlist layout guard-ring test signoff clean
+.PHONY: design venv lut netlist layout guard-ring test signoff clean
 
-design: venv netlist layout
+design: venv lut netlist layout
 
 # Make the virtual environment
 
@@ -21,6 +21,15 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# Build the lookup tables of both kits on their default grids. CI sets
+# LUT_GRIDS to a file name with {kit} in it, to build smaller tables.
+LUT_GRIDS ?=
+lut_grid = $(if $(LUT_GRIDS),--grid $(subst {kit},$(1),$(LUT_GRIDS)))
+
+lut: venv
+	$(SAHEL) lut --kit sky130 $(call lut_grid,sky130)
+	$(SAHEL) lut --kit sg13g2 $(call lut_grid,sg13g2)
 
 netlist: venv
 	$(SAHEL) quad --kit $(KIT)

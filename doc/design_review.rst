@@ -63,7 +63,7 @@ Findings of the first review
      - The kit's .spiceinit opens the OSDI models under $PDK_ROOT/$PDK, and a one-device deck exits 1.
      - medium
      - The kit description sets PDK and PDK_ROOT for every run.
-     - A one-point SG13G2 sweep with PDK=sky130A and with PDK unset, and a missing OSDI file that must fail and name the run folder. Not yet run (``sahel:lut:sg13g2``).
+     - A one-batch SG13G2 table build with PDK=sky130A and with PDK unset, and a run whose PSP103 OSDI file is gone, which fails naming its run folder and writes no table (``tests/test_lut_runs.py``). A kit whose OSDI file is missing fails before any run and names the file (``tests/test_lut.py``).
    * - 9
      - CI runs past 60 minutes.
      - Both configurations and the layout faults came to about 65 minutes on 2 cores.
@@ -75,7 +75,7 @@ Findings of the first review
      - An on nfet_g5v0d10v5 at VDS = 0 gives nan or negative thermal noise.
      - medium
      - Every power-down device is a clamp that is off in normal operation. A series switch that carries a bias current, as in second-review case 3, is not at VDS = 0 with no current and stays allowed.
-     - The noise bench fails on nan, with a test on a deliberate on-switch deck. Not yet run (``sahel:bench:noise``).
+     - The noise bench fails on nan, with a test on a deliberate on-switch deck. Not yet run (``sahel:bench:noise``). The lookup tables meet the same model fault in deep triode, keep NaN there and refuse a noise lookup near it (``doc/lut.md``).
 
 Cases of the second review
 --------------------------

@@ -10,6 +10,7 @@ The design that proves the tool is a fully differential indirect current-feedbac
 |---|---|
 | cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, with hand sizes, a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
 | guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
+| lookup tables | `sahel lut`, gm/ID tables of the four MOS devices of both kits at every corner and temperature of the specification, held to direct ngspice runs, described in `doc/lut.md` |
 | hand-sizing study | `benches/device/hand_sizing.py`, the single-device, pair and mismatch ngspice runs behind the hand sizes, described in `doc/hand_sizing.md` |
 | everything else | listed in `signoff/pending`, a row for each part, row or fault that isn't built or met yet |
 
@@ -18,11 +19,11 @@ The design that proves the tool is a fully differential indirect current-feedbac
 You need the tool machine's kits and programs on PATH: Magic, Netgen, ngspice, KLayout, Python 3.11 and the PDKs under `$PDK_ROOT` (`/opt/pdk` by default). Two commands then do all the set-up on a fresh machine.
 
 ```
-make design   # venv, port-array netlists and layouts
+make design   # venv, lookup tables, port-array netlists and layouts
 make test     # the test suite (pytest)
 ```
 
-`make design` writes the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). `make guard-ring` runs the guard-ring rule on the built layouts.
+`make design` writes the lookup tables to `build/lut/sky130` and `build/lut/sg13g2`, the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). The tables take about a minute a kit on eight cores and 600 MB a kit. `make guard-ring` runs the guard-ring rule on the built layouts.
 
 ## Sign-off
 
@@ -54,7 +55,7 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand 
 | path | contents |
 |---|---|
 | src/sahel_gmid/ | the Python package and the `sahel` command |
-| kits/ | kit descriptions |
+| kits/ | kit descriptions: devices, model library and corner sections, init and OSDI files, how ngspice names each model value, and the default lookup-table grid |
 | design/ | committed design points |
 | templates/ | Jinja2 SPICE templates |
 | netlist/ | generated netlists, committed, each naming its generator |
@@ -62,5 +63,6 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand 
 | rules/ | the project's own KLayout checks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/device/ | the hand-sizing study and its ngspice decks |
-| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note and the CI times (`ci.md`) |
+| bench/ | the lookup-table speed benchmark |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

@@ -1,0 +1,20 @@
+# Performance
+
+## Lookup-table build
+
+`bench/lut_speed.py` builds the default tables of both kits and then runs one operating point a process, one process at a time, a dozen times a kit. It prints the whole build time, the points a worker covers in a second in the batched build, the same for one point a process, and their ratio. It is a benchmark, not a timed test, and CI does not run it.
+
+```
+python3 bench/lut_speed.py
+```
+
+A point is one bias of one unit at one length, with all ten quantities of the table. The batched figure divides the fine-grid points by the summed wall time of the batches, which also covers the noise grid, the raw-file reading and the checks of each run. The single-point run only writes and reads one operating point, so the ratio understates the gain.
+
+The figures below come from one run of that command on the tool machine on 23 December 2026: an AMD EPYC with 8 cores, 8 workers, Python 3.11.7 and ngspice-45.
+
+| kit | points | whole build (s) | batched points a second a worker | single points a second | ratio |
+|---|---|---|---|---|---|
+| sky130 | 14743080 | 64.9 | 31128 | 0.22 | 141285 |
+| sg13g2 | 16043940 | 61.6 | 35396 | 17.52 | 2020 |
+
+SKY130's ratio is large because its combined model library takes about 4.5 s to load, which a single-point run spends on every point. SG13G2 loads its OSDI models in well under a second.
