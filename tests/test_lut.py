@@ -231,28 +231,28 @@ def test_a_table_without_an_array_fails(tmp_path):
         lut.Table(tmp_path / "short.npz")
 
 
-def test_a_table_whose_header_disagrees_with_its_arrays_fails(tmp_path):
+def shorten_vds(header):
+    header["grid"]["vds"] = header["grid"]["vds"][:-1]
+
+
+def drop_finger_width(header):
+    del header["finger_width"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (shorten_vds, "do not match the grid"),
+    (drop_finger_width, "header without 'finger_width'"),
+])
+def test_a_table_with_a_bent_header_fails(tmp_path, edit, message):
     table = write_synthetic(tmp_path / "synthetic.npz")
     with np.load(table.path) as data:
         kept = {name: data[name] for name in data.files}
     header = json.loads(kept["header"].tobytes().decode())
-    header["grid"]["vds"] = header["grid"]["vds"][:-1]
+    edit(header)
     kept["header"] = np.frombuffer(json.dumps(header).encode(), dtype=np.uint8)
     np.savez(tmp_path / "bent.npz", **kept)
-    with pytest.raises(lut.TableError, match="do not match the grid"):
+    with pytest.raises(lut.TableError, match=message):
         lut.Table(tmp_path / "bent.npz")
-
-
-def test_a_table_whose_header_lacks_a_key_fails(tmp_path):
-    table = write_synthetic(tmp_path / "synthetic.npz")
-    with np.load(table.path) as data:
-        kept = {name: data[name] for name in data.files}
-    header = json.loads(kept["header"].tobytes().decode())
-    del header["finger_width"]
-    kept["header"] = np.frombuffer(json.dumps(header).encode(), dtype=np.uint8)
-    np.savez(tmp_path / "short.npz", **kept)
-    with pytest.raises(lut.TableError, match="header without 'finger_width'"):
-        lut.Table(tmp_path / "short.npz")
 
 
 def test_an_empty_table_folder_fails(tmp_path):

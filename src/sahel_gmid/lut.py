@@ -431,7 +431,8 @@ def build(kit, grid, out, workers=None, command=None, runs=None, progress=say):
     workers = workers or workers_default()
     command = command or "sahel " + " ".join(sys.argv[1:])
     points = sum(grid.points(batch.device) for batch in batches)
-    progress(f"lut {kit.name}: {len(batches)} batches, {points} points, {workers} workers")
+    progress(f"lut {kit.name}: {len(batches)} {'batch' if len(batches) == 1 else 'batches'}, "
+             f"{points} points, {workers} workers")
 
     started = time.monotonic()
     results = []
@@ -577,6 +578,8 @@ class Table:
         kelvin = self.temperature + 273.15
         thermal = gamma * 4 * BOLTZMANN * kelvin * (values["gm"] + values["gds"])
         low, high = (_interpolate(array, weights) for array in self.flicker_gate)
+        if not (low > 0 and high > 0):
+            raise TableError(f"{self.path.name}: no flicker noise near VGS = {vgs:g} V, VDS = {vds:g} V")
         exponent = math.log(low / high) / math.log(NOISE_FREQUENCIES[1] / NOISE_FREQUENCIES[0])
         flicker = values["gm"] ** 2 * low * (frequency / NOISE_FREQUENCIES[0]) ** -exponent
         return {"thermal": thermal, "flicker": flicker, "total": thermal + flicker,
