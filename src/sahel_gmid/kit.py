@@ -122,8 +122,10 @@ def load(name):
         bins = info.get("length_bins", [])
         if not isinstance(bins, list) or not all(isinstance(b, (int, float)) for b in bins) or bins != sorted(bins):
             raise DesignError(f"{path}: length_bins of {device} must be an ascending list of lengths")
-        devices[device] = Device(device, polarity, float(info["min_l"]), float(info["min_w"]),
-                                 tuple(float(b) for b in bins))
+        sizes = [info.get(key) for key in ("min_l", "min_w")]
+        if not all(isinstance(size, (int, float)) and not isinstance(size, bool) and size > 0 for size in sizes):
+            raise DesignError(f"{path}: device {device} needs a positive min_l and min_w")
+        devices[device] = Device(device, polarity, float(sizes[0]), float(sizes[1]), tuple(float(b) for b in bins))
 
     recipes = {}
     table = _table(spice, "quantities", path)
@@ -133,8 +135,11 @@ def load(name):
             raise DesignError(f"{path}: [spice.quantities] needs '{quantity}' as a list of model values")
         recipes[quantity] = tuple(terms)
 
+    supply = data.get("supply")
+    if not isinstance(supply, (int, float)) or isinstance(supply, bool) or not supply > 0:
+        raise DesignError(f"{path}: missing key 'supply'")
     return Kit(
-        name=name, pdk=data["pdk"], supply=float(data["supply"]), path=path, root=root,
+        name=name, pdk=data["pdk"], supply=float(supply), path=path, root=root,
         library=library, init=init, osdi=tuple(osdi),
         corners=dict(_table(data, "corners", path)), devices=devices,
         length_unit=spice.get("length_unit", ""), fingers_parameter=_text(spice, "fingers", path),

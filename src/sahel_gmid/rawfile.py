@@ -77,8 +77,8 @@ def _read_plot(blob, offset, filename):
     position = 0
     while position < len(header) and header[position] != "Variables:":
         line = header[position]
-        key, _, value = line.partition(":")
-        if key not in HEADER_KEYS or not _:
+        key, colon, value = line.partition(":")
+        if key not in HEADER_KEYS or not colon:
             raise RawError(f"{filename}: unparsed header line '{line}'")
         fields[key] = value.strip()
         position += 1
