@@ -89,9 +89,9 @@ def main(argv=None):
     print()
     print(f"Machine: {processor()}, {os.cpu_count()} cores, {arguments.workers} workers, "
           f"Python {platform.python_version()}, {ngspice.version()}")
-    script = Path(sys.argv[0]).resolve()
-    name = script.relative_to(ROOT) if script.is_relative_to(ROOT) else script
-    print(f"Command: python3 {' '.join([str(name)] + sys.argv[1:])}")
+    words = [Path(sys.executable), Path(sys.argv[0]).resolve()]
+    words = [str(word.relative_to(ROOT)) if word.is_relative_to(ROOT) else str(word) for word in words]
+    print(f"Command: {' '.join(words + sys.argv[1:])}")
     print()
     print("| kit | points | whole build (s) | batched points/s a core | single points/s a core | ratio |")
     print("|---|---|---|---|---|---|")

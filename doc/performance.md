@@ -5,7 +5,7 @@
 `bench/lut_speed.py` builds the default tables of both kits and then runs one operating point a process, one process at a time, a dozen times a kit. It prints the whole build time, the points a worker covers in a second in the batched build, the same for one point a process, and their ratio. It is a benchmark, not a timed test, and CI does not run it.
 
 ```
-python3 bench/lut_speed.py
+.venv/bin/python bench/lut_speed.py
 ```
 
 A point is one bias of one unit at one length, with all ten quantities of the table. The batched figure divides the fine-grid points by the summed wall time of the batches, which also covers the noise grid, the raw-file reading and the checks of each run. The single-point run only writes and reads one operating point, so the ratio understates the gain.
@@ -14,7 +14,7 @@ The figures below come from one run of that command on the tool machine on 23 De
 
 | kit | points | whole build (s) | batched points a second a worker | single points a second | ratio |
 |---|---|---|---|---|---|
-| sky130 | 14743080 | 64.9 | 31128 | 0.22 | 141285 |
-| sg13g2 | 16043940 | 61.6 | 35396 | 17.52 | 2020 |
+| sky130 | 15610320 | 69.9 | 30972 | 0.23 | 137243 |
+| sg13g2 | 16043940 | 64.1 | 34634 | 19.14 | 1809 |
 
-SKY130's ratio is large because its combined model library takes about 4.5 s to load, which a single-point run spends on every point. SG13G2 loads its OSDI models in well under a second.
+SKY130's ratio is large because its combined model library takes about 4 s to load, which a single-point run spends on every point. SG13G2 loads its OSDI models in well under a second.
