@@ -371,9 +371,13 @@ def test_a_missing_figure_fails(table, measured):
 
 # Kits
 
-def test_an_unknown_kit_fails():
+def test_an_unknown_kit_fails_and_writes_nothing(tmp_path, capsys):
+    from sahel_gmid.cli import main
     with pytest.raises(DesignError, match="unknown kit 'nokit'.*known kits: sg13g2, sky130"):
         kits.load("nokit")
+    assert main(["lut", "--kit", "nokit", "--out", str(tmp_path / "tables")]) == 1
+    assert "kits/nokit.toml" in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()
 
 
 @pytest.mark.parametrize("name, pdk, missing, message", [
