@@ -46,6 +46,7 @@ class Kit:
     separator: str
     flicker: str
     recipes: dict
+    noise_op: dict
     data: dict
 
     def environment(self):
@@ -135,6 +136,10 @@ def load(name):
             raise DesignError(f"{path}: [spice.quantities] needs '{quantity}' as a list of model values")
         recipes[quantity] = tuple(terms)
 
+    noise_op = spice.get("noise_op", {})
+    if not isinstance(noise_op, dict) or not all(isinstance(name, str) for name in noise_op.values()):
+        raise DesignError(f"{path}: [spice.noise_op] must name model values")
+
     supply = data.get("supply")
     if not isinstance(supply, (int, float)) or isinstance(supply, bool) or not supply > 0:
         raise DesignError(f"{path}: missing key 'supply'")
@@ -145,7 +150,7 @@ def load(name):
         length_unit=spice.get("length_unit", ""), fingers_parameter=_text(spice, "fingers", path),
         op_vector=_text(spice, "op_vector", path), noise_vector=_text(spice, "noise_vector", path),
         separator=_text(spice, "generator_separator", path), flicker=_text(spice, "flicker_generator", path),
-        recipes=recipes, data=data,
+        recipes=recipes, noise_op=dict(noise_op), data=data,
     )
 
 

@@ -72,7 +72,7 @@ def direct_deck(kit, device, corner, temperature, points):
     """One deck that runs each point as its own device: operating point, AC currents and .noise."""
     info = kit.device(device)
     sign = info.sign
-    names = sorted(set(op_names(kit)) | set(kit.data["spice"].get("noise_op", {}).values()))
+    names = sorted(set(op_names(kit)) | set(kit.noise_op.values()))
     lines = [f"* sahel lut check: {device} at {corner}, {temperature:g} C",
              f".lib {kit.library} {kit.section(corner)}",
              f".temp {temperature:g}", ""]
@@ -130,7 +130,6 @@ def simulate(kit, device, corner, temperature, points, folder):
     status = ngspice.run_deck(kit, folder, "check.spice",
                               direct_deck(kit, device, corner, temperature, points))
     echoed = ngspice.read_log(folder, status)
-    noise_op = kit.data["spice"].get("noise_op", {})
     results = []
     try:
         op = rawfile.read(folder / "op.raw")
@@ -144,7 +143,7 @@ def simulate(kit, device, corner, temperature, points, folder):
                 units = range(point.units) if quantity in UNIT_SCALED else range(1)
                 values[quantity] = sum(float(model_quantity(kit, op[0], f"x{k}_{unit}", device, quantity)[0])
                                        for unit in units)
-            for quantity, name in noise_op.items():
+            for quantity, name in kit.noise_op.items():
                 values[f"op_{quantity}"] = sum(float(op[0].vector(kit.op(f"x{k}_{unit}", device, name))[0])
                                                for unit in range(point.units))
             for name in AC_LIMITS:
