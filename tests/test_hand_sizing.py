@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sahel_gmid.design import ROOT
+from sahel_gmid import kit as kits
+from sahel_gmid.design import ROOT, DesignError
 
 SPEC = importlib.util.spec_from_file_location("hand_sizing", ROOT / "benches" / "device" / "hand_sizing.py")
 hand_sizing = importlib.util.module_from_spec(SPEC)
@@ -226,29 +227,32 @@ def kit_tree(tmp_path, fets, globals_text):
     models.mkdir(parents=True)
     (models / "models_fet.spice").write_text(fets)
     (models / "models_global.spice").write_text(globals_text)
-    return tmp_path / "libs.tech" / "combined" / "sky130.lib.spice"
+    return models / "models_fet.spice", models / "models_global.spice"
 
 
 FET = (".subckt  sky130_fd_pr__nfet_g5v0d10v5 d g s b\n"
-       "+ vth0 = {0.5 + sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5*mismatch_factor}\n"
+       "+ delvto = {0.01 + sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5*mismatch_factor*MC_MM_SWITCH"
+       "*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}\n"
        ".model nmos\n")
+GLOBALS = ".param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 0.0082\n"
 
 
 def test_mismatch_coefficient_is_read(tmp_path):
-    library = kit_tree(tmp_path, FET, ".param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 0.0082\n")
-    parameter, value = hand_sizing.mismatch_coefficient(library, hand_sizing.NMOS)
+    parameter, value = kits.vt_coefficient(*kit_tree(tmp_path, FET, GLOBALS), hand_sizing.NMOS)
     assert parameter == "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"
     assert value == pytest.approx(0.0082)
 
 
-@pytest.mark.parametrize("fets, globals_text", [
-    (FET, ".param other = 1\n"),
-    (FET.replace("sw_mm_vth0", "sw_vth0"), ".param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 0.0082\n"),
-    ("", ".param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 0.0082\n"),
+@pytest.mark.parametrize("fets, globals_text, message", [
+    (FET, ".param other = 1\n", "no value of sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"),
+    (FET.replace("delvto", "* delvto"), GLOBALS, "has no VT mismatch term"),
+    (FET.replace("/sqrt(l*w*mult)", ""), GLOBALS, "has no VT mismatch term"),
+    ("", GLOBALS, "no subcircuit sky130_fd_pr__nfet_g5v0d10v5"),
 ])
-def test_missing_mismatch_coefficient_gives_none(tmp_path, fets, globals_text):
-    library = kit_tree(tmp_path, fets, globals_text)
-    assert hand_sizing.mismatch_coefficient(library, hand_sizing.NMOS)[1] is None
+def test_missing_mismatch_coefficient_fails(tmp_path, fets, globals_text, message):
+    with pytest.raises(DesignError, match=message) as error:
+        kits.vt_coefficient(*kit_tree(tmp_path, fets, globals_text), hand_sizing.NMOS)
+    print(error.value)
 
 
 # Port mismatch samples

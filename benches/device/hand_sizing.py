@@ -16,6 +16,12 @@ import numpy as np
 
 BENCH_DIR = Path(__file__).resolve().parent
 REPO_ROOT = BENCH_DIR.parents[1]
+
+# Import the package from this checkout, since the study also runs outside the venv
+sys.path.insert(0, str(REPO_ROOT / "src"))
+from sahel_gmid import kit as kits  # noqa: E402
+from sahel_gmid.design import DesignError  # noqa: E402
+
 RESULTS_FILE = REPO_ROOT / "build" / "hand_sizing" / "results.md"
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -534,24 +540,6 @@ def pair_figures(table, vdd, offset_sigma):
     return figures
 
 
-def mismatch_coefficient(library, model):
-    """Read the Pelgrom VT coefficient of a device from the kit model text"""
-    models = library.parent / "continuous"
-    fets = (models / "models_fet.spice").read_text()
-    start = fets.find(f".subckt  {model} ")
-    if start < 0:
-        return None, None
-    end = fets.find(".model", start)
-    block = fets[start:end if end > 0 else len(fets)]
-    match = re.search(r"(sw_mm_vth0_\w+)\*mismatch_factor", block)
-    if not match:
-        return None, None
-    parameter = match.group(1)
-    globals_text = (models / "models_global.spice").read_text()
-    value = re.search(rf"{parameter}\s*=\s*([0-9.eE+-]+)", globals_text)
-    return parameter, float(value.group(1)) if value else None
-
-
 # Report
 
 def table_lines(header, rows):
@@ -802,11 +790,13 @@ def main():
     areas = {NMOS: n_size[0] * n_size[1], PMOS: p_size[0] * p_size[1],
              NATIVE: native_size[0] * native_size[1]}
     coefficients, sigmas = {}, {}
-    for model in (NMOS, PMOS, NATIVE):
-        parameter, value = mismatch_coefficient(library, model)
-        if value is None:
-            sys.exit(f"FAILED no VT mismatch coefficient for {model} in the kit model text")
-        coefficients[model] = (parameter, value)
+    try:
+        kit = kits.load("sky130")
+        for model in (NMOS, PMOS, NATIVE):
+            coefficients[model] = kit.vt_coefficient(model)
+    except DesignError as error:
+        sys.exit(f"FAILED {error}")
+    for model, (_, value) in coefficients.items():
         sigmas[model] = math.sqrt(2) * value / math.sqrt(areas[model])
 
     # Refer the NMOS less PMOS offset of both ports to the input
