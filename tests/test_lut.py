@@ -55,6 +55,7 @@ def write_synthetic(path, leakage=0.0, thermal_nan=False):
         "id": current, "gm": gm, "gds": 0.05 * current / (1 + 0.05 * mesh[2]), "gmb": 0.2 * gm,
         "vth": 0.6 + 0.4 * (np.sqrt(0.8 + mesh[3]) - math.sqrt(0.8)), "vdsat": 0.1 + 0 * mesh[0],
         "cgg": 2e-15 * mesh[0], "cgs": 1.4e-15 * mesh[0], "cgd": 0.3e-15 + 0 * mesh[0], "cdd": 0.5e-15 + 0 * mesh[0],
+        "cdg": 0.6e-15 * mesh[0],
     }
     noise_grids = [np.array(NOISE_AXES[name]) for name in ("l", "vgs", "vds", "vsb")]
     noise_mesh = np.meshgrid(*noise_grids, indexing="ij")

@@ -9,7 +9,7 @@ import pytest
 from sahel_gmid import kit as kits
 from sahel_gmid import lut, ngspice, rawfile
 from sahel_gmid.design import ROOT
-from sahel_gmid.lutcheck import Point, check_tables, simulate
+from sahel_gmid.lutcheck import AC_LIMITS, DIRECT_LIMITS, Point, check_tables, simulate
 
 CASES = ROOT / "tests" / "cases" / "lut"
 BUILD = ROOT / "build" / "tests" / "lut"
@@ -51,7 +51,7 @@ def test_tables_hold_to_direct_runs(small):
     print(f"{kit.name}: {len(rows)} figures, closest to its limit {label} {worst.name} against the "
           f"{worst.against} {100 * worst.error:+.2f} %, limit {100 * worst.limit:g} %")
     assert not failed, "\n".join(failed)
-    assert len(rows) == len(grid.lengths) * 2 * len(grid.checks) * 16
+    assert len(rows) == len(grid.lengths) * 2 * len(grid.checks) * (len(DIRECT_LIMITS) + len(AC_LIMITS))
 
 
 def test_one_unit_is_the_table_width(small, tmp_path):

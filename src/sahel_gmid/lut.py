@@ -1,5 +1,6 @@
 """gm/ID lookup tables."""
 
+import bisect
 import hashlib
 import json
 import math
@@ -23,11 +24,14 @@ NOISE_FREQUENCIES = (1.0, 1e5)
 MAGNITUDES = ("id", "vth", "vdsat")
 NOISE_QUANTITIES = ("thermal", "flicker_1hz", "flicker_100khz")
 
-UNIT_SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
-FORMAT = 1
+UNIT_SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg")
+FORMAT = 2
 
 # Bisection steps when inverting gm/ID, far below a nanovolt on any grid step
 INVERSION_STEPS = 60
+
+# Bisection steps when inverting a current, below 1 nV on a 50 mV grid step
+CURRENT_STEPS = 26
 
 
 class TableError(DesignError):
@@ -509,12 +513,12 @@ class Table:
         try:
             with np.load(self.path, allow_pickle=False) as data:
                 self.header = json.loads(data["header"].tobytes().decode())
+                if not isinstance(self.header, dict) or self.header.get("format") != FORMAT:
+                    raise TableError(f"{self.path}: not a table of format {FORMAT}; build the tables again")
                 self.arrays = {name: data[name].astype(float) for name in QUANTITIES}
                 self.noise = {name: data[f"noise_{name}"].astype(float) for name in NOISE_QUANTITIES}
         except (KeyError, ValueError, OSError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a lookup table ({error})") from None
-        if not isinstance(self.header, dict) or self.header.get("format") != FORMAT:
-            raise TableError(f"{self.path}: not a table of format {FORMAT}")
         try:
             self.axes = {name: np.array(self.header["grid"][name]) for name in ("l", "vgs", "vds", "vsb")}
             self.noise_axes = {name: np.array(self.header["noise_grid"][name]) for name in ("l", "vgs", "vds", "vsb")}
@@ -532,6 +536,11 @@ class Table:
                 values.shape != noise_shape for values in self.noise.values()):
             raise TableError(f"{self.path}: arrays do not match the grid in the header")
         self._normalise_noise()
+
+        # Keep the logs of the quantities that are positive everywhere, to interpolate them in one contraction
+        self.positive = [name for name in QUANTITIES if np.all(self.arrays[name] > 0)]
+        self.signed = [name for name in QUANTITIES if name not in self.positive]
+        self.log_stack = np.stack([np.log(self.arrays[name]) for name in self.positive], axis=-1)
 
     def _normalise_noise(self):
         """Refer the noise grid to gm and gds of the fine grid at the same points, for smooth interpolation."""
@@ -559,7 +568,10 @@ class Table:
         """Every quantity of one unit at one bias point."""
         point = self._point(self.axes, l, vgs, vds, vsb)
         weights = _weights(self.axes, point, bins=self.bins)
-        values = {name: _interpolate(self.arrays[name], weights) for name in QUANTITIES}
+        block = self.log_stack[tuple(stencil for stencil, _ in weights)]
+        logs = np.einsum("ijklq,i,j,k,l->q", block, *(coefficients for _, coefficients in weights))
+        values = dict(zip(self.positive, np.exp(logs).tolist()))
+        values.update({name: float(_interpolate(self.arrays[name], weights)) for name in self.signed})
         values["gm_id"] = values["gm"] / values["id"]
         values["vgs"] = vgs
         return values
@@ -626,6 +638,45 @@ class Table:
                 high = middle
         return 0.5 * (low + high)
 
+    def current_at(self, l, vgs, vds, vsb):
+        """Drain current of one unit, without the other quantities."""
+        point = self._point(self.axes, l, vgs, vds, vsb)
+        return float(_interpolate(self.arrays["id"], _weights(self.axes, point, bins=self.bins)))
+
+    def vgs_for_current(self, l, current, vds, vsb):
+        """The VGS at which one unit carries a drain current.
+
+        The table's interpolation is a product of one stencil per axis in
+        log space, so ID along VGS at one L, VDS and VSB is the same cubic
+        through the column of ID at the grid's VGS values. Inverting that
+        column gives the VGS at which at() returns the current.
+        """
+        point = self._point(self.axes, l, self.axes["vgs"][0], vds, vsb)
+        column = _interpolate(self.arrays["id"], _weights(self.axes, point, skip="vgs", bins=self.bins))
+        above = np.nonzero(column >= current)[0]
+        if not current > 0 or above.size == 0 or above[0] == 0:
+            raise TableError(f"{self.path.name}: a unit current of {current:.4g} A is outside the table's "
+                             f"{column[0]:.3g} to {column[-1]:.3g} A at L = {l:g} um, VDS = {vds:g} V")
+        axis = _axis_list(self.axes["vgs"])
+        logs = np.log(column).tolist()
+        target = math.log(current)
+        low, high = axis[above[0] - 1], axis[above[0]]
+        for _ in range(CURRENT_STEPS):
+            middle = 0.5 * (low + high)
+            if _lagrange(axis, logs, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def current_surface(self, l, vsb):
+        """Drain current of one unit over the whole VGS and VDS grid at one L and VSB."""
+        rows = []
+        for vds in self.axes["vds"]:
+            point = self._point(self.axes, l, self.axes["vgs"][0], float(vds), vsb)
+            rows.append(_interpolate(self.arrays["id"], _weights(self.axes, point, skip="vgs", bins=self.bins)))
+        return self.axes["vgs"], self.axes["vds"], np.array(rows).T
+
     def size(self, l, vds, vsb, drain_current, gm_id=None, vgs=None, frequency=1e5):
         """The device that carries drain_current at one bias, as a number of units."""
         if (gm_id is None) == (vgs is None):
@@ -649,40 +700,65 @@ def _weights(axes, point, skip=None, bins=()):
         if name == skip:
             weights.append((slice(None), None))
             continue
-        axis = axes[name]
+        axis = _axis_list(axes[name])
         value = point[name]
-        first, last = 0, axis.size
+        first, last = 0, len(axis)
         if name == "l":
             lower = [edge for edge in bins if edge <= value + 1e-9]
             upper = [edge for edge in bins if edge > value + 1e-9]
             if lower and upper:
-                inside = np.nonzero((axis >= lower[-1] - 1e-9) & (axis <= upper[0] + 1e-9))[0]
-                first, last = int(inside[0]), int(inside[-1]) + 1
-            axis, value = np.log(axis), math.log(value)
+                inside = [k for k, length in enumerate(axis) if lower[-1] - 1e-9 <= length <= upper[0] + 1e-9]
+                first, last = inside[0], inside[-1] + 1
+            axis, value = [math.log(length) for length in axis], math.log(value)
         count = min(4, last - first)
-        upper_index = int(np.clip(np.searchsorted(axis, value), first + 1, last - 1))
-        start = int(np.clip(upper_index - count // 2, first, last - count))
+        upper_index = min(max(bisect.bisect_left(axis, value), first + 1), last - 1)
+        start = min(max(upper_index - count // 2, first), last - count)
         nodes = axis[start:start + count]
-        coefficients = np.ones(count)
+        coefficients = [1.0] * count
         for j in range(count):
             for m in range(count):
                 if m != j:
                     coefficients[j] *= (value - nodes[m]) / (nodes[j] - nodes[m])
-        weights.append((slice(start, start + count), coefficients))
+        weights.append((slice(start, start + count), np.array(coefficients)))
     return weights
+
+
+def _lagrange(axis, values, value):
+    """One axis of _weights: the cubic through the four grid values around a point."""
+    count = min(4, len(axis))
+    upper_index = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+    start = min(max(upper_index - count // 2, 0), len(axis) - count)
+    total = 0.0
+    for j in range(start, start + count):
+        weight = 1.0
+        for m in range(start, start + count):
+            if m != j:
+                weight *= (value - axis[m]) / (axis[j] - axis[m])
+        total += weight * values[j]
+    return total
+
+
+_AXIS_LISTS = {}
+
+
+def _axis_list(axis):
+    """The axis as a Python list, kept with the array so that a lookup bisects without numpy."""
+    key = id(axis)
+    cached = _AXIS_LISTS.get(key)
+    if cached is None or cached[0] is not axis:
+        cached = _AXIS_LISTS[key] = (axis, [float(value) for value in axis])
+    return cached[1]
 
 
 def _interpolate(array, weights):
     """Contract an array with per-axis weights, in log space wherever the stencil is positive."""
     block = array[tuple(stencil for stencil, _ in weights)]
-    positive = np.all(block > 0)
+    positive = bool(np.all(block > 0))
     values = np.log(block) if positive else block
-    axis = 0
-    for _, coefficients in weights:
-        if coefficients is None:
-            axis += 1
-        else:
-            values = np.tensordot(values, coefficients, axes=([axis], [0]))
+    for axis in (3, 2, 1, 0):
+        coefficients = weights[axis][1]
+        if coefficients is not None:
+            values = np.moveaxis(values, axis, -1) @ coefficients
     return np.exp(values) if positive else values
 
 

@@ -13,15 +13,17 @@ CONDITIONS = (("tt", 27.0), ("ff", 85.0))
 
 # Table against a direct operating point and a direct .noise run of the same device
 DIRECT_LIMITS = {
-    "id": 0.02, "gm": 0.02, "gds": 0.02, "gmb": 0.02, "cgg": 0.02, "vth": 0.02, "vdsat": 0.02,
+    "id": 0.02, "gm": 0.02, "gds": 0.02, "gmb": 0.02, "cgg": 0.02, "cdg": 0.02, "vth": 0.02, "vdsat": 0.02,
     "noise_thermal": 0.10, "noise_flicker": 0.10,
 }
 
 # Table against the AC currents of the same device, a second simulation of
 # each conductance and capacitance. PSP103's operating-point values leave out
-# a few percent of the drain charge, more in triode, so CDD is held to 10 %,
-# which still catches a lost overlap, a lost junction or a wrong sign.
-AC_LIMITS = {"gm": 0.02, "gds": 0.02, "gmb": 0.02, "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cdd": 0.10}
+# a few percent of the drain charge, more in triode, so CDD and CDG, both
+# derivatives of the drain charge, are held to 10 %, which still catches a
+# lost overlap, a lost junction or a wrong sign.
+AC_LIMITS = {"gm": 0.02, "gds": 0.02, "gmb": 0.02, "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cdd": 0.10,
+             "cdg": 0.10}
 
 AC_FREQUENCY = 1e6
 TERMINALS = {"g": "gates", "d": "drains", "s": "sources", "b": "bulks"}
@@ -100,7 +102,7 @@ def direct_deck(kit, device, corner, temperature, points):
 
     # Drive each terminal in turn and read the capacitances from the AC currents
     for terminal, figures in (
-            ("g", (("cgg", "imag(-i(vg{k}))"), ("gm", "real(-i(vd{k}))"))),
+            ("g", (("cgg", "imag(-i(vg{k}))"), ("gm", "real(-i(vd{k}))"), ("cdg", "imag(i(vd{k}))"))),
             ("d", (("cdd", "imag(-i(vd{k}))"), ("cgd", "imag(i(vg{k}))"), ("gds", "real(-i(vd{k}))"))),
             ("s", (("cgs", "imag(i(vg{k}))"),)),
             ("b", (("gmb", "real(-i(vd{k}))"),))):

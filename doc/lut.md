@@ -38,6 +38,7 @@ A table is one device at one corner and temperature, stored as `DEVICE_CORNER_tT
 | cgg | gate capacitance to all other terminals | F | yes |
 | cgs, cgd | gate-source and gate-drain capacitance | F | yes |
 | cdd | drain capacitance to all other terminals | F | yes |
+| cdg | drain-gate transcapacitance, the drain current per unit gate voltage slew, which sets a port device's feedforward | F | yes |
 | noise_thermal | white drain noise current density, on the noise grid | A^2/Hz | yes |
 | noise_flicker_1hz, noise_flicker_100khz | flicker drain noise current density at 1 Hz and 100 kHz, on the noise grid | A^2/Hz | yes |
 
@@ -93,12 +94,13 @@ Each quantity is a sum of the model's own operating-point values, set in `[spice
 | cgs | -cgs + cgso | cgs + cgsol |
 | cgd | -cgd + cgdo | cgd + cgdol |
 | cdd | cdd + cgdo + capbd | cdd + cgdol + cjd |
+| cdg | -cdg + cgdo | cdg + cgdol |
 | gmb, vdsat | gmbs, vdsat | gmb, vdss |
 
 Two kit quirks show in the tables.
 
 - SKY130's g5v0d10v5 models give a channel noise that is not a number in deep triode. In the default tables that is 5941 of 756000 noise points, all at VDS of 0.7 V or less and VGS of 2.1 V or more. The table keeps NaN there, and a noise lookup near those points fails. SG13G2 has none.
-- SG13G2's PSP103 operating-point values leave out part of the drain charge that an AC current sees, so CDD from the table falls a few percent short. At the third check point at tt it is 5.3 % below the AC figure (run folder `build/lut/sg13g2/runs/check_sg13_hv_nmos_tt_t27`).
+- SG13G2's PSP103 operating-point values leave out part of the drain charge that an AC current sees, so CDD and CDG from the table fall a few percent short. At the third check point at tt CDD is 5.3 % and CDG 5.7 % below the AC figure (run folder `build/lut/sg13g2/runs/check_sg13_hv_nmos_tt_t27`).
 
 ## Checks against ngspice
 
@@ -106,20 +108,21 @@ Two kit quirks show in the tables.
 
 | figure | compared with | limit |
 |---|---|---|
-| ID, gm, gds, gmb, CGG, VTH, VDSAT | the model's values at a direct operating point of the same device | 2 % |
+| ID, gm, gds, gmb, CGG, CDG, VTH, VDSAT | the model's values at a direct operating point of the same device | 2 % |
 | white and flicker drain noise at 100 kHz | a direct .noise run of the same device | 10 % |
 | gm, gds, gmb | the real part of the drain current in an AC run driving gate, drain or bulk | 2 % |
 | CGG, CGS, CGD | the imaginary part of the gate current in an AC run driving gate, drain or source | 5 % |
 | CDD | the imaginary part of the drain current in an AC run driving the drain | 10 % |
+| CDG | the imaginary part of the drain current in an AC run driving the gate | 10 % |
 
-The AC comparison is a second simulation of each capacitance. It catches a lost overlap, a lost junction or a wrong sign in a kit's sum. CDD has the wider limit because of the PSP103 shortfall above.
+The AC comparison is a second simulation of each capacitance. It catches a lost overlap, a lost junction or a wrong sign in a kit's sum. CDD and CDG have the wider limit because of the PSP103 shortfall above.
 
-The default tables of both kits passed every figure in one run of `sahel lut --kit sky130 --check` and `sahel lut --kit sg13g2 --check` on the tool machine on 23 December 2026, 192 figures a kit. Their run folders are `build/lut/KIT/runs/check_DEVICE_CORNER_tTEMP`.
+The default tables of both kits, with CDG, passed every figure in one run of `sahel lut --kit KIT --no-build --check --verbose` on the tool machine, 216 figures a kit. Their run folders are `build/lut/KIT/runs/check_DEVICE_CORNER_tTEMP`.
 
 | kit | figure closest to its limit | error | limit | largest noise error |
 |---|---|---|---|---|
 | SKY130 | gds of the NMOS against AC at ff, 85 C, third point | +1.44 % | 2 % | -3.38 %, white noise of the PMOS at tt, second point |
-| SG13G2 | CDD of the NMOS against AC at tt, third point | -5.29 % | 10 % | +0.74 %, flicker noise of the PMOS at tt, second point |
+| SG13G2 | CDG of the NMOS against AC at tt, third point | -5.74 % | 10 % | +0.74 %, flicker noise of the PMOS at tt, second point |
 
 The SG13G2 noise is checked once more by a second method. At one point at tt, `.noise` is held to the PSP103 model's own densities at the operating point, sfl for flicker at 1 Hz and sid for the channel's white noise, within 10 % (the test `test_sg13g2_noise_by_a_second_method`, L = 1.5 um, VGS = 1.1 V, VDS = 1.5 V, VSB = 0.4 V, 4 units). The flicker densities agree to the four printed digits. The white density from `.noise` is 2.6 % above sid, because it also holds the noise of the gate, bulk and well resistances.
 
