@@ -1,5 +1,6 @@
 """Port-array netlists and layout parameters."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -123,7 +124,14 @@ def test_layout_builds_and_passes_the_guard_ring_rule(tmp_path):
     )
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "36 units of which 20 dummies" in result.stdout
+
+    # Count the units of each array, a square of the design's units with a ring of dummies
+    _, _, quads = load_quads(DESIGN)
+    for quad in quads:
+        side = 2 * math.isqrt(quad.units) + 2
+        active = 4 * quad.units
+        assert f"{quad.cell} " in result.stdout
+        assert f"{side * side} units of which {side * side - active} dummies" in result.stdout
     for cell, ring in (("cfia_quad_n", "p"), ("cfia_quad_p", "n")):
         check = subprocess.run(
             [sys.executable, str(ROOT / "rules" / "guard_ring.py"), str(tmp_path / f"{cell}.gds"), f"{cell}:{ring}"],

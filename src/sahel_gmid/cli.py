@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .design import ROOT, DesignError
+from .design import ROOT, DesignError, read_toml, relative
 
 
 def main(argv=None):
@@ -29,10 +29,32 @@ def main(argv=None):
     lut.add_argument("--no-build", action="store_true", help="use the tables already in the folder")
     lut.add_argument("--verbose", action="store_true", help="print every compared figure")
 
+    size = commands.add_parser("size", help="size the CFIA at the least supply current from the lookup tables")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--spec", help="limits file (default signoff/cfia_KIT.limits.toml)")
+    size.add_argument("--search", help="search space (default design/search.toml)")
+    size.add_argument("--tables", help="lookup tables (default build/lut/KIT)")
+    size.add_argument("--margin", type=float, default=0.1,
+                      help="fraction of each bound that every required row must clear (default 0.1)")
+    size.add_argument("--binding-from", metavar="LIMITS",
+                      help="meet the rows that bind in this limits file, for a kit whose rows are all stretch rows")
+    size.add_argument("--out", help="design point to write (default design/cfia_KIT.toml)")
+
+    check = commands.add_parser("check", help="compare the design point's predictions with ngspice at tt")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--design", help="design point (default design/cfia_KIT.toml)")
+    check.add_argument("--runs", help="folder of the run folders (default build/check/KIT)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "lut":
             return run_lut(arguments)
+        if arguments.command == "size":
+            return run_size(arguments, argv if argv is not None else sys.argv[1:])
+        if arguments.command == "check":
+            from .check import run_command
+
+            return run_command(arguments.kit, arguments.design, arguments.runs)
         if arguments.command == "quad":
             from .design import load_kit
             from .quad import write_layouts, write_netlists
@@ -72,6 +94,45 @@ def run_lut(arguments):
               f"ngspice {row.ngspice:.5g}, error {100 * row.error:+.2f} %, limit {100 * row.limit:g} %")
     print(f"lut check: {len(rows) - len(failed)} passed, {len(failed)} failed")
     return 1 if failed else 0
+
+
+def run_size(arguments, argv):
+    from . import kit as kits
+    from . import lut, point, sizing
+
+    kit = kits.load(arguments.kit)
+    spec = Path(arguments.spec or ROOT / "signoff" / f"cfia_{kit.name}.limits.toml")
+    search_path = Path(arguments.search or ROOT / "design" / "search.toml")
+    tables_folder = Path(arguments.tables or lut.default_folder(kit.name))
+    out = Path(arguments.out or ROOT / "design" / f"cfia_{kit.name}.toml")
+    corners, rows = sizing.load_specification(spec)
+    required = None
+    if arguments.binding_from:
+        _, other = sizing.load_specification(arguments.binding_from)
+        required = [row.name for row in other if not row.stretch]
+    search = sizing.load_search(search_path, kit.name)
+    process = sizing.Process.of(kit)
+    tables = lut.open_tables(tables_folder)
+    print(f"sahel size: {kit.name}, {len(corners)} corners, {len(rows)} rows, margin {arguments.margin:g}, "
+          f"tables in {relative(tables_folder)}")
+    model = sizing.Model(process, sizing.Devices({"n": process.nmos, "p": process.pmos}, tables), search)
+    result = sizing.size(model, corners, rows, arguments.margin, required)
+    layout = None
+    if out.is_file():
+        layout = read_toml(out).get("layout")
+    header = next(table.header for key, table in sorted(tables.items()) if key[0] == process.nmos)
+    command = "sahel " + " ".join(argv)
+    text = point.render(result, model, kit.name, command, relative(tables_folder), header,
+                        relative(spec), relative(search_path), arguments.margin, layout)
+    point.write(out, text)
+    for entry in result.rows:
+        state = "met" if entry["met"] else "MISSED"
+        kind = "required" if entry["required"] else ("stretch" if entry["stretch"] else "not required")
+        print(f"sahel size: {entry['row']:18s} {entry['value']:10.4g} at {entry['corner']:8s} "
+              f"{entry['sense']} {entry['bound']:g}, margin {100 * entry['margin']:+.1f} %, {kind}, {state}")
+    print(f"sahel size: {result.binding} binds; {1e3 * result.objective:.4f} mA at the worst corner; "
+          f"wrote {relative(out)}")
+    return 0
 
 
 if __name__ == "__main__":

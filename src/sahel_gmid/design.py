@@ -36,6 +36,15 @@ def read_toml(path):
         raise DesignError(f"{path}: not valid TOML ({error})") from error
 
 
+def relative(path):
+    """A path inside the repository as it is written in files and messages, others as they are."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def kit_path(kit):
     return ROOT / "kits" / f"{kit}.toml"
 

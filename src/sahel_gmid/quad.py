@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design import ROOT, DesignError, kit_file, load_quads
+from .design import ROOT, DesignError, kit_file, load_quads, relative
 
 TEMPLATES = ROOT / "templates"
 LAYOUT_SCRIPT = {"sky130": ROOT / "layout" / "sky130" / "cfia_quad.tcl"}
@@ -25,7 +25,7 @@ def render_netlist(quad, kit, design_path):
         keep_trailing_newline=True,
     )
     template = environment.get_template("cfia_quad.spice.j2")
-    return template.render(quad=quad, kit=kit, design=_relative(design_path), fmt=fmt)
+    return template.render(quad=quad, kit=kit, design=relative(design_path), fmt=fmt)
 
 
 def render_layout_params(quad, spacing):
@@ -56,14 +56,6 @@ def render_layout_params(quad, spacing):
     return "\n".join(lines) + "\n"
 
 
-def _relative(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def write_netlists(design_path, netlist_dir):
     kit, _, quads = load_quads(design_path)
     netlist_dir = Path(netlist_dir)
@@ -72,7 +64,7 @@ def write_netlists(design_path, netlist_dir):
     for quad in quads:
         target = netlist_dir / f"{quad.cell}.spice"
         target.write_text(render_netlist(quad, kit["name"], design_path))
-        print(f"sahel quad: wrote {_relative(target)} ({4 * quad.units} units, {fmt(quad.gate_area)} um2 of gate a device)")
+        print(f"sahel quad: wrote {relative(target)} ({4 * quad.units} units, {fmt(quad.gate_area)} um2 of gate a device)")
         written.append(target)
     return written
 
@@ -108,7 +100,7 @@ def write_layouts(design_path, layout_dir):
         text = log.read_text()
         missing = [view for view in views if not view.is_file()]
         if result.returncode != 0 or missing or "Error" in text:
-            raise DesignError(f"magic failed on {quad.cell} (exit {result.returncode}); see {_relative(log)}")
+            raise DesignError(f"magic failed on {quad.cell} (exit {result.returncode}); see {relative(log)}")
         for line in text.splitlines():
             if line.startswith("cfia_quad:"):
                 print(f"  {line}")

@@ -1,0 +1,304 @@
+"""Design points of the CFIA."""
+
+import hashlib
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import equations as eq
+from .design import DesignError, read_toml
+from .sizing import GAIN_FREQUENCY, NOISE_FREQUENCY, SizingError
+
+# Roles of the sized devices: polarity, count in the core, what the current is
+ROLES = {
+    "port_n": ("n", 4, "each NMOS port device at VDD/2, where the NMOS pairs carry the tails"),
+    "port_p": ("p", 4, "each PMOS port device when the PMOS pairs carry the tails"),
+    "tail_n": ("n", 2, "each NMOS tail"),
+    "tail_p": ("p", 2, "each PMOS tail"),
+    "fold_p": ("p", 2, "each folding source from VDD"),
+    "fold_n": ("n", 2, "each folding sink to VSS"),
+    "cascode_p": ("p", 2, "each PMOS cascode"),
+    "cascode_n": ("n", 2, "each NMOS cascode"),
+    "output_p": ("p", 2, "each class-AB pull-up at tt, which carries the load at VDD/2 on top"),
+    "output_n": ("n", 2, "each class-AB pull-down at tt"),
+    "sense_n": ("n", 4, "each common-mode sense device"),
+    "mirror_p": ("p", 2, "each common-mode mirror output"),
+}
+
+# Largest finger count of one array unit in the port arrays
+ARRAY_FINGERS = 24
+
+# Ideal resistor of the schematic comparisons, the kit unit's nominal value
+BENCH_RESISTOR = 100e3
+
+
+def array_split(units):
+    """Array units a device and fingers an array unit for a device of some table units.
+
+    A table unit is two fingers. The common-centroid arrays take 4, 16 or
+    36 array units a device, each of an even finger count.
+    """
+    valid = [(count, 2 * units // count) for count in (4, 16, 36)
+             if (2 * units) % count == 0 and (2 * units // count) % 2 == 0]
+    if not valid:
+        raise DesignError(f"a port device of {units} table units splits into no common-centroid array")
+    for count, fingers in valid:
+        if fingers <= ARRAY_FINGERS:
+            return count, fingers
+    return valid[-1]
+
+
+def device_rows(result, model, tt):
+    """Each sized device with its size and its operating point at tt."""
+    candidate = result.candidate
+    units = result.units
+    evaluation = result.evaluations[tt.name]
+    devices = evaluation.devices
+    s = model.search
+    width = model.devices.unit_width
+    mirror = s.mirror_ratio * candidate.sense / 2
+    sizes = {
+        "port_n": (candidate.port_l, candidate.port_units, candidate.tail / 2, devices["port"]),
+        "port_p": (candidate.port_l, candidate.pmos_units, candidate.tail / 2, devices["port_p_full"]),
+        "tail_n": (s.tail_length, units["tail_n"], candidate.tail, devices["tail_n"]),
+        "tail_p": (s.tail_length, units["tail_p"], candidate.tail, None),
+        "fold_p": (candidate.fold_p_l, units["fold_p"], candidate.tail + candidate.fold, devices["fold_p"]),
+        "fold_n": (candidate.fold_n_l, units["fold_n"], candidate.fold + mirror, devices["fold_n"]),
+        "cascode_p": (s.cascode_length, units["cascode_p"], candidate.fold + mirror, devices["cascode_p"]),
+        "cascode_n": (s.cascode_length, units["cascode_n"], candidate.fold + mirror, devices["cascode_n"]),
+        "output_p": (candidate.output_l, units["output_p"], candidate.output + tt.vcm / s.load_resistance,
+                     devices["output_p"]),
+        "output_n": (candidate.output_l, units["output_n"], candidate.output, devices["output_n"]),
+        "sense_n": (s.sense_length, units["sense_n"], candidate.sense / 2, devices["sense"]),
+        "mirror_p": (s.mirror_length, units["mirror_p"], mirror, devices["mirror"]),
+    }
+    rows = {}
+    for role, (l, count, current, point) in sizes.items():
+        polarity, instances, about = ROLES[role]
+        name = model.process.nmos if polarity == "n" else model.process.pmos
+        row = {"device": name, "l": l, "w": count * width, "units": count, "fingers": 2 * count,
+               "current": current, "count": instances}
+        if point is not None:
+            row.update(vgs=point["vgs"], gm_id=point["gm"] / point["id"])
+        rows[role] = (row, about)
+    return rows
+
+
+def predictions(result, model, tt):
+    """What the schematic comparisons measure at tt, with the tool's figure for each."""
+    candidate = result.candidate
+    evaluation = result.evaluations[tt.name]
+    devices = evaluation.devices
+    nodes = evaluation.nodes
+    s = model.search
+    d = model.devices
+    port = devices["port"]
+    vdd, vcm = tt.vdd, tt.vcm
+    out = {"corner": {"name": tt.name, "process": tt.process, "temperature": tt.temperature, "vdd": vdd,
+                      "vcm": vcm}}
+
+    # Take one port device at its own bias
+    out["gm"] = {"role": "port_n", "current": candidate.tail / 2, "vds": nodes["fold_p"] - nodes["tail"],
+                 "vsb": nodes["tail"], "vgs": port["vgs"], "gm": port["gm"]}
+
+    # Take port A alone with its folding sources and cascodes, the cascode drains held at VCM
+    top = candidate.tail + candidate.fold
+    bottom = candidate.fold + s.mirror_ratio * candidate.sense / 2
+    units = result.units
+    fold_p = devices["fold_p"]
+    fold_n = devices["fold_n"]
+    cascode_p = d.bias("p", tt, s.cascode_length, units["cascode_p"], top - candidate.tail / 2,
+                       nodes["fold_p"] - vcm, vdd - nodes["fold_p"])
+    cascode_n = d.bias("n", tt, s.cascode_length, units["cascode_n"], bottom, vcm - nodes["fold_n"], nodes["fold_n"])
+    node_p_conductance = port["gds"] + fold_p["gds"]
+    node_n_conductance = fold_n["gds"]
+    pass_p = cascode_p["gm"] + cascode_p["gmb"] + cascode_p["gds"]
+    pass_n = cascode_n["gm"] + cascode_n["gmb"] + cascode_n["gds"]
+    share_p = pass_p / (pass_p + node_p_conductance)
+    share_n = pass_n / (pass_n + node_n_conductance)
+    power = ((port["noise_total"] + fold_p["noise_total"]) * share_p ** 2 + fold_n["noise_total"] * share_n ** 2
+             + cascode_p["noise_total"] * (1 - share_p) ** 2 + cascode_n["noise_total"] * (1 - share_n) ** 2)
+    out["port_noise"] = {
+        "frequency": NOISE_FREQUENCY, "tail_current": candidate.tail, "hold": vcm,
+        "gate_fold_p": vdd - fold_p["vgs"], "gate_cascode_p": nodes["fold_p"] - cascode_p["vgs"],
+        "gate_cascode_n": nodes["fold_n"] + cascode_n["vgs"], "gate_fold_n": fold_n["vgs"],
+        "fold_p": nodes["fold_p"], "fold_n": nodes["fold_n"], "tail": nodes["tail"],
+        "density": math.sqrt(2 * power) / (port["gm"] * share_p),
+    }
+
+    # Take the bypassed divider with ideal resistors and the port gates as a capacitor
+    c1 = eq.flat_divider_c1(1.0, 1.0, candidate.bypass, model.gate_load(candidate, tt))
+    cp = evaluation.extra["cp"]
+    out["network_noise"] = {
+        "r1": BENCH_RESISTOR, "r2": BENCH_RESISTOR, "c1": c1, "c2": candidate.bypass, "cp": cp,
+        "frequency": NOISE_FREQUENCY, "temperature": tt.temperature,
+        "density": eq.network_noise(BENCH_RESISTOR, c1, BENCH_RESISTOR, candidate.bypass, cp, NOISE_FREQUENCY,
+                                    tt.temperature),
+    }
+
+    # Take the half-circuit test amplifier with ideal resistors and nominal capacitors
+    half = replace(evaluation.extra["half"], r1=BENCH_RESISTOR, r2=BENCH_RESISTOR, c1=c1, c2=candidate.bypass,
+                   miller=candidate.miller)
+    loop = eq.differential_loop(half)
+    gain = eq.balanced_gain(BENCH_RESISTOR, BENCH_RESISTOR, half.loop_gain(GAIN_FREQUENCY)[0])
+    mirror = devices["mirror"]
+    out["loop"] = {
+        "gate_fold_p": vdd - fold_p["vgs"], "gate_cascode_p": nodes["fold_p"] - devices["cascode_p"]["vgs"],
+        "gate_cascode_n": nodes["fold_n"] + devices["cascode_n"]["vgs"], "gate_fold_n": fold_n["vgs"],
+        "gate_mirror": vdd - mirror["vgs"], "gate_p": nodes["gate_p"], "gate_n": nodes["gate_n"],
+        "tail": nodes["tail"], "tail_current": candidate.tail / 2, "idle_source": vcm + s.idle_port_vsg,
+        "fold_p": nodes["fold_p"], "fold_n": nodes["fold_n"],
+        "miller": candidate.miller, "load_resistance": s.load_resistance, "load_capacitance": s.load_capacitance,
+        "r1": BENCH_RESISTOR, "r2": BENCH_RESISTOR, "c1": c1, "c2": candidate.bypass,
+        "dc_gain": loop.dc_gain, "ugf": loop.ugf, "phase_margin": loop.phase_margin,
+        "second_pole": loop.second_pole, "gain": abs(gain),
+    }
+    return out
+
+
+# Writing
+
+def _value(value):
+    if isinstance(value, (bool, np.bool_)):
+        value = bool(value)
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float) or hasattr(value, "__float__") and not isinstance(value, str):
+        value = float(value)
+        if math.isinf(value):
+            return "inf" if value > 0 else "-inf"
+        if math.isnan(value):
+            raise SizingError("a design point can't hold nan")
+        text = f"{value:.6g}"
+        return text if any(mark in text for mark in ".en") else text + ".0"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
+    raise SizingError(f"a design point can't hold {value!r}")
+
+
+def _table(name, values, comment=None):
+    lines = [f"# {comment}"] if comment else []
+    lines.append(f"[{name}]")
+    lines += [f"{key if key.isidentifier() else _value(key)} = {_value(value)}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def render(result, model, kit, command, tables_folder, tables_header, spec_path, search_path, margin, layout=None):
+    """The design point as TOML text."""
+    table_hashes = {}
+    for corner in (evaluation.corner for evaluation in result.evaluations.values()):
+        for polarity in ("n", "p"):
+            path = model.devices.table(polarity, corner).path
+            table_hashes[path.name] = hashlib.sha256(path.read_bytes()).hexdigest()
+    table_hashes = dict(sorted(table_hashes.items()))
+    tt = next(evaluation.corner for evaluation in result.evaluations.values() if evaluation.corner.process == "tt")
+    candidate = result.candidate
+    s = model.search
+    capacitor = model.capacitor
+    resistor = model.resistor
+    supply_corner = max(result.evaluations, key=lambda name: result.evaluations[name].figures["idd_ma"])
+    parts = [
+        f"# CFIA design point on {kit.upper()}\n"
+        f"#\n"
+        f"# Generated by `{command}` from the lookup tables in {tables_folder},\n"
+        f"# the search in {search_path} and the limits in {spec_path}.\n"
+        f"# Run that command again rather than editing this file.\n\n"
+        f'kit = "{kit}"\norigin = "sahel size"\n',
+        _table("generator", {
+            "command": command, "tables": str(tables_folder), "search": str(search_path),
+            "specification": str(spec_path), "ngspice": tables_header.get("ngspice", ""),
+            "table_command": tables_header.get("command", ""), "margin": margin,
+            "required": result.required, "binding": result.binding,
+            "supply_current": result.objective, "supply_corner": supply_corner, "candidates": result.tried,
+        }, "How this point was made; supply_current in A at its worst corner"),
+        _table("generator.table_files", table_hashes,
+               "Lookup tables read, with their SHA-256; each table's header names its model files"),
+        _table("current", {
+            "tail": candidate.tail, "fold": candidate.fold, "output": candidate.output, "sense": candidate.sense,
+            "reference": s.reference, "bias_legs": s.bias_legs, "steering_ratio": s.steering_ratio,
+            "mirror_ratio": s.mirror_ratio,
+        }, "Currents in A at VDD/2 and tt: each port's tail, each cascode branch, each output stage, each sense pair"),
+    ]
+
+    # Passives with their layout sizes
+    c1 = eq.flat_divider_c1(1.0, 1.0, candidate.bypass, model.gate_load(candidate, tt))
+    passive = {
+        "resistor": resistor.device, "resistor_width": resistor.width, "resistor_length": resistor.length,
+        "r1": resistor.ohms, "r1_units": 1, "r2": resistor.ohms, "r2_units": 1,
+        "capacitor": capacitor.device, "c1": c1, "c2": candidate.bypass, "miller": candidate.miller,
+        "miller_count": 4,
+    }
+    for name, farads in (("c1", c1), ("c2", candidate.bypass), ("miller", candidate.miller)):
+        pieces = 1
+        if capacitor.max_side:
+            pieces = max(1, math.ceil(farads / capacitor.value(capacitor.max_side, capacitor.max_side)))
+        passive[f"{name}_pieces"] = pieces
+        passive[f"{name}_side"] = capacitor.side_for(farads / pieces)
+    parts.append(_table("passive", passive, "Feedback network and compensation: R1 and R2 are the per-side legs, "
+                        "ohms at typical, farads nominal, each capacitor split into pieces of a square side in um"))
+
+    # Devices
+    for role, (row, about) in device_rows(result, model, tt).items():
+        parts.append(_table(f"device.{role}", row, f"{about}: sizes in um, units of the table's "
+                            f"{model.devices.tables[next(iter(model.devices.tables))].fingers} fingers, "
+                            f"current in A, VGS in V at tt"))
+
+    # Rows at their worst corner and every figure at every corner
+    for entry in result.rows:
+        values = {key: entry[key] for key in ("figure", "sense", "bound", "corner", "value", "margin",
+                                              "required", "stretch", "met")}
+        parts.append(_table(f"row.{entry['row']}", values))
+    for name, evaluation in result.evaluations.items():
+        figures = dict(evaluation.figures)
+        figures.update({f"noise_{key}_nv": 1e9 * value for key, value in evaluation.noise.items()})
+        loop = evaluation.extra["loop"]
+        figures.update(ugf=loop.ugf, dc_loop_gain=loop.dc_gain, second_pole=loop.second_pole,
+                       slew=evaluation.extra["slew"], headroom=evaluation.extra["headroom_least"],
+                       port_match=evaluation.extra["port_match"])
+        parts.append(_table(f"corner.{name}", figures))
+
+    # Predictions for the schematic comparisons
+    for name, values in predictions(result, model, tt).items():
+        parts.append(_table(f"prediction.{name}", values))
+
+    # Port arrays for the layout
+    for polarity, role in (("n", "port_n"), ("p", "port_p")):
+        units = candidate.port_units if polarity == "n" else candidate.pmos_units
+        count, fingers = array_split(units)
+        parts.append(_table(f"quad_{polarity}", {
+            "device": model.process.nmos if polarity == "n" else model.process.pmos,
+            "w": units * model.devices.unit_width, "l": candidate.port_l, "units": count, "fingers": fingers,
+            "drain_current": candidate.tail / 2,
+        }, f"Port array of the {polarity.upper()}MOS devices: A_in, A_fb, B_in and B_fb, W and L in um"))
+    if layout:
+        parts.append(_table("layout", layout, "Array spacing in um"))
+    return "\n".join(parts)
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    read_toml(partial)
+    partial.replace(path)
+
+
+def load(path):
+    """Read a design point written by `sahel size`, failing when it lacks a part."""
+    data = read_toml(path)
+    if data.get("origin") != "sahel size":
+        raise DesignError(f"{path}: not a design point of `sahel size`")
+    for key in ("generator", "current", "passive", "device", "row", "prediction"):
+        if not isinstance(data.get(key), dict):
+            raise DesignError(f"{path}: missing table [{key}]")
+    for role in ROLES:
+        if role not in data["device"]:
+            raise DesignError(f"{path}: missing table [device.{role}]")
+    return data

@@ -1,0 +1,1182 @@
+"""Least-current sizing of the CFIA."""
+
+import functools
+import itertools
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from . import equations as eq
+from .design import DesignError, read_toml
+from .lut import UNIT_SCALED, TableError
+
+# Figures of the specification that the hand equations predict, by the figure key of a row
+FIGURES = {
+    "gain.gain_error_pct": "gain_error_pct",
+    "thd.thd_1mhz_pct": "thd_1mhz_pct",
+    "thd.thd_5mhz_pct": "thd_5mhz_pct",
+    "noise.vn_100khz_nv": "vn_100khz_nv",
+    "loop.pm_deg": "pm_deg",
+    "loop.cm_pm_deg": "cm_pm_deg",
+    "cmrr.cmrr_1khz_db": "cmrr_1khz_db",
+    "power.idd_ma": "idd_ma",
+    "power.idd_pd_ua": "idd_pd_ua",
+    "offset.vos_mv": "vos_mv",
+}
+
+NOISE_FREQUENCY = 1e5
+GAIN_FREQUENCY = 1e3
+THD_FREQUENCIES = {"thd_1mhz_pct": 1e6, "thd_5mhz_pct": 5e6}
+TARGET_GAIN = 2.0
+
+
+class SizingError(DesignError):
+    """No design point meets the specification, or the inputs can't be read."""
+
+
+# Specification
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+    res: str | None
+    cap: str | None
+
+    @property
+    def vcm(self):
+        return self.vdd / 2
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+    unit: str
+
+    @property
+    def key(self):
+        return FIGURES[self.figure]
+
+    def margin(self, value):
+        """Relative distance from the bound, positive when the row is met."""
+        if not math.isfinite(value):
+            return -math.inf
+        margins = []
+        if self.maximum is not None:
+            margins.append((self.maximum - value) / abs(self.maximum))
+        if self.minimum is not None:
+            margins.append((value - self.minimum) / abs(self.minimum))
+        return min(margins)
+
+    def meets(self, value, margin=0.0):
+        """Whether a value clears the bound by the margin, a figure exactly at it counting as met."""
+        return self.margin(value) >= margin - 1e-12
+
+    def worse(self, first, second):
+        """True when first is further from meeting the row than second."""
+        return self.margin(first) < self.margin(second)
+
+    @property
+    def bound(self):
+        return self.maximum if self.maximum is not None else self.minimum
+
+    @property
+    def sense(self):
+        return "max" if self.maximum is not None else "min"
+
+
+def _number(table, key, where, required=True):
+    value = table.get(key)
+    if value is None and not required:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def load_specification(path):
+    """Corners and rows of a limits file. Every row needs a figure that the equations predict."""
+    data = read_toml(path)
+    corners = []
+    for index, entry in enumerate(data.get("corner", [])):
+        where = f"{path} corner {index + 1}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise SizingError(f"{where}: a corner needs a name")
+        process = entry.get("process")
+        if not isinstance(process, str):
+            raise SizingError(f"{where}: corner {entry['name']} needs a process")
+        corners.append(Corner(entry["name"], process, _number(entry, "vdd", where),
+                              _number(entry, "temp", where), entry.get("res"), entry.get("cap")))
+    if not corners:
+        raise SizingError(f"{path}: no [[corner]]")
+    rows = []
+    for index, entry in enumerate(data.get("spec", [])):
+        where = f"{path} spec {index + 1}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise SizingError(f"{where}: a row needs a name")
+        figure = entry.get("figure")
+        if figure not in FIGURES:
+            raise SizingError(f"{where}: row {entry['name']} has figure {figure!r}, which the hand "
+                              f"equations do not predict")
+        minimum = _number(entry, "min", where, required=False)
+        maximum = _number(entry, "max", where, required=False)
+        if minimum is None and maximum is None:
+            raise SizingError(f"{where}: row {entry['name']} has neither min nor max")
+        rows.append(Row(entry["name"], figure, minimum, maximum, bool(entry.get("stretch", False)),
+                        str(entry.get("unit", ""))))
+    if not rows:
+        raise SizingError(f"{path}: no [[spec]] rows")
+    return corners, rows
+
+
+def worst_corner(row, values):
+    """The corner whose value is furthest from meeting the row, the first one on a tie.
+
+    values maps corner names to the row's figure, in corner order.
+    """
+    if not values:
+        raise SizingError(f"row {row.name}: no corner to judge")
+    worst = None
+    for name, value in values.items():
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            raise SizingError(f"row {row.name}: no figure at corner {name}")
+        if worst is None or row.worse(value, values[worst]):
+            worst = name
+    return worst
+
+
+# Search space
+
+@dataclass(frozen=True)
+class Search:
+    tail: tuple
+    fold: tuple
+    output: tuple
+    sense: tuple
+    bypass: tuple
+    miller: tuple
+    fold_gm_id: tuple
+    output_gm_id: tuple
+    cascode_gm_id: float
+    tail_gm_id: float
+    mirror_gm_id: float
+    sense_gm_id: float
+    port_lengths: tuple
+    port_units: tuple
+    pmos_units: tuple
+    fold_lengths: tuple
+    output_lengths: tuple
+    cascode_length: float
+    tail_length: float
+    mirror_length: float
+    sense_length: float
+    switch_length: float
+    reference: float
+    bias_legs: int
+    steering_ratio: float
+    mirror_ratio: float
+    headroom: float
+    port_swing: float
+    output_swing: float
+    handover_slope: float
+    port_match: float
+    port_flatness: float
+    idle_port_vsg: float
+    gate_drive_margin: float
+    load_resistance: float
+    load_capacitance: float
+    mismatch_sigmas: float
+    wiring: float
+    area_limit: float
+    source: str
+
+
+def _list(table, key, where, positive=True):
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise SizingError(f"{where}: '{key}' must be a list of numbers")
+    result = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or (
+                positive and value <= 0):
+            raise SizingError(f"{where}: '{key}' holds {value!r}, not a positive number")
+        result.append(value)
+    if result != sorted(result) or len(set(result)) != len(result):
+        raise SizingError(f"{where}: '{key}' must be in ascending order without repeats")
+    return tuple(result)
+
+
+def _table(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise SizingError(f"{where}: missing table [{key}]")
+    return value
+
+
+def load_search(path, kit_name):
+    """Read the search space, with the lengths and unit counts of one kit."""
+    data = read_toml(path)
+    where = str(path)
+    currents = _table(data, "currents", where)
+    capacitors = _table(data, "capacitors", where)
+    gm_id = _table(data, "gm_id", where)
+    circuit = _table(data, "circuit", where)
+    kits = _table(data, "kit", where)
+    if kit_name not in kits:
+        raise SizingError(f"{where}: no [kit.{kit_name}] section (known: {', '.join(sorted(kits))})")
+    kit = kits[kit_name]
+    kit_where = f"{where} [kit.{kit_name}]"
+    port_units = _list(kit, "port_units", kit_where)
+    pmos_units = _list(kit, "pmos_units", kit_where)
+    for name, units in (("port_units", port_units), ("pmos_units", pmos_units)):
+        if any(not isinstance(count, int) or count % 4 for count in units):
+            raise SizingError(f"{kit_where}: '{name}' must be whole multiples of 4, one per array unit")
+    legs = circuit.get("bias_legs")
+    if not isinstance(legs, int) or isinstance(legs, bool) or legs < 0:
+        raise SizingError(f"{where} [circuit]: 'bias_legs' must be a whole number")
+    numbers = {key: _number(circuit, key, f"{where} [circuit]") for key in (
+        "reference", "steering_ratio", "mirror_ratio", "headroom", "port_swing", "output_swing",
+        "handover_slope", "port_match", "port_flatness", "idle_port_vsg", "gate_drive_margin", "load_resistance",
+        "load_capacitance", "mismatch_sigmas", "wiring", "area_limit")}
+    return Search(
+        tail=_list(currents, "tail", where), fold=_list(currents, "fold", where),
+        output=_list(currents, "output", where), sense=_list(currents, "sense", where),
+        bypass=_list(capacitors, "bypass", where), miller=_list(capacitors, "miller", where),
+        fold_gm_id=_list(gm_id, "fold", where), output_gm_id=_list(gm_id, "output", where),
+        cascode_gm_id=_number(gm_id, "cascode", where), tail_gm_id=_number(gm_id, "tail", where),
+        mirror_gm_id=_number(gm_id, "mirror", where), sense_gm_id=_number(gm_id, "sense", where),
+        port_lengths=_list(kit, "port_lengths", kit_where), port_units=port_units, pmos_units=pmos_units,
+        fold_lengths=_list(kit, "fold_lengths", kit_where), output_lengths=_list(kit, "output_lengths", kit_where),
+        cascode_length=_number(kit, "cascode_length", kit_where), tail_length=_number(kit, "tail_length", kit_where),
+        mirror_length=_number(kit, "mirror_length", kit_where), sense_length=_number(kit, "sense_length", kit_where),
+        switch_length=_number(kit, "switch_length", kit_where),
+        bias_legs=legs, source=where, **numbers,
+    )
+
+
+# Devices from the tables
+
+class Devices:
+    """Operating points of the kit's NMOS and PMOS from their tables, by corner."""
+
+    def __init__(self, devices, tables):
+        self.names = devices
+        self.tables = tables
+        for polarity, device in devices.items():
+            if not any(key[0] == device for key in tables):
+                raise SizingError(f"no lookup table of {device}; run `sahel lut` first")
+        self._unit = functools.lru_cache(maxsize=None)(self._unit_point)
+        self._surface = functools.lru_cache(maxsize=None)(self._current_surface)
+        self.units_for = functools.lru_cache(maxsize=None)(self.units_for)
+        self._fixed = functools.lru_cache(maxsize=None)(self._fixed_point)
+
+    def table(self, polarity, corner):
+        key = (self.names[polarity], corner.process, corner.temperature)
+        if key not in self.tables:
+            raise SizingError(f"no lookup table of {key[0]} at {corner.process} and {corner.temperature:g} C "
+                              f"for corner {corner.name}")
+        return self.tables[key]
+
+    @property
+    def unit_width(self):
+        return next(iter(self.tables.values())).unit_width
+
+    def _unit_point(self, polarity, corner, l, current, vds, vsb):
+        table = self.table(polarity, corner)
+        vgs = table.vgs_for_current(l, current, vds, vsb)
+        return self._describe(table, l, vgs, vds, vsb)
+
+    @staticmethod
+    def _describe(table, l, vgs, vds, vsb, noise=True):
+        values = table.at(l, vgs, vds, vsb)
+        if noise:
+            values.update({f"noise_{name}": value for name, value in
+                           table.noise_at(l, vgs, vds, vsb, NOISE_FREQUENCY).items()
+                           if name in ("thermal", "flicker", "total")})
+        return values
+
+    def bias(self, polarity, corner, l, units, current, vds, vsb):
+        """A device of some units carrying a current, with its VGS found from the table."""
+        unit = self._unit(polarity, corner, l, current / units, round(vds, 2), round(vsb, 2))
+        return _scale(unit, units, l)
+
+    def at_vgs(self, polarity, corner, l, units, vgs, vds, vsb, noise=False):
+        """A device at a fixed VGS, for devices that carry no designed current."""
+        return _scale(self._fixed(polarity, corner, l, vgs, round(vds, 3), round(vsb, 3), noise), units, l)
+
+    def _fixed_point(self, polarity, corner, l, vgs, vds, vsb, noise):
+        return self._describe(self.table(polarity, corner), l, vgs, vds, vsb, noise)
+
+    def units_for(self, polarity, corner, l, current, gm_id, vds, vsb):
+        """The whole number of units that carry a current at a gm/ID or a little below."""
+        table = self.table(polarity, corner)
+        vgs = table.vgs_for_gm_id(l, gm_id, vds, vsb)
+        return max(1, math.ceil(current / table.current_at(l, vgs, vds, vsb) - 1e-9))
+
+    def leakage(self, polarity, corner, l, units, vds):
+        return units * self.table(polarity, corner).current_at(l, 0.0, vds, 0.0)
+
+    def surface(self, polarity, corner, l):
+        return self._surface(polarity, corner, l)
+
+    def _current_surface(self, polarity, corner, l):
+        vgs, vds, current = self.table(polarity, corner).current_surface(l, 0.0)
+        return vgs, vds, np.log(current)
+
+
+def _scale(unit, units, l):
+    values = dict(unit)
+    for name in UNIT_SCALED + ("noise_thermal", "noise_flicker", "noise_total"):
+        if name in values:
+            values[name] *= units
+    values.update(units=units, l=l)
+    return values
+
+
+def surface_current(surface, units, vgs, vds):
+    """Bilinear lookup of log(ID) on a table's VGS and VDS grid, for whole waveforms.
+
+    A gate driven below the grid's least VGS is held there, since the
+    device is off and its current no longer matters to the waveform.
+    """
+    vgs_axis, vds_axis, log_current = surface
+    vgs = np.maximum(vgs, vgs_axis[0])
+    if np.any(vgs > vgs_axis[-1]) or np.any(vds < vds_axis[0]) or np.any(vds > vds_axis[-1]):
+        raise eq.EquationError("the output waveform leaves the table's VGS or VDS range")
+    i = np.clip(np.searchsorted(vgs_axis, vgs) - 1, 0, vgs_axis.size - 2)
+    j = np.clip(np.searchsorted(vds_axis, vds) - 1, 0, vds_axis.size - 2)
+    x = (vgs - vgs_axis[i]) / (vgs_axis[i + 1] - vgs_axis[i])
+    y = (vds - vds_axis[j]) / (vds_axis[j + 1] - vds_axis[j])
+    value = ((1 - x) * (1 - y) * log_current[i, j] + x * (1 - y) * log_current[i + 1, j]
+             + (1 - x) * y * log_current[i, j + 1] + x * y * log_current[i + 1, j + 1])
+    return units * np.exp(value)
+
+
+def supply_branches(search, currents, vdd, quiescent):
+    """Supply current by branch at VDD/2, where only the NMOS pairs conduct.
+
+    The NMOS pairs' tails flow through the folded-cascode sources from
+    VDD, so they are counted there. The common-mode loop's mirror
+    outputs add to each folding branch.
+    """
+    tail, fold, output, sense = currents
+    mirror = search.mirror_ratio * sense / 2
+    return {
+        "bias": search.bias_legs * search.reference,
+        "steering": 3 * search.steering_ratio * tail,
+        "fold": 2 * (tail + fold + mirror),
+        "output": 2 * output if quiescent is None else 2 * quiescent["n"],
+        "common_mode": 2 * sense,
+        "load": vdd / search.load_resistance,
+    }
+
+
+# Kit passives and mismatch, as the sizing reads them
+
+@dataclass(frozen=True)
+class Process:
+    """What the sizing needs of a kit besides its tables."""
+
+    name: str
+    nmos: str
+    pmos: str
+    avt: dict
+    resistor: object
+    capacitor: object
+
+    @classmethod
+    def of(cls, kit):
+        by_polarity = {}
+        for device in kit.devices.values():
+            if device.polarity in by_polarity:
+                raise SizingError(f"kit {kit.name}: more than one {device.polarity.upper()}MOS device")
+            by_polarity[device.polarity] = device
+        if set(by_polarity) != {"n", "p"}:
+            raise SizingError(f"kit {kit.name}: needs one NMOS and one PMOS device")
+        return cls(kit.name, by_polarity["n"].name, by_polarity["p"].name,
+                   {polarity: device.avt for polarity, device in by_polarity.items()},
+                   kit.resistor, kit.capacitor)
+
+
+# Candidate design
+
+@dataclass(frozen=True)
+class Candidate:
+    tail: float             # each port's tail current
+    fold: float             # each cascode branch at VDD/2
+    output: float           # each output stage's quiescent current at tt
+    sense: float            # each common-mode sense pair's tail current
+    port_l: float
+    port_units: int
+    pmos_units: int
+    fold_p_l: float
+    fold_p_gm_id: float
+    fold_n_l: float
+    fold_n_gm_id: float
+    output_l: float
+    output_gm_id: float
+    bypass: float           # C2, across each R2
+    miller: float           # each of the four cascode-Miller capacitors
+
+    @property
+    def currents(self):
+        return (self.tail, self.fold, self.output, self.sense)
+
+
+@dataclass
+class Evaluation:
+    """Figures and working of one candidate at one corner."""
+
+    corner: Corner
+    figures: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    noise: dict = field(default_factory=dict)
+    branches: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)
+
+
+class Model:
+    """The hand equations of the CFIA, fed from the tables at each corner."""
+
+    def __init__(self, process, devices, search):
+        self.process = process
+        self.devices = devices
+        self.search = search
+        self.resistor = process.resistor
+        self.capacitor = process.capacitor
+        self._cache = {}
+
+    def _cached(self, key, compute):
+        if key not in self._cache:
+            self._cache[key] = compute()
+        return self._cache[key]
+
+    # Devices sized at tt
+
+    def sizes(self, candidate, tt):
+        """Unit counts of every device whose size follows from a gm/ID at tt."""
+        s = self.search
+        d = self.devices
+        vcm = tt.vcm
+        mirror = s.mirror_ratio * candidate.sense / 2
+        top = candidate.tail + candidate.fold
+        bottom = candidate.fold + mirror
+        return {
+            "fold_p": d.units_for("p", tt, candidate.fold_p_l, top, candidate.fold_p_gm_id, 0.6, 0.0),
+            "fold_n": d.units_for("n", tt, candidate.fold_n_l, bottom, candidate.fold_n_gm_id, 0.6, 0.0),
+            "cascode_p": d.units_for("p", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6),
+            "cascode_n": d.units_for("n", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6),
+            "output_n": d.units_for("n", tt, candidate.output_l, candidate.output, candidate.output_gm_id, vcm, 0.0),
+            "output_p": d.units_for("p", tt, candidate.output_l, candidate.output + vcm / s.load_resistance,
+                                    candidate.output_gm_id, vcm, 0.0),
+            "tail_n": d.units_for("n", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
+            "tail_p": d.units_for("p", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
+            "sense_n": d.units_for("n", tt, s.sense_length, candidate.sense / 2, s.sense_gm_id, 1.0, 0.4),
+            "mirror_p": d.units_for("p", tt, s.mirror_length, candidate.sense / 2, s.mirror_gm_id, 1.0, 0.0),
+        }
+
+    # Operating points of the parts, each at one corner
+
+    def port_device(self, corner, tail, l, units, vcm, fold_node):
+        """One NMOS port device at a port common mode, its source found with its own VGS."""
+        def compute():
+            source = vcm - 1.0
+            for _ in range(4):
+                device = self.devices.bias("n", corner, l, units, tail / 2, fold_node - max(source, 0.0),
+                                           max(source, 0.0))
+                source = vcm - device["vgs"]
+            return device, source
+        return self._cached(("port", corner, tail, l, units, round(vcm, 3), round(fold_node, 2)), compute)
+
+    def pmos_port_device(self, corner, tail, l, units, vcm, fold_node):
+        """One PMOS port device carrying half the full tail, at a common mode where the PMOS pairs conduct."""
+        def compute():
+            source = vcm + 1.0
+            for _ in range(4):
+                device = self.devices.bias("p", corner, l, units, tail / 2, source - fold_node, corner.vdd - source)
+                source = vcm + device["vgs"]
+            return device
+        return self._cached(("pmos", corner, tail, l, units, round(vcm, 3), round(fold_node, 2)), compute)
+
+    def idle_port_device(self, corner, l, units, fold_node):
+        """One PMOS port device idle at VDD/2, its source-gate voltage held at idle_port_vsg."""
+        vsg = self.search.idle_port_vsg
+        source = corner.vcm + vsg
+        return self.devices.at_vgs("p", corner, l, units, vsg, source - fold_node, corner.vdd - source)
+
+    def port_ratio(self, corner, tail, l, units, pmos_units):
+        """PMOS pair gm at the full tail over NMOS pair gm at VDD/2, with nominal folding nodes."""
+        port, _ = self.port_device(corner, tail, l, units, corner.vcm, corner.vdd - 0.5)
+        pmos = self.pmos_port_device(corner, tail, l, pmos_units, corner.vcm - self.search.port_swing, 0.5)
+        return pmos["gm"] / port["gm"]
+
+    def folds(self, corner, candidate, units):
+        """Folding sources with their nodes a headroom above each source's VDSAT."""
+        s = self.search
+        top = candidate.tail + candidate.fold
+        bottom = candidate.fold + s.mirror_ratio * candidate.sense / 2
+
+        def place(polarity, l, count, current):
+            device = self.devices.bias(polarity, corner, l, count, current, 0.6, 0.0)
+            return self.devices.bias(polarity, corner, l, count, current, device["vdsat"] + s.headroom, 0.0)
+
+        fold_p = place("p", candidate.fold_p_l, units["fold_p"], top)
+        fold_n = place("n", candidate.fold_n_l, units["fold_n"], bottom)
+        return fold_p, fold_n, corner.vdd - fold_p["vdsat"] - s.headroom, fold_n["vdsat"] + s.headroom
+
+    def output_stage(self, corner, tt, current, l, units_n, units_p):
+        """Both output devices at the corner's quiescent current.
+
+        The class-AB control sets the output gates from replica devices with
+        VDS = VGS. The replica ratio is set so that the output carries the
+        design current at tt, and at other corners the output's own VDS of
+        VDD/2 moves it by the change in output conductance. The pull-up
+        carries the load's current at the output common mode on top.
+        """
+        def compute():
+            quiescent = {}
+            load = {"n": 0.0, "p": corner.vcm / self.search.load_resistance}
+            for polarity, count in (("n", units_n), ("p", units_p)):
+                ratios = []
+                for where in (tt, corner):
+                    table = self.devices.table(polarity, where)
+                    density = (current + load[polarity] * where.vcm / corner.vcm) / count
+                    replica = table.vgs_for_current(l, density, where.vcm, 0.0)
+                    for _ in range(6):
+                        replica = table.vgs_for_current(l, density, replica, 0.0)
+                    ratios.append(table.current_at(l, replica, where.vcm, 0.0) / density)
+                quiescent[polarity] = current * ratios[1] / ratios[0] + load[polarity]
+            output_n = self.devices.bias("n", corner, l, units_n, quiescent["n"], corner.vcm, 0.0)
+            output_p = self.devices.bias("p", corner, l, units_p, quiescent["p"], corner.vdd - corner.vcm, 0.0)
+            return quiescent, output_n, output_p
+        return self._cached(("output", corner, current, l, units_n, units_p), compute)
+
+    def circuit(self, candidate, corner, tt, units):
+        """Operating points, nodes and the half circuit of a candidate at one corner."""
+        s = self.search
+        d = self.devices
+        result = Evaluation(corner)
+        vdd, vcm = corner.vdd, corner.vcm
+        mirror_current = s.mirror_ratio * candidate.sense / 2
+        bottom = candidate.fold + mirror_current
+        fold_p, fold_n, node_p, node_n = self.folds(corner, candidate, units)
+
+        # Bias the output devices and the cascodes that drive their gates
+        quiescent, output_n, output_p = self.output_stage(corner, tt, candidate.output, candidate.output_l,
+                                                          units["output_n"], units["output_p"])
+        gate_p = vdd - output_p["vgs"]
+        gate_n = output_n["vgs"]
+        cascode_p = d.bias("p", corner, s.cascode_length, units["cascode_p"], bottom,
+                           max(node_p - gate_p, 0.1), vdd - node_p)
+        cascode_n = d.bias("n", corner, s.cascode_length, units["cascode_n"], bottom,
+                           max(gate_n - node_n, 0.1), node_n)
+
+        # Bias the port devices at VDD/2, the PMOS pairs idle
+        port, source = self.port_device(corner, candidate.tail, candidate.port_l, candidate.port_units, vcm, node_p)
+        port_off = self.idle_port_device(corner, candidate.port_l, candidate.pmos_units, node_n)
+        tail_n = d.bias("n", corner, s.tail_length, units["tail_n"], candidate.tail, max(source, 0.1), 0.0)
+        mirror = d.bias("p", corner, s.mirror_length, units["mirror_p"], mirror_current, vdd - node_p, 0.0)
+        sense = d.bias("n", corner, s.sense_length, units["sense_n"], candidate.sense / 2, 1.0, max(source, 0.0))
+        mirror_diode = d.bias("p", corner, s.mirror_length, units["mirror_p"], candidate.sense / 2, 1.0, 0.0)
+        pmos_full = self.pmos_port_device(corner, candidate.tail, candidate.port_l, candidate.pmos_units,
+                                          vcm - s.port_swing, node_n)
+        result.devices = dict(port=port, port_off=port_off, fold_p=fold_p, fold_n=fold_n, cascode_p=cascode_p,
+                              cascode_n=cascode_n, output_n=output_n, output_p=output_p, tail_n=tail_n,
+                              mirror=mirror, sense=sense, mirror_diode=mirror_diode, port_p_full=pmos_full)
+        result.nodes = dict(vdd=vdd, vcm=vcm, fold_p=node_p, fold_n=node_n, gate_p=gate_p, gate_n=gate_n,
+                            tail=source, out=vcm)
+        result.extra["quiescent"] = quiescent
+
+        # Check the headroom of every stacked device and the PMOS pairs against the NMOS pairs
+        headroom = {
+            "tail_n": source - tail_n["vdsat"],
+            "port": node_p - source - port["vdsat"],
+            "cascode_p": node_p - gate_p - cascode_p["vdsat"],
+            "cascode_n": gate_n - node_n - cascode_n["vdsat"],
+        }
+        result.extra["headroom"] = headroom
+        result.extra["headroom_least"] = min(headroom.values())
+        result.extra["port_match"] = pmos_full["gm"] / port["gm"] - 1
+
+        # Take the passives at the corner's own values and temperature
+        factor = self.capacitor_factor(corner)
+        r = self.resistor.value(corner.res, corner.temperature)
+        c2 = candidate.bypass * factor
+        c1 = eq.flat_divider_c1(1.0, 1.0, candidate.bypass, self.gate_load(candidate, tt)) * factor
+        cp = port["cgg"] + port_off["cgg"]
+        miller = candidate.miller * factor
+        result.extra.update(r=r, c1=c1, c2=c2, cp=cp, miller=miller)
+        result.extra["half"] = eq.HalfCircuit(
+            port=eq.Mos.of(port, 2), port_off=eq.Mos.of(port_off, 2), fold_p=eq.Mos.of(fold_p),
+            fold_n=eq.Mos.of(fold_n), cascode_p=eq.Mos.of(cascode_p), cascode_n=eq.Mos.of(cascode_n),
+            output_n=eq.Mos.of(output_n), output_p=eq.Mos.of(output_p), mirror=eq.Mos.of(mirror),
+            miller=miller, load_r=s.load_resistance, load_c=s.load_capacitance,
+            r1=r, c1=c1, r2=r, c2=c2, cp=cp, gm_drive=port["gm"], wiring=s.wiring,
+            drive_cdg=port["cdg"], idle_cdg=port_off["cdg"])
+        return result
+
+    def loops(self, result):
+        """Differential and common-mode loop figures of an evaluated circuit."""
+        half = result.extra["half"]
+        devices = result.devices
+        try:
+            loop = eq.differential_loop(half)
+        except eq.EquationError as error:
+            loop = None
+            result.extra["loop_error"] = str(error)
+        diode = devices["mirror_diode"]
+        try:
+            cm_loop = eq.common_mode_loop(half, self.search.mirror_ratio * devices["sense"]["gm"], diode["gm"],
+                                          2 * diode["cgg"] + diode["cdd"])
+        except eq.EquationError as error:
+            cm_loop = None
+            result.extra["cm_loop_error"] = str(error)
+        result.extra.update(loop=loop, cm_loop=cm_loop)
+        result.figures["pm_deg"] = loop.phase_margin if loop else -math.inf
+        result.figures["cm_pm_deg"] = cm_loop.phase_margin if cm_loop else -math.inf
+        return result
+
+    def evaluate(self, candidate, corner, tt, units=None):
+        """Every figure of the candidate at one corner."""
+        s = self.search
+        d = self.devices
+        units = units or self.sizes(candidate, tt)
+        result = self.loops(self.circuit(candidate, corner, tt, units))
+        half = result.extra["half"]
+        loop = result.extra["loop"]
+        devices = result.devices
+        nodes = result.nodes
+        figures = result.figures
+        r, c1, c2, cp = (result.extra[name] for name in ("r", "c1", "c2", "cp"))
+        vdd, vcm = corner.vdd, corner.vcm
+
+        # Gain at 1 kHz from the loop gain there
+        if loop:
+            gain = eq.balanced_gain(r, r, half.loop_gain(GAIN_FREQUENCY)[0])
+            figures["gain_error_pct"] = eq.gain_error_pct(gain, TARGET_GAIN)
+            result.extra["gain"] = abs(gain)
+        else:
+            figures["gain_error_pct"] = math.inf
+
+        # Refer each noise source to the input at 100 kHz
+        sources = {
+            "port": (2 * devices["port"]["noise_total"], "fold_p", None),
+            "fold_p": (devices["fold_p"]["noise_total"], "fold_p", None),
+            "mirror": (devices["mirror"]["noise_total"], "fold_p", None),
+            "fold_n": (devices["fold_n"]["noise_total"], "fold_n", None),
+            "cascode_p": (devices["cascode_p"]["noise_total"], "fold_p", "gate"),
+            "cascode_n": (devices["cascode_n"]["noise_total"], "fold_n", "gate"),
+            "output": (devices["output_n"]["noise_total"] + devices["output_p"]["noise_total"], "out", None),
+        }
+        for name, source in sources.items():
+            result.noise[name] = eq.referred_noise(half, [source], NOISE_FREQUENCY)
+        result.noise["network"] = eq.network_noise(r, c1, r, c2, cp, NOISE_FREQUENCY, corner.temperature)
+        figures["vn_100khz_nv"] = 1e9 * eq.rss(*result.noise.values())
+
+        # Find the distortion with the loop gain at each harmonic
+        output_n, output_p = devices["output_n"], devices["output_p"]
+        surfaces = {polarity: d.surface(polarity, corner, candidate.output_l) for polarity in ("n", "p")}
+
+        def stage_current(drive, out):
+            pull_up = surface_current(surfaces["p"], units["output_p"], output_p["vgs"] + drive, vdd - vcm - out)
+            pull_down = surface_current(surfaces["n"], units["output_n"], output_n["vgs"] - drive, vcm + out)
+            return pull_up - pull_down
+
+        modulation = self.port_modulation(candidate, corner, nodes["fold_p"], devices["port"])
+        modulation += abs(result.extra["port_match"]) / 2
+        result.extra["gm_modulation"] = modulation
+        swing = s.output_swing
+        output_limit = min(
+            units["output_p"] * d.table("p", corner).current_at(
+                candidate.output_l, min(vdd - nodes["fold_n"] - s.gate_drive_margin, 3.6), vdd - vcm - swing, 0.0),
+            units["output_n"] * d.table("n", corner).current_at(
+                candidate.output_l, min(nodes["fold_p"] - s.gate_drive_margin, 3.6), vcm - swing, 0.0))
+        output_c = s.load_capacitance + c2 * (c1 + cp) / (c2 + c1 + cp)
+        slew = eq.slew_rate(min(candidate.tail, candidate.fold), 2 * result.extra["miller"], output_limit, output_c)
+        result.extra["slew"] = slew
+        for key, frequency in THD_FREQUENCIES.items():
+            if loop is None or slew < 2 * math.pi * frequency * swing:
+                figures[key] = math.inf
+                result.extra[f"{key}_limit"] = "slew" if loop else "loop"
+                continue
+            try:
+                open_loop, _ = eq.output_distortion(stage_current, swing, self.load_admittance(half), frequency)
+            except eq.EquationError as error:
+                figures[key] = math.inf
+                result.extra[f"{key}_limit"] = str(error)
+                continue
+            figures[key] = eq.closed_loop_thd(open_loop, lambda f: half.loop_gain(f)[0], frequency, modulation)
+            result.extra[f"{key}_open_loop"] = open_loop
+
+        # Add the supply current branch by branch
+        result.branches = supply_branches(s, candidate.currents, vdd, result.extra["quiescent"])
+        figures["idd_ma"] = 1e3 * sum(result.branches.values())
+
+        # Add the leakage in power-down, each branch through the lesser of its off devices
+        leak = self.leakage(candidate, units, corner)
+        result.extra["leakage"] = leak
+        figures["idd_pd_ua"] = 1e6 * sum(leak.values())
+
+        # Find the offset and CMRR from the Pelgrom coefficients
+        mismatch = self.mismatch(candidate, units, result)
+        figures["vos_mv"] = 1e3 * s.mismatch_sigmas * mismatch["offset_sigma"]
+        slope = s.handover_slope * s.mismatch_sigmas * mismatch["pair_difference_sigma"]
+        figures["cmrr_1khz_db"] = -20 * math.log10(slope)
+        result.extra["mismatch"] = mismatch
+        return result
+
+    def capacitor_factor(self, corner):
+        return self.capacitor.value(1.0, 1.0, corner.cap) / self.capacitor.value(1.0, 1.0, None)
+
+    def gate_load(self, candidate, tt):
+        """The port gates on one feedback node at tt, which C1 leaves room for."""
+        port, _ = self.port_device(tt, candidate.tail, candidate.port_l, candidate.port_units, tt.vcm, tt.vdd - 0.5)
+        return port["cgg"] + self.idle_port_device(tt, candidate.port_l, candidate.pmos_units, 0.5)["cgg"]
+
+    @staticmethod
+    def load_admittance(half):
+        def admittance(frequency):
+            omega = 2j * math.pi * frequency
+            network = 1 / (eq.parallel_rc(half.r2, half.c2, frequency)
+                           + 1 / (1 / eq.parallel_rc(half.r1, half.c1, frequency) + omega * half.cp))
+            return 1 / half.load_r + omega * half.load_c + network
+        return admittance
+
+    def port_modulation(self, candidate, corner, node_p, port):
+        """Relative swing at twice the signal frequency of Gm_A + Gm_B, the NMOS pairs carrying the tail."""
+        swing = self.search.port_swing
+        high, _ = self.port_device(corner, candidate.tail, candidate.port_l, candidate.port_units,
+                                   corner.vcm + swing, node_p)
+        low, _ = self.port_device(corner, candidate.tail, candidate.port_l, candidate.port_units,
+                                  corner.vcm - swing, node_p)
+        return abs((high["gm"] + low["gm"]) / (2 * port["gm"]) - 1) / 2
+
+    def leakage(self, candidate, units, corner):
+        s = self.search
+        d = self.devices
+        vdd = corner.vdd
+
+        def branch(top, *bottoms):
+            return min(d.leakage("p", corner, *top, vdd), sum(d.leakage("n", corner, *bottom, vdd) for bottom in bottoms))
+
+        return {
+            "fold": 2 * branch((candidate.fold_p_l, units["fold_p"]), (candidate.fold_n_l, units["fold_n"]),
+                               (s.tail_length, units["tail_n"])),
+            "output": 2 * branch((candidate.output_l, units["output_p"]), (candidate.output_l, units["output_n"])),
+            "tails": 2 * branch((s.tail_length, units["tail_p"]), (candidate.fold_n_l, units["fold_n"])),
+            "common_mode": 2 * branch((s.mirror_length, units["mirror_p"]), (s.tail_length, units["tail_n"])),
+            "bias": s.bias_legs * branch((s.mirror_length, 1), (s.mirror_length, 1)),
+            "reference_switch": d.leakage("n", corner, s.switch_length, 1, vdd),
+        }
+
+    def mismatch(self, candidate, units, result):
+        """Offset and NMOS-PMOS pair offset difference, as sigmas in V."""
+        width = self.devices.unit_width
+        avt_n, avt_p = self.process.avt["n"], self.process.avt["p"]
+        devices = result.devices
+        gm = devices["port"]["gm"]
+
+        def pair(avt, l, count):
+            return eq.pelgrom_sigma(avt, count * width, l)
+
+        nmos_pairs = math.sqrt(2) * pair(avt_n, candidate.port_l, candidate.port_units)
+        pmos_pairs = math.sqrt(2) * pair(avt_p, candidate.port_l, candidate.pmos_units)
+        fold_p = pair(avt_p, candidate.fold_p_l, units["fold_p"]) * devices["fold_p"]["gm"] / gm
+        fold_n = pair(avt_n, candidate.fold_n_l, units["fold_n"]) * devices["fold_n"]["gm"] / gm
+        mirror = pair(avt_p, self.search.mirror_length, units["mirror_p"]) * devices["mirror"]["gm"] / gm
+        return {
+            "offset_sigma": eq.rss(nmos_pairs, fold_p, fold_n, mirror),
+            "pair_difference_sigma": eq.rss(nmos_pairs, pmos_pairs),
+            "terms": dict(nmos_pairs=nmos_pairs, pmos_pairs=pmos_pairs, fold_p=fold_p, fold_n=fold_n, mirror=mirror),
+        }
+
+
+# Search
+
+@dataclass
+class Result:
+    """The chosen design point and its figures at every corner."""
+
+    candidate: Candidate
+    units: dict
+    evaluations: dict
+    rows: list
+    required: list
+    objective: float
+    binding: str
+    tried: int
+
+
+@dataclass
+class Record:
+    """The best figure that any candidate reached for each row, for the message when none meets it."""
+
+    rows: list
+    margin: float = 0.0
+    best: dict = field(default_factory=dict)
+    stops: dict = field(default_factory=dict)
+
+    def stop(self, row):
+        self.stops[row.name] = self.stops.get(row.name, 0) + 1
+
+    def note(self, row, value):
+        if row.name not in self.best or row.worse(self.best[row.name], value):
+            self.best[row.name] = value
+
+    def message(self, required):
+        """Name the rows that no candidate met, with the best figure that any reached."""
+        missed = []
+        for row in required:
+            best = self.best.get(row.name)
+            if best is not None and row.meets(best, self.margin):
+                continue
+            reached = "no candidate came as far as this row" if best is None else \
+                f"the best figure reached is {best:.4g} {row.unit}"
+            missed.append(f"{row.name} ({row.sense} {row.bound:g} {row.unit} with a margin of {self.margin:g}; "
+                          f"{reached})")
+        if missed:
+            return "no design point meets " + "; ".join(missed)
+        stops = sorted(self.stops.items(), key=lambda item: (-item[1], item[0]))
+        counts = ", ".join(f"{name} stopped {count}" for name, count in stops)
+        best = ", ".join(f"{row.name} {self.best[row.name]:.4g} {row.unit}" for row in required if row.name in self.best)
+        return (f"each required row was met by some candidate, but none met them all at every corner; of the "
+                f"candidates, {counts}; the best figures reached are {best}")
+
+
+class Sizer:
+    """Search of the candidates in order of supply current, least first.
+
+    The search walks the tail and cascode-branch currents from the least
+    total upwards. For each, it keeps the port, folding-source and bypass
+    choices that meet the noise row by a first estimate, least area first,
+    then walks the output and sense currents upwards on the first few of
+    them, with the least Miller capacitor that meets the phase margins.
+    The first candidate that meets every required row at every corner
+    ends the walk of that pair, and the walk ends when no later pair can
+    draw less current than the best found.
+    """
+
+    def __init__(self, model, corners, rows, margin, progress=print):
+        self.model = model
+        self.corners = corners
+        self.rows = rows
+        self.margin = margin
+        self.progress = progress
+        tt = [corner for corner in corners if corner.process == "tt"]
+        if not tt:
+            raise SizingError("the specification has no tt corner, at which the devices are sized")
+        self.tt = tt[0]
+        self.record = Record(rows, margin)
+        self.tried = 0
+        self._pmos = {}
+
+    def nominal_current(self, currents):
+        return sum(supply_branches(self.model.search, currents, self.tt.vdd, None).values())
+
+    def run(self, required):
+        s = self.model.search
+        least_output = (s.output[0], s.sense[0])
+        pairs = sorted(itertools.product(s.tail, s.fold),
+                       key=lambda pair: (self.nominal_current(pair + least_output), pair))
+        best = None
+        for tail, fold in pairs:
+            bound = self.nominal_current((tail, fold) + least_output)
+            if best is not None and bound > best.objective * (1 + 1e-12):
+                break
+            found = self.run_pair(tail, fold, required, best)
+            if least_current([best, found]) is not best:
+                best = found
+                self.progress(f"sahel size: {1e3 * found.objective:.4f} mA meets every required row "
+                              f"(tail {1e6 * tail:g} uA, fold {1e6 * fold:g} uA, "
+                              f"output {1e6 * found.candidate.output:g} uA, sense {1e6 * found.candidate.sense:g} uA)")
+        return best
+
+    def pmos_units(self, tail, l, nmos_units):
+        """The PMOS unit count whose gm at the full tail best matches the NMOS pair's.
+
+        The ratio must lie within port_match of one at tt and within the
+        port flatness at every corner. Of the counts that do, the one with
+        the least worst-corner mismatch is kept.
+        """
+        key = (tail, l, nmos_units)
+        if key in self._pmos:
+            return self._pmos[key]
+        s = self.model.search
+        best = None
+        for units in s.pmos_units:
+            try:
+                ratios = {corner.name: self.model.port_ratio(corner, tail, l, nmos_units, units)
+                          for corner in self.corners}
+            except (TableError, eq.EquationError):
+                continue
+            if not (abs(ratios[self.tt.name] - 1) <= s.port_match and all(
+                    1 / s.port_flatness <= ratio <= s.port_flatness for ratio in ratios.values())):
+                continue
+            worst = max(max(ratio, 1 / ratio) for ratio in ratios.values())
+            if best is None or worst < best[1]:
+                best = (units, worst)
+        self._pmos[key] = None if best is None else best[0]
+        return self._pmos[key]
+
+    def fronts(self, tail, fold, required):
+        """Port, folding-source and bypass choices that meet the noise row by estimate, least area first.
+
+        The estimate refers the ports, the folding sources, the sense
+        mirror at the least sense current and the network one to one to the
+        input, with the folding nodes at a nominal 0.55 V from the rails.
+        """
+        s = self.model.search
+        model = self.model
+        devices = model.devices
+        noise_rows = [row for row in required if row.key == "vn_100khz_nv"]
+        sense = s.sense[0]
+        top = tail + fold
+        bottom = fold + s.mirror_ratio * sense / 2
+        corners = self.corners
+        ports, folds_p, folds_n = [], [], []
+
+        # Find each part's noise at every corner
+        for l, units in itertools.product(s.port_lengths, s.port_units):
+            try:
+                values = [model.port_device(corner, tail, l, units, corner.vcm, corner.vdd - 0.55)[0]
+                          for corner in corners]
+            except (TableError, eq.EquationError):
+                continue
+            cp = model.port_device(self.tt, tail, l, units, self.tt.vcm, self.tt.vdd - 0.55)[0]["cgg"]
+            ports.append(((l, units), np.array([2 * v["noise_total"] for v in values]),
+                          np.array([v["gm"] for v in values]), cp))
+        for polarity, current, store in (("p", top, folds_p), ("n", bottom, folds_n)):
+            for l, gm_id in itertools.product(s.fold_lengths, s.fold_gm_id):
+                try:
+                    count = devices.units_for(polarity, self.tt, l, current, gm_id, 0.6, 0.0)
+                    values = [devices.bias(polarity, corner, l, count, current, 0.55, 0.0)["noise_total"]
+                              for corner in corners]
+                except (TableError, eq.EquationError):
+                    continue
+                store.append(((l, gm_id, count), np.array(values)))
+        try:
+            mirror_units = devices.units_for("p", self.tt, s.mirror_length, sense / 2, s.mirror_gm_id, 1.0, 0.0)
+            mirror = np.array([devices.bias("p", corner, s.mirror_length, mirror_units, s.mirror_ratio * sense / 2,
+                                            0.55, 0.0)["noise_total"] for corner in corners])
+        except (TableError, eq.EquationError):
+            return []
+        if not (ports and folds_p and folds_n):
+            return []
+
+        # Combine every choice at once
+        port_noise = np.array([p[1] for p in ports])[:, None, None, None, :]
+        port_gm = np.array([p[2] for p in ports])[:, None, None, None, :]
+        fold_p_noise = np.array([f[1] for f in folds_p])[None, :, None, None, :]
+        fold_n_noise = np.array([f[1] for f in folds_n])[None, None, :, None, :]
+        network = np.zeros((len(ports), 1, 1, len(s.bypass), len(corners)))
+        for i, port in enumerate(ports):
+            for j, bypass in enumerate(s.bypass):
+                for k, corner in enumerate(corners):
+                    try:
+                        c1 = eq.flat_divider_c1(1.0, 1.0, bypass, port[3])
+                    except eq.EquationError:
+                        network[i, 0, 0, j, k] = math.inf
+                        continue
+                    factor = model.capacitor_factor(corner)
+                    r = model.resistor.value(corner.res, corner.temperature)
+                    network[i, 0, 0, j, k] = eq.network_noise(
+                        r, c1 * factor, r, bypass * factor, port[3], NOISE_FREQUENCY, corner.temperature) ** 2
+        power = 2 * (port_noise + fold_p_noise + fold_n_noise + mirror) / port_gm ** 2 + network
+        estimate = 1e9 * np.sqrt(power.max(axis=-1))
+        if noise_rows:
+            row = noise_rows[0]
+            chosen = np.argwhere(estimate <= row.maximum * (1 - self.margin))
+
+            # Record the estimate only when it rules out every choice, since it leaves out small terms
+            if chosen.size == 0:
+                self.record.note(row, float(estimate.min()))
+        else:
+            chosen = np.argwhere(np.isfinite(estimate))
+
+        # Keep those whose PMOS pairs can match, least area first
+        options = []
+        width = devices.unit_width
+        mim = model.capacitor.area
+        for i, j, k, m in chosen:
+            (l, units), fold_p, fold_n = ports[i][0], folds_p[j][0], folds_n[k][0]
+            pmos = self.pmos_units(tail, l, units)
+            if pmos is None:
+                continue
+            area = (4 * (units + pmos) * l + 2 * fold_p[2] * fold_p[0] + 2 * fold_n[2] * fold_n[0]) * width \
+                + 4 * s.bypass[m] / mim
+            if area > s.area_limit:
+                continue
+            options.append((area, (l, units, pmos, fold_p[0], fold_p[1], fold_n[0], fold_n[1], s.bypass[m])))
+        options.sort()
+        return [dict(zip(("port_l", "port_units", "pmos_units", "fold_p_l", "fold_p_gm_id", "fold_n_l",
+                          "fold_n_gm_id", "bypass"), choice)) for _, choice in options]
+
+    def run_pair(self, tail, fold, required, best):
+        s = self.model.search
+        fronts = self.fronts(tail, fold, required)[:FRONTS_TRIED]
+        self.progress(f"sahel size: tail {1e6 * tail:g} uA, fold {1e6 * fold:g} uA: "
+                      f"{len(fronts)} front ends meet the noise estimate")
+        if not fronts:
+            return None
+        parts = sorted(itertools.product(s.output, s.sense),
+                       key=lambda part: (self.nominal_current((tail, fold) + part), part))
+        outputs = sorted(itertools.product(s.output_lengths, s.output_gm_id))
+        for output, sense in parts:
+            if best is not None and self.nominal_current((tail, fold, output, sense)) > best.objective:
+                return None
+            for front in fronts:
+                for output_l, output_gm_id in outputs:
+                    candidate = Candidate(tail=tail, fold=fold, output=output, sense=sense, output_l=output_l,
+                                          output_gm_id=output_gm_id, miller=s.miller[0], **front)
+                    miller = self.least_miller(candidate, required)
+                    if miller is None:
+                        continue
+                    result = self.judge(replace(candidate, miller=miller), required)
+                    if result is not None:
+                        return result
+        return None
+
+    def loop_meets(self, candidate, required, units):
+        """Whether the phase-margin rows hold at every corner."""
+        rows = [row for row in required if row.key in ("pm_deg", "cm_pm_deg")]
+        for corner in self.corners:
+            try:
+                result = self.model.loops(self.model.circuit(candidate, corner, self.tt, units))
+            except (TableError, eq.EquationError):
+                return False
+            if not all(self.holds(row, result.figures[row.key]) for row in rows):
+                return False
+        return True
+
+    def holds(self, row, value):
+        """Whether a figure meets its row with the margin, recording it either way."""
+        self.record.note(row, value)
+        if row.meets(value, self.margin):
+            return True
+        self.record.stop(row)
+        return False
+
+    def least_miller(self, candidate, required):
+        """The least Miller capacitor that meets the phase margins, taking the margin to grow with it.
+
+        A required THD row also needs the first stage to slew the Miller
+        capacitors at full swing, which caps them first.
+        """
+        s = self.model.search
+        try:
+            units = self.model.sizes(candidate, self.tt)
+        except (TableError, eq.EquationError):
+            return None
+        choices = list(s.miller)
+        frequencies = [THD_FREQUENCIES[row.key] for row in required if row.key in THD_FREQUENCIES]
+        if frequencies:
+            largest = min(candidate.tail, candidate.fold) / (2 * 2 * math.pi * max(frequencies) * s.output_swing)
+            factor = max(self.model.capacitor_factor(corner) for corner in self.corners)
+            choices = [value for value in choices if value * factor <= largest]
+        if not choices or not self.loop_meets(replace(candidate, miller=choices[-1]), required, units):
+            return None
+        low, high = -1, len(choices) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.loop_meets(replace(candidate, miller=choices[middle]), required, units):
+                high = middle
+            else:
+                low = middle
+        return choices[high]
+
+    def judge(self, candidate, required):
+        """Evaluate a candidate at every corner, stopping at the first required row it misses."""
+        self.tried += 1
+        try:
+            units = self.model.sizes(candidate, self.tt)
+        except (TableError, eq.EquationError):
+            return None
+        evaluations = {}
+        flatness = self.model.search.port_flatness
+        for corner in self.corners:
+            try:
+                evaluation = self.model.evaluate(candidate, corner, self.tt, units)
+            except (TableError, eq.EquationError):
+                return None
+            evaluations[corner.name] = evaluation
+            ratio = 1 + evaluation.extra["port_match"]
+            if evaluation.extra["headroom_least"] < 0 or not 1 / flatness <= ratio <= flatness:
+                return None
+            if not all(self.holds(row, evaluation.figures[row.key]) for row in required):
+                return None
+        objective = max(evaluation.figures["idd_ma"] for evaluation in evaluations.values()) * 1e-3
+        rows = summarise(self.rows, evaluations, required, self.margin)
+        return Result(candidate, units, evaluations, rows, [row.name for row in required], objective,
+                      binding_row(rows), self.tried)
+
+
+# Front ends whose loop rows are tried, least area first
+FRONTS_TRIED = 3
+
+
+def binding_row(summary):
+    """The required row with the least margin, other than the supply current that the search lowers."""
+    entries = [entry for entry in summary if entry["required"] and entry["figure"] != "power.idd_ma"]
+    if not entries:
+        raise SizingError("no required row to bind")
+    least = entries[0]
+    for entry in entries[1:]:
+        if entry["margin"] < least["margin"]:
+            least = entry
+    return least["row"]
+
+
+def least_current(results):
+    """The result of least supply current, the first of equals."""
+    best = None
+    for result in results:
+        if result is not None and (best is None or result.objective < best.objective):
+            best = result
+    return best
+
+
+def summarise(rows, evaluations, required, margin):
+    """Each row's worst corner, its figure there and its margin."""
+    names = {row.name for row in required}
+    summary = []
+    for row in rows:
+        values = {name: evaluation.figures[row.key] for name, evaluation in evaluations.items()}
+        corner = worst_corner(row, values)
+        value = values[corner]
+        summary.append({"row": row.name, "figure": row.figure, "corner": corner, "value": float(value),
+                        "bound": row.bound, "sense": row.sense, "margin": float(row.margin(value)),
+                        "required": row.name in names, "stretch": row.stretch,
+                        "met": bool(row.meets(value, margin if row.name in names else 0.0))})
+    return summary
+
+
+def size(model, corners, rows, margin, required_names=None, progress=print):
+    """The least-current design point that meets every required row with the margin.
+
+    The required rows are the specification's binding rows, or those named.
+    """
+    if not margin >= 0:
+        raise SizingError(f"the margin must be zero or positive, not {margin}")
+    known = {row.name: row for row in rows}
+    if required_names is None:
+        required = [row for row in rows if not row.stretch]
+    else:
+        unknown = [name for name in required_names if name not in known]
+        if unknown:
+            raise SizingError(f"no row {', '.join(unknown)} in the specification")
+        required = [row for row in rows if row.name in required_names]
+    if not required:
+        raise SizingError("no row to size for: every row is a stretch row; name the rows to meet")
+    sizer = Sizer(model, corners, rows, margin, progress)
+    result = sizer.run(required)
+    if result is None:
+        raise SizingError(sizer.record.message(required))
+    return result

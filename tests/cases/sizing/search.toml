@@ -1,0 +1,50 @@
+# Sizing test search for the synthetic devices
+
+[currents]
+tail = [20e-6, 40e-6, 80e-6]
+fold = [10e-6, 20e-6]
+output = [20e-6, 40e-6]
+sense = [5e-6]
+
+[capacitors]
+bypass = [20e-12, 50e-12]
+miller = [1e-12, 2e-12, 4e-12]
+
+[gm_id]
+fold = [5.0]
+output = [8.0]
+cascode = 10.0
+tail = 8.0
+mirror = 8.0
+sense = 12.0
+
+[circuit]
+reference = 10e-6
+bias_legs = 6
+steering_ratio = 0.1
+mirror_ratio = 1.0
+headroom = 0.15
+port_swing = 0.4
+output_swing = 0.8
+handover_slope = 0.05
+port_match = 0.05
+port_flatness = 1.1
+idle_port_vsg = 0.3
+gate_drive_margin = 0.2
+load_resistance = 100e3
+load_capacitance = 5e-12
+mismatch_sigmas = 3.0
+wiring = 20e-15
+area_limit = 0.3e6
+
+[kit.sky130]
+port_lengths = [1.0, 2.0]
+port_units = [16, 32]
+pmos_units = [16, 32, 48, 64]
+fold_lengths = [2.0]
+output_lengths = [1.0]
+cascode_length = 1.0
+tail_length = 2.0
+mirror_length = 1.0
+sense_length = 1.0
+switch_length = 1.0

@@ -1,0 +1,202 @@
+"""Hand equations against closed forms."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from sahel_gmid import equations as eq
+
+BOLTZMANN = 1.380649e-23
+
+
+def thermal(resistance, celsius):
+    return math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * resistance)
+
+
+# Closed-loop gain
+
+def test_gain_uses_the_per_side_legs():
+    print("gain: R1 and R2 of one unit each give 2, the two-unit string as R1 would give 1.5")
+    assert eq.dda_gain(100e3, 100e3) == pytest.approx(2.0)
+    assert eq.dda_gain(200e3, 100e3) == pytest.approx(1.5)
+
+
+def test_general_gain_follows_the_port_ratio_and_the_loop_gain():
+    assert eq.dda_gain(100e3, 100e3, gm_a=1.5, gm_b=1.0) == pytest.approx(3.0)
+    assert eq.dda_gain(100e3, 100e3, gm_a=1.0, gm_b=1.5) == pytest.approx(4 / 3)
+    assert eq.balanced_gain(100e3, 100e3, 1000.0) == pytest.approx(2 * 1000 / 1001)
+    assert eq.gain_error_pct(eq.balanced_gain(100e3, 100e3, 99.0)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("values", [(0, 1e5), (1e5, -1e5), (1e5, 1e5, 0.0, 1.0)])
+def test_gain_rejects_values_that_are_not_positive(values):
+    with pytest.raises(eq.EquationError):
+        eq.dda_gain(*values)
+
+
+# Feedback network noise
+
+def test_bare_network_noise_is_4kt_of_half_a_leg_on_each_node():
+    print("network: two 100 kOhm legs without capacitors at 85 C")
+    value = eq.network_noise(100e3, 0.0, 100e3, 0.0, 0.0, 1e5, 85.0)
+    assert value == pytest.approx(math.sqrt(2) * thermal(50e3, 85.0), rel=1e-9)
+    assert value == pytest.approx(44.4e-9, rel=0.01)
+
+
+def test_bypassed_network_noise_falls_above_its_corner():
+    r, c, cp, f, t = 74e3, 75e-12, 1e-12, 1e5, 85.0
+    thevenin = r / 2
+    total = 2 * c + cp
+    real = thevenin / (1 + (2 * math.pi * f * thevenin * total) ** 2)
+    expected = math.sqrt(2) * thermal(real, t)
+    print(f"network: bypassed legs at 100 kHz give {expected * 1e9:.2f} nV/rtHz")
+    assert eq.network_noise(r, c, r, c, cp, f, t) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flat_divider_leaves_room_for_the_gates():
+    assert eq.flat_divider_c1(1e5, 1e5, 75e-12, 1e-12) == pytest.approx(74e-12)
+    assert eq.flat_divider_c1(1e5, 2e5, 75e-12, 0.0) == pytest.approx(150e-12)
+    with pytest.raises(eq.EquationError):
+        eq.flat_divider_c1(1e5, 1e5, 75e-12, 75.001e-12)
+
+
+# Loop figures
+
+def two_poles(gain, first, second):
+    def response(frequencies):
+        s = 1j * np.atleast_1d(frequencies)
+        return gain / ((1 + s / first) * (1 + s / second))
+    return response
+
+
+def test_two_pole_loop_against_its_closed_form():
+    gain, first, second = 1e4, 1e3, 20e6
+    figures = eq.loop_figures(two_poles(gain, first, second))
+
+    # Solve |T| = 1 for the crossing in closed form
+    a = 1 / first ** 2 + 1 / second ** 2
+    b = 1 / (first * second) ** 2
+    x = (-a + math.sqrt(a * a + 4 * b * (gain ** 2 - 1))) / (2 * b)
+    crossing = math.sqrt(x)
+    margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+    print(f"loop: crossing {crossing / 1e6:.4f} MHz, margin {margin:.3f} deg")
+    assert figures.ugf == pytest.approx(crossing, rel=1e-5)
+    assert figures.phase_margin == pytest.approx(margin, abs=1e-3)
+    assert figures.dc_gain == pytest.approx(gain, rel=1e-6)
+
+
+@pytest.mark.parametrize("response", [two_poles(-1e4, 1e3, 1e7), two_poles(0.5, 1e3, 1e7),
+                                      lambda f: np.full(np.atleast_1d(f).shape, 1e3 + 0j)])
+def test_loop_without_a_proper_crossing_fails(response):
+    with pytest.raises(eq.EquationError):
+        eq.loop_figures(response)
+
+
+# Half circuit
+
+def device(gm, gds, gmb=0.0, cgs=0.0, cgd=0.0, cdd=0.0):
+    return eq.Mos(gm=gm, gds=gds, gmb=gmb, cgs=cgs, cgd=cgd, cdd=cdd, cgg=cgs + cgd)
+
+
+@pytest.fixture
+def half():
+    return eq.HalfCircuit(
+        port=device(1e-3, 2e-7, cdd=1e-12), port_off=device(0.0, 1e-9, cdd=1e-12),
+        fold_p=device(3e-4, 3e-6, cdd=1e-13), fold_n=device(2e-4, 2e-6, cdd=1e-13),
+        cascode_p=device(2e-4, 3e-6, gmb=4e-5, cgs=5e-14), cascode_n=device(3e-4, 2e-6, gmb=5e-5, cgs=4e-14),
+        output_n=device(6e-4, 1.5e-5, cgs=1e-14, cgd=3e-15), output_p=device(4e-4, 1.2e-5, cgs=2e-14, cgd=3e-15),
+        mirror=device(1e-5, 1e-8), miller=1.5e-12, load_r=100e3, load_c=5e-12,
+        r1=100e3, c1=86e-12, r2=100e3, c2=100e-12, cp=14e-12, gm_drive=1e-3, wiring=20e-15)
+
+
+def test_half_circuit_dc_gain_against_its_hand_formula(half):
+    print("half circuit: DC loop gain from the cascoded output resistance and the second stage")
+    node_p = half.port.gds + half.fold_p.gds + half.mirror.gds
+    node_n = half.port_off.gds + half.fold_n.gds
+    up = node_p + half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds
+    down = node_n + half.cascode_n.gm + half.cascode_n.gmb + half.cascode_n.gds
+
+    # Looking into each cascode drain, and the share of the folding-node current it passes
+    into_up = half.cascode_p.gds * node_p / up
+    into_down = half.cascode_n.gds * node_n / down
+    share = (half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds) / up
+    first = half.gm_drive * share / (into_up + into_down)
+    load = half.output_n.gds + half.output_p.gds + 1 / half.load_r + 1 / (half.r1 + half.r2)
+    second = (half.output_n.gm + half.output_p.gm) / load
+    expected = first * second * half.r1 / (half.r1 + half.r2)
+    assert abs(half.loop_gain(1e-3)[0]) == pytest.approx(expected, rel=1e-6)
+    assert half.loop_gain(1e-3)[0].real > 0
+
+
+def test_half_circuit_miller_capacitor_sets_the_crossing(half):
+    small = eq.differential_loop(half)
+    large = eq.differential_loop(replace(half, miller=3e-12))
+    print(f"half circuit: {small.ugf / 1e6:.2f} MHz at 1.5 pF, {large.ugf / 1e6:.2f} MHz at 3 pF")
+    beta = 0.5
+    assert small.ugf == pytest.approx(beta * half.gm_drive / (2 * math.pi * 2 * half.miller), rel=0.2)
+    assert large.ugf < small.ugf
+    assert large.phase_margin > small.phase_margin
+
+
+def test_folding_node_noise_refers_one_to_one(half):
+    density = 1e-24
+    referred = eq.referred_noise(half, [(density, "fold_p", None)], 1e5)
+    assert referred == pytest.approx(math.sqrt(2 * density) / half.gm_drive, rel=1e-9)
+    output = eq.referred_noise(half, [(density, "out", None)], 1e5)
+    assert output < referred / 100
+    with pytest.raises(eq.EquationError):
+        eq.referred_noise(half, [(float("nan"), "fold_p", None)], 1e5)
+
+
+# Distortion and slew
+
+def test_cubic_stage_distortion_against_its_closed_form():
+    g1, g3, resistance, amplitude = 1e-3, 2e-3, 10e3, 0.5
+
+    def current(drive, out):
+        return g1 * drive + g3 * drive ** 3
+
+    levels, drive = eq.output_distortion(current, amplitude, lambda f: 1 / resistance + 0j, 1e6)
+    expected = (g3 * drive ** 3 / 4) / (g1 * drive + 0.75 * g3 * drive ** 3)
+    print(f"distortion: drive {drive:.4f} V, HD3 {levels[3]:.5f} against {expected:.5f}")
+    assert g1 * drive + 0.75 * g3 * drive ** 3 == pytest.approx(amplitude / resistance, rel=1e-6)
+    assert levels[3] == pytest.approx(expected, rel=1e-6)
+    assert levels[5] < 1e-9
+
+
+def test_closed_loop_thd_divides_at_each_harmonic():
+    open_loop = {3: 0.03, 5: 0.004}
+    flat = eq.closed_loop_thd(open_loop, lambda f: 9.0, 1e6)
+    assert flat == pytest.approx(100 * math.hypot(0.003, 0.0004))
+    falling = eq.closed_loop_thd(open_loop, lambda f: 30e6 / f, 1e6)
+    assert falling == pytest.approx(100 * math.hypot(0.03 / 11, 0.004 / 7))
+    modulated = eq.closed_loop_thd({3: 0.0}, lambda f: 10.0, 1e6, gm_modulation=0.1)
+    assert modulated == pytest.approx(100 * 0.1 / 2 / 10)
+
+
+def test_slew_takes_the_lesser_limit_in_either_order():
+    assert eq.slew_rate(20e-6, 2e-12, 1e-3, 50e-12) == pytest.approx(10e6)
+    assert eq.slew_rate(20e-6, 2e-12, 1e-4, 50e-12) == pytest.approx(2e6)
+
+
+def test_harmonics_of_a_known_waveform():
+    phase = 2 * np.pi * np.arange(64) / 64
+    first, third = eq.harmonics(2 * np.sin(phase) + 0.5 * np.sin(3 * phase), (1, 3))
+    assert (first, third) == pytest.approx((2.0, 0.5))
+
+
+def test_pelgrom_sigma_of_a_pair():
+    assert eq.pelgrom_sigma(8e-3, 100.0, 2.0) == pytest.approx(8e-3 * math.sqrt(2 / 200))
+
+
+def test_port_feedforward_is_a_right_half_plane_zero(half):
+    cdg = 2e-12
+    slow = replace(half, drive_cdg=cdg)
+    frequencies = np.array([1e5, 1e7, 1e8])
+    ratio = slow.loop_gain(frequencies) / half.loop_gain(frequencies)
+    expected = 1 - 2j * np.pi * frequencies * cdg / half.gm_drive
+    print(f"feedforward: zero at {half.gm_drive / (2 * math.pi * cdg) / 1e6:.1f} MHz")
+    assert np.allclose(ratio, expected, rtol=1e-9)
+    assert eq.differential_loop(slow).phase_margin < eq.differential_loop(half).phase_margin
