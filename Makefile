@@ -7,9 +7,13 @@ PY := $(VENV)/bin/python
 LAYOUT := build/layout/$(KIT)
 SAHEL := $(PY) -m sahel_gmid.cli
 
-.PHONY: design venv lut netlist layout guard-ring test signoff clean
+.PHONY: design venv lut size check netlist layout guard-ring test signoff clean
 
-design: venv lut netlist layout
+# Size and check the design points only on the default grids. Small grids
+# (CI) lack corners of the specification, so they keep the committed points.
+SIZING := $(if $(LUT_GRIDS),,size check)
+
+design: venv lut $(SIZING) netlist layout
 
 # Make the virtual environment
 
@@ -30,6 +34,17 @@ lut_grid = $(if $(LUT_GRIDS),--grid $(subst {kit},$(1),$(LUT_GRIDS)))
 lut: venv
 	$(SAHEL) lut --kit sky130 $(call lut_grid,sky130)
 	$(SAHEL) lut --kit sg13g2 $(call lut_grid,sg13g2)
+
+# Size both kits. SG13G2's rows are all stretch rows in the first release,
+# so it is sized to the rows that bind on SKY130.
+size: venv
+	$(SAHEL) size --kit sky130
+	$(SAHEL) size --kit sg13g2 --binding-from signoff/cfia_sky130.limits.toml
+
+# Hold each kind of predicted figure to ngspice on the schematic at tt
+check: venv
+	$(SAHEL) check --kit sky130
+	$(SAHEL) check --kit sg13g2
 
 netlist: venv
 	$(SAHEL) quad --kit $(KIT)

@@ -21,7 +21,7 @@ Findings of the first review
      - thd_1mhz at tt: 2 to 3 % open-loop distortion of the class-AB stage with the loop crossing at 10 MHz leaves 0.75 to 1.35 %, because \|1 + T\| is only 3.5 at 3 MHz.
      - high
      - Budget the distortion with the loop gain at 2f and 3f, put the loop crossing near 30 MHz, and measure the output stage open loop before closing the loop.
-     - Open-loop output-stage bench at 1.6 Vpp per side into the real load, and the THD bench at tt and ss_hot. Not yet run, the output stage is not built (``sahel:bench:thd``).
+     - ``sahel size`` divides each open-loop harmonic of the output stage by the loop gain at its own frequency (``doc/sizing.md``, ``tests/test_equations.py``). The open-loop output-stage bench at 1.6 Vpp per side into the real load and the THD bench at tt and ss_hot are not yet run, since the output stage is not built (``sahel:bench:thd``).
    * - 2
      - Each port's common mode follows the signal through the NMOS to PMOS handover.
      - thd_1mhz at ss_cold: Gm_A + Gm_B moves from 1.35 to 1 at twice the signal frequency, about 0.8 % THD on its own.
@@ -33,7 +33,7 @@ Findings of the first review
      - The gain prediction at tt was off by a factor of 1.33.
      - medium
      - R1 and R2 are the per-side legs to the floating midpoint FBM.
-     - A unit test that counts the resistor units of the generated netlist and compares the equation with the AC gain at 1 kHz within 1 %. Not yet run, the equations and generator are not written (``sahel:equations``).
+     - The gain equation takes R1 and R2 as the per-side legs, and ``tests/test_equations.py`` holds the two readings apart. ``tests/test_predictions.py`` recomputes the gain from the design point's resistor values and compares it with the AC gain of the test amplifier at 1 kHz within 1 %. The count of resistor units in the generated netlist comes with the generator (``sahel:generator:sky130``).
    * - 4
      - The DC level of an averager's sense node is set by junction leakage and gmin, not by its pseudoresistors.
      - OCM - ICM of -0.55 V at ICM = 1.0 V and +0.42 V at 2.0 V with a 4-element output averager and a 2-element input averager, with both ports fully steered.
@@ -45,13 +45,13 @@ Findings of the first review
      - The network gave 16.6 nV/rtHz with low passives and tc1, the folded-cascode sources 11.4 nV/rtHz, 25.3 nV/rtHz in all against 25.
      - high
      - Size at each corner's own passives and temperature, with C1 = C2 near 75 pF or more gate area in the ports and sources, chosen by the sizing tool.
-     - The noise row at ff_hot and a per-source comparison of the tool with ngspice. Not yet run (``sahel:sizing``, ``sahel:bench:noise``). The port arrays' hand sizes were set at ff and 85 C (see the hand sizing note).
+     - ``sahel size`` evaluates every row at each corner's own passives and temperature, and the design point meets the noise row at ff_hot by the hand equations (``doc/sizing.md``). ``tests/test_predictions.py`` holds the noise of one port with its current sources and of the bypassed network to ngspice at tt. The noise row on the core is not yet run (``sahel:bench:noise``).
    * - 6
      - The kit's res_xhigh_po model has no thermal noise in its body.
      - A 100 kOhm unit shows under 2 nV/rtHz instead of 41, so deleting the bypass capacitors would still pass the noise row.
      - high
      - The noise bench injects each unit's thermal noise current at its corner value with no DC effect, and the README records the limitation.
-     - A test of one unit against 4kTR within 20 % at 27 C and 85 C, and the planted fault with the bypass capacitors deleted, which must fail spec:input_noise. Not yet run (``sahel:bench:resistor_noise``, ``sahel:fault:bypass_caps_deleted``).
+     - A test of one unit with the injected noise against 4kTR within 20 % at 27 C and 85 C, and the planted fault with the bypass capacitors deleted, which must fail spec:input_noise. Not yet run (``sahel:bench:resistor_noise``, ``sahel:fault:bypass_caps_deleted``). ``tests/test_passives.py`` shows the kit unit's missing noise at both temperatures.
    * - 7
      - Leaving power-down starts the output averager at 0 V.
      - OCM settles 40 to 79 mV above ICM and decays over seconds, and an input reset would short INP to INN.

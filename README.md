@@ -8,10 +8,13 @@ The design that proves the tool is a fully differential indirect current-feedbac
 
 | part | state |
 |---|---|
-| cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, with hand sizes, a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
+| cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, sized by `sahel size`, with a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
 | guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
 | lookup tables | `sahel lut`, gm/ID tables of the four MOS devices of both kits at every corner and temperature of the specification, held to direct ngspice runs, described in `doc/lut.md` |
-| hand-sizing study | `benches/device/hand_sizing.py`, the single-device, pair and mismatch ngspice runs behind the hand sizes, described in `doc/hand_sizing.md` |
+| sizing | `sahel size`, hand equations for every row of the specification fed from the tables at every corner, and a search for the least supply current, which writes `design/cfia_sky130.toml` and `design/cfia_sg13g2.toml`, described in `doc/sizing.md` |
+| schematic comparisons | `sahel check`, each kind of predicted figure held to ngspice on small circuits at tt, described in `doc/check.md` |
+| hand-sizing study | `benches/device/hand_sizing.py`, the single-device, pair and mismatch ngspice runs behind the first hand sizes and the handover finding, described in `doc/hand_sizing.md` |
+| kit passives and mismatch | the feedback resistor unit, the MIM capacitor and the VT mismatch of both kits in `kits/`, held to ngspice and described in `doc/kits.md`. SKY130's ngspice model gives the resistor no thermal noise and no temperature dependence |
 | everything else | listed in `signoff/pending`, a row for each part, row or fault that isn't built or met yet |
 
 ## Set-up
@@ -19,11 +22,11 @@ The design that proves the tool is a fully differential indirect current-feedbac
 You need the tool machine's kits and programs on PATH: Magic, Netgen, ngspice, KLayout, Python 3.11 and the PDKs under `$PDK_ROOT` (`/opt/pdk` by default). Two commands then do all the set-up on a fresh machine.
 
 ```
-make design   # venv, lookup tables, port-array netlists and layouts
+make design   # venv, lookup tables, sizing, schematic comparisons, port-array netlists and layouts
 make test     # the test suite (pytest)
 ```
 
-`make design` writes the lookup tables to `build/lut/sky130` and `build/lut/sg13g2`, the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). The tables take about a minute a kit on eight cores and 600 MB a kit. `make guard-ring` runs the guard-ring rule on the built layouts.
+`make design` writes the lookup tables to `build/lut/sky130` and `build/lut/sg13g2`, the design points to `design/`, the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). The tables take about a minute a kit on eight cores and 600 MB a kit. Sizing needs the tables of every corner, so a build on the small test grids (`LUT_GRIDS`, as CI does) keeps the committed design points and skips `make size` and `make check`. `make guard-ring` runs the guard-ring rule on the built layouts.
 
 ## Sign-off
 
@@ -48,7 +51,7 @@ Each array holds the four matched devices of the two input ports of the core. Ea
 | VSS | body, dummies and ring | |
 | VDD | | body, dummies and ring |
 
-The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand sizes from single-device ngspice runs, described in `doc/hand_sizing.md`, until the sizing tool writes that file. `sahel quad --kit sky130` renders the netlists from `templates/cfia_quad.spice.j2`, and `layout/sky130/cfia_quad.tcl` draws the layout with the kit's Magic device generators.
+The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel size` writes (`doc/sizing.md`). The array spacing is kept from the previous file. `sahel quad --kit sky130` renders the netlists from `templates/cfia_quad.spice.j2`, and `layout/sky130/cfia_quad.tcl` draws the layout with the kit's Magic device generators.
 
 ## Repository
 
@@ -56,7 +59,7 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand 
 |---|---|
 | src/sahel_gmid/ | the Python package and the `sahel` command |
 | kits/ | kit descriptions: devices, model library and corner sections, init and OSDI files, how ngspice names each model value, and the default lookup-table grid |
-| design/ | committed design points |
+| design/ | committed design points and the sizing search (`search.toml`) |
 | templates/ | Jinja2 SPICE templates |
 | netlist/ | generated netlists, committed, each naming its generator |
 | layout/sky130/ | Magic Tcl |
@@ -64,5 +67,5 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`. They are hand 
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/device/ | the hand-sizing study and its ngspice decks |
 | bench/ | the lookup-table speed benchmark |
-| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

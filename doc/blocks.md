@@ -6,7 +6,7 @@ This note describes the sub-blocks of the CFIA core as the project builds them. 
 
 | cell | state | rule set here |
 |---|---|---|
-| cfia_quad_n, cfia_quad_p | built, DRC, LVS and extraction pass in `signoff` | hand sizes from `doc/hand_sizing.md` |
+| cfia_quad_n, cfia_quad_p | built, DRC, LVS and extraction pass in `signoff` | sizes from `sahel size`, `doc/sizing.md` |
 | cfia_port | not built | keep the NMOS to PMOS handover out of VDD/2 +- 0.45 V at every corner |
 | cfia_cmfb | not built | sense the common-mode error with two complementary pairs, with no averagers and no reset |
 | cfia_bias | not built | open the IBIAS branch in power-down with a series switch |

@@ -1,6 +1,6 @@
 # Hand sizing of the port arrays
 
-The NMOS and PMOS port arrays, cfia_quad_n and cfia_quad_p, carry hand sizes until the sizing tool writes `design/cfia_sky130.toml`. This note tells you how those sizes were found, which ngspice run gave each figure, and what the study leaves out. Every figure below comes from one run of the study on the tool machine, made with the command in the next section. The run names are the run folders that the study writes.
+The NMOS and PMOS port arrays, cfia_quad_n and cfia_quad_p, first carried hand sizes from single-device ngspice runs. `sahel size` now writes their sizes into `design/cfia_sky130.toml` from the lookup tables (`doc/sizing.md`). This note keeps the study that set the hand sizes and measured the handover, tells you which ngspice run gave each figure, and says what the study leaves out. Every figure below comes from one run of the study on the tool machine, made with the command in the next section. The run names are the run folders that the study writes.
 
 ## Running the study
 
@@ -21,7 +21,9 @@ It prints each run as it finishes and writes the full tables to `build/hand_sizi
 
 The corners are tt27 (tt, 27 C, 3.3 V), ff85 (ff, 85 C, 3.6 V) and ss_cold (ss, -40 C, 3.0 V).
 
-## Chosen sizes
+## Hand sizes
+
+These sizes stood in the design point until the sizing tool replaced them.
 
 Each port device carries 25 uA, half of a 50 uA tail, when both pairs conduct. The plan gives the two ports 15 nV/rtHz of the noise row at 100 kHz. The study holds the ports to that figure at ff85 with both pairs on, because the noise row is measured at VDD/2, and picks the pair of sizes with the least gate area that meets it.
 

@@ -18,3 +18,9 @@ The figures below come from one run of that command on the tool machine on 23 De
 | sg13g2 | 16043940 | 64.1 | 34634 | 19.14 | 1809 |
 
 SKY130's ratio is large because its combined model library takes about 4 s to load, which a single-point run spends on every point. SG13G2 loads its OSDI models in well under a second.
+
+Those figures were taken on tables of ten quantities, before CDG was added. The benchmark has not been run on the present tables. The `make lut` build that made them, on the same machine with 8 workers, reported 63.4 s for SKY130 and 59.8 s for SG13G2, and 33583 and 36731 points a second a worker.
+
+## Sizing
+
+`sahel size` runs in one process. On the tool machine, with other work sharing the cores, `sahel size --kit sky130` took 97 s and judged 1825 candidates, and `sahel size --kit sg13g2 --binding-from signoff/cfia_sky130.limits.toml` took 17 s and judged 8. CI does not run the sizing, because it builds only the small grids.

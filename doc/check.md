@@ -1,0 +1,90 @@
+# Schematic check of the predictions
+
+A design point written by `sahel size` holds, beside the sizes, what the hand equations predict for four small testbenches at tt. These are the `[prediction.*]` tables, taken at process tt, 27 C, VDD = 3.3 V and VCM = VDD/2. `sahel check` builds each testbench from the design point's devices, runs it in ngspice on the schematic and holds each predicted figure to the ngspice figure. A figure passes when the prediction divided by the ngspice figure lies between 0.8 and 1.2, so that a factor of 2 anywhere in the equations shows at once.
+
+## Running the check
+
+Run the check on the committed design point of a kit, or on another design point with its runs in a folder of your choice.
+
+```
+sahel check --kit sky130
+sahel check --kit sg13g2 --design design/cfia_sg13g2.toml --runs /tmp/check_sg13g2
+```
+
+| option | meaning |
+|---|---|
+| --kit K | kit description `kits/K.toml` |
+| --design FILE | design point, default `design/cfia_K.toml` |
+| --runs DIR | folder of the run folders, default `build/check/K` |
+
+The command renders the four decks from the Jinja2 templates in `benches/predict/` and runs them side by side. Each run has its own folder under the runs folder with the kit's ngspice init file copied in, one ngspice thread and a fixed seed. The decks load the kit's library section of the prediction corner's process and take `.temp` from the prediction corner. The command prints a line as each run ends, then a row for each figure with the prediction, the ngspice figure and their ratio. Rows marked `shown` are operating-point values printed beside the value the tool expects, to help you find a cause, and are not judged.
+
+The command exits with 1 when a ratio lies outside the band, when the loop testbench misses one of its operating-point conditions, or when a run fails. A run fails when ngspice exits with an error, when its log stops before the end marker, or when a figure is missing from it. The message then names the run folder, where you find the deck and `ngspice.log`.
+
+## Testbenches
+
+Every device is built from the design point's `[device.ROLE]` table as that many table units, each a separate instance of two 4 um fingers, as in the lookup tables. The sources, controlled sources, resistors and capacitors of the testbenches are ideal.
+
+| testbench | template | compared | shown |
+|---|---|---|---|
+| gm | `gm.spice.j2` | gm of one port_n device | drain current and VGS |
+| port_noise | `port_noise.spice.j2` | input-referred noise density of port A | folding nodes and tail node |
+| network_noise | `network_noise.spice.j2` | noise density between FBP and FBN | |
+| loop | `loop.spice.j2` | dc_gain, ugf and phase_margin of the loop gain, and the closed-loop gain | node voltages and port device currents |
+
+### gm
+
+The port_n device sits with its drain and source on ideal sources at the VDS and VSB of `[prediction.gm]`. A VCVS drives the gate from the error between the drain current and the design current, which sets the current to within a part in 1e4. An inductor closes that loop at DC and opens it for AC, where a capacitor drives the gate, so gm is the drain current per volt of gate at 1 kHz.
+
+### port_noise
+
+Port A stands alone. A_in and A_fb share an ideal tail current, A_in drains into the PMOS-side folding node P and A_fb into the same node N of the other half. Each half has its fold_p source, a PMOS cascode into a node X held by an ideal source at `hold`, an NMOS cascode from X and a fold_n sink. The output is the difference of the two hold currents, and `.noise` refers it to the AC source on A_in's gate at `frequency`.
+
+### network_noise
+
+The bypassed divider runs from OUTP to FBP through R2 with C2 across it and from FBP to the floating midpoint FBM through R1 with C1, and the same on the N side. OUTP and OUTN are at AC ground and each feedback node carries `cp` to ground. The resistors are ideal on purpose, because the body of SKY130's res_xhigh_po has no thermal noise in ngspice (see `doc/kits.md`). This testbench is therefore a second simulation of the network noise equation, at `temperature`.
+
+### loop
+
+The test amplifier is one half of the core with the real load. Its nodes carry the following.
+
+| node | what sits on it |
+|---|---|
+| P | drains of A_in and B_fb, fold_p, the mirror_p output and the PMOS cascode's source |
+| N | drains of the two idle port_p devices, fold_n and the NMOS cascode's source |
+| GP, GN | the cascode drains, joined by an ideal source of gate_p - gate_n, driving output_p and output_n |
+| O | the output devices, the load resistance and capacitance, a Miller capacitor to P and one to N |
+| FB | R2 with C2 from O, R1 with C1 to FBM at VCM, and the gates of one more port_n and port_p device |
+| BG | the gates of B_fb and of the second idle port_p device |
+
+A_in's source sits on an ideal tail current with a large capacitor to ground, and B_fb's source on an ideal source at `tail`. An ideal VCVS makes 2 VCM - v(FB) and stands for the other half, because FBN = -FBP for a differential signal. A Middlebrook voltage probe between that VCVS and BG breaks the loop for AC. The VCVS has no output impedance, so the loop gain is T = v(FB)/v(BG), positive at low frequency.
+
+The first AC run sweeps T from 1 Hz to 1 GHz at 40 points a decade. dc_gain is |T| at 1 Hz, ugf is where |T| falls through 1, and phase_margin is 180 degrees plus the unwrapped phase of T there. The second AC run sets the probe to zero, which closes the loop, drives A_in's gate and gives the gain v(O)/v(A_in gate) at 1 kHz.
+
+The operating point must hold two conditions. The output must lie within 100 mV of VCM, and every device must have VDS above VDSAT, read on one unit of each array. The currents of the port devices are shown against their design current.
+
+## Measured figures
+
+These figures come from the last run of `sahel check --kit sky130` and `sahel check --kit sg13g2` on the design points in `design/`. The ratio is the prediction divided by the ngspice figure.
+
+| figure | SKY130 predicted | SKY130 ngspice | ratio | SG13G2 predicted | SG13G2 ngspice | ratio |
+|---|---|---|---|---|---|---|
+| gm (mS) | 0.9949 | 0.9932 | 1.002 | 0.5148 | 0.5160 | 0.998 |
+| port_noise density (nV/rtHz) | 10.13 | 10.14 | 0.998 | 11.39 | 11.35 | 1.004 |
+| network_noise density (nV/rtHz) | 12.35 | 12.35 | 1.000 | 12.35 | 12.35 | 1.000 |
+| dc_gain | 27610 | 27880 | 0.991 | 128800 | 128200 | 1.005 |
+| ugf (MHz) | 13.42 | 13.30 | 1.009 | 15.46 | 15.30 | 1.011 |
+| phase_margin (deg) | 71.51 | 72.78 | 0.982 | 73.06 | 75.05 | 0.974 |
+| gain | 1.99993 | 2.00101 | 0.999 | 1.99998 | 2.00336 | 0.998 |
+
+The phase margin depends on the port devices' drain-gate transcapacitance. The driven port device's gate reaches the folding node through it, which is a right-half-plane zero near the port's transit frequency. The tool takes it from the tables as CDG, so that a design with slow ports is not predicted a margin that it lacks.
+
+On both kits the loop testbench's output sat within 4 mV of VCM, every device was in saturation with at least 150 mV above VDSAT (the folding devices, at the design headroom), and the port devices carried their design current within 10 %.
+
+## Tests
+
+`tests/test_predictions.py` runs the four testbenches once for each kit whose design point exists and holds every compared figure to the same band. It recomputes the closed-loop gain as (1 + R2/R1) T/(1 + T) from the `[passive]` resistors and the measured DC loop gain, and holds it within 1 % of the tool's gain and of the ngspice closed-loop gain. It also feeds the comparison ratios just inside and just outside each end of the band, a missing figure, a deck that ngspice can't run, and a real log of each testbench cut just before its end marker, each of which must be caught.
+
+```
+.venv/bin/python -m pytest tests/test_predictions.py -q
+```

@@ -1,0 +1,126 @@
+# Sizing the CFIA
+
+`sahel size` turns the locked specification and the lookup tables into a design point: every length, width, branch current and capacitor of the CFIA core. It evaluates every row of the specification at every corner with hand equations fed from the tables, and keeps the design with the least supply current that meets the required rows with a margin. This guide tells you how to run it, what it writes, which equations it uses and what they leave out.
+
+## Running the sizing
+
+Build the default lookup tables first (`make lut`, see `doc/lut.md`), then size both kits.
+
+```
+make size
+```
+
+That runs these two commands.
+
+```
+sahel size --kit sky130
+sahel size --kit sg13g2 --binding-from signoff/cfia_sky130.limits.toml
+```
+
+Every row of the SG13G2 specification is a stretch row in the first release, so SG13G2 is sized to the rows that bind on SKY130. Without `--binding-from` the tool sizes to the rows of its own specification that are not stretch rows, and it stops with an error when there are none.
+
+| option | default | meaning |
+|---|---|---|
+| `--kit` | | sky130 or sg13g2 |
+| `--spec` | `signoff/cfia_KIT.limits.toml` | the limits file whose corners and rows are evaluated |
+| `--search` | `design/search.toml` | the search space |
+| `--tables` | `build/lut/KIT` | the lookup tables |
+| `--margin` | 0.1 | the fraction of each bound that a required row must clear, so a noise row of 25 nV/rtHz must come out at 22.5 nV/rtHz or less and a phase-margin row of 55 degrees at 60.5 degrees or more |
+| `--binding-from` | | a limits file whose binding rows are the rows to meet |
+| `--out` | `design/cfia_KIT.toml` | the design point to write |
+
+The command prints each pair of tail and cascode-branch currents as it tries them, then every row with its figure at its worst corner and its margin, and the row that binds. The same tables, search and options give the same design point, because the search walks its candidates in a fixed order and breaks ties by that order.
+
+When no candidate meets a required row, the command fails and names the row with the best figure that any candidate reached. When every row was met by some candidate but none met them all, it names the rows that stopped the candidates, with their counts.
+
+## The design point
+
+`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel quad` and the layout read the port arrays from it.
+
+| table | contents |
+|---|---|
+| `[generator]` | command, tables, ngspice version, margin, required rows, binding row, supply current at the worst corner |
+| `[current]` | each port's tail, each cascode branch, each output stage and each sense pair, in A at VDD/2 and tt |
+| `[passive]` | resistor and capacitor devices, R1 and R2 as per-side legs of one unit each, C1, C2 and the Miller capacitors, each split into squares no larger than the kit allows |
+| `[device.ROLE]` | device, L, W, table units, current, count in the core, VGS and gm/ID at tt |
+| `[row.NAME]` | the row's worst corner, its figure there, its bound and margin, whether it is required and met |
+| `[corner.NAME]` | every figure at that corner, with the noise of each source, the unity-gain frequency, the slew rate and the least headroom |
+| `[prediction.*]` | the four schematic comparisons at tt that `sahel check` runs (see `doc/check.md`) |
+| `[quad_n]`, `[quad_p]` | the port arrays, split into 4, 16 or 36 common-centroid units a device |
+| `[layout]` | array spacing, kept from the previous file |
+
+A table unit is two fingers of 4 um, the unit of the lookup tables. Every device is a whole number of them.
+
+## Hand equations
+
+`src/sahel_gmid/equations.py` holds the equations. `src/sahel_gmid/sizing.py` feeds them from the tables at each corner, with the corner's own supply, temperature and passives.
+
+| figure | how it is found |
+|---|---|
+| gain error | the general DDA form (Gm_A/Gm_B)(1 + R2/R1) with R1 and R2 the per-side legs, and in the balanced core 1 + R2/R1 times T/(1 + T) with the loop gain T at 1 kHz |
+| loop gain, unity-gain frequency, phase margin | a nodal solution of the half circuit: both folding nodes, the joined class-AB gate node, the output and the feedback node, with every device's gm, gds, gmb and capacitances from the tables, cascode-Miller capacitors from the output to both folding nodes, the 100 kOhm and 5 pF load and the bypassed divider. The driven port device also reaches the folding nodes through its drain-gate transcapacitance CDG |
+| common-mode phase margin | the same half circuit with FBM carrying no current, driven by the sense pairs through the mirror's pole |
+| input noise at 100 kHz | each device's drain noise from the tables, thermal and flicker, referred to the input through the half circuit and doubled for both halves, and 4kT Re(Z) of the feedback network at each feedback node |
+| THD at 1 MHz and 5 MHz | the output stage's open-loop third and fifth harmonics from its table currents over the full swing, each divided by the loop gain at its own frequency, plus the port gm modulation over the common-mode swing divided by the loop gain at the fundamental |
+| slew rate | the lesser of the first stage's current into both Miller capacitors and the output devices' full-drive current into the load |
+| supply current | bias legs, steering pairs and replica, folding branches, output stages, sense pairs and the load at the output common mode |
+| power-down current | each branch's leakage through the lesser of its two off devices at VGS = 0 and the full supply, and the IBIAS switch |
+| offset and CMRR | Pelgrom coefficients of the kit description for the port pairs and the folding sources; the CMRR takes the plan's handover slope of 0.05 per volt times 3 sigma of the NMOS and PMOS pair offset difference |
+
+The noise and THD terms are evaluated with the resistor at its corner value and temperature coefficient, the capacitors at their corner values and the devices at the corner's temperature, so the low-resistor, low-capacitor corner at 85 C is covered.
+
+## The search
+
+`design/search.toml` lists the values that the search tries. It walks the tail and cascode-branch currents from the least total upwards. For each pair it estimates the noise of every choice of port length and units, folding sources and bypass capacitor at once, with each source referred one to one. It keeps the choices that meet the noise row by that estimate and fit the area limit, least area first. On the first three of them it walks the output and sense currents upwards, and for each output device it takes the least Miller capacitor that meets both phase margins and lets the first stage slew at 1 MHz. The first candidate that meets every required row at every corner ends the pair, and the search ends when no later pair can draw less current than the best found.
+
+Each candidate must also meet the plan's rules for cfia_port and the stack.
+
+| rule | value |
+|---|---|
+| PMOS pair gm at the full tail against the NMOS pair gm | within 5 % at tt and within 1.1 at every corner |
+| headroom of every stacked device above its VDSAT | at least zero at every corner, with the folding nodes 0.15 V above their sources' VDSAT |
+| gate and MIM area of the ports, folding sources and bypass capacitors | at most 0.15 mm2 |
+
+The row that binds is the required row, other than the supply current, with the least margin at its worst corner.
+
+## Results
+
+These figures come from `make size` on the default tables of both kits and are the `[row.*]` tables of the committed design points.
+
+| row | bound | SKY130 | SG13G2 |
+|---|---|---|---|
+| gain_error | max 1 % | 0.013 at ff_hot | 0.0033 at ff_hot |
+| thd_1mhz | max 1 % | 0.783 at ss_hot | 0.389 at ss_hot |
+| input_noise | max 25 nV/rtHz | 22.3 at ff_hot | 22.5 at ff_hot |
+| phase_margin | min 55 deg | 60.9 at ff_hot | 63.8 at ff_hot |
+| cm_phase_margin | min 55 deg | 89.0 at ff_hot | 88.2 at ff_hot |
+| cmrr | min 70 dB | 77.3, the same at every corner | 77.4, the same at every corner |
+| supply_current | max 1.5 mA | 0.436 at ff_cold | 0.279 at ff_cold |
+| powerdown_current | max 1 uA | 1.1e-04 at ff_hot | 3.9e-04 at ff_hot |
+| thd_5mhz, stretch | max 1 % | missed, slew-limited | missed, slew-limited |
+| offset_3sigma, stretch | max 3 mV | 2.15 at ff_hot | 2.83 at ff_hot |
+
+On SKY130 the CMRR row binds, and on SG13G2 the noise row. The 5 MHz THD row misses on both kits, as the plan expected. The first stage slews the Miller capacitors at 6.7 V/us at tt on both kits, against 25 V/us for the full swing at 5 MHz. Both kits' noise is dominated by the network and the NMOS port devices.
+
+| part | SKY130 | SG13G2 |
+|---|---|---|
+| tail of each port | 100 uA | 40 uA |
+| each cascode branch | 40 uA | 20 uA |
+| each output stage, NMOS side | 10 uA | 20 uA |
+| each sense pair | 2.5 uA | 2.5 uA |
+| NMOS port device | 1024/1 | 256/1 |
+| PMOS port device | 1024/1 | 1792/1 |
+| C2 across each R2 | 50 pF | 50 pF |
+| each Miller capacitor | 3 pF | 1.5 pF |
+
+The output stages and the sense pairs sit at the least current of the search, because the THD and phase-margin rows hold there. A lower floor was not tried.
+
+## What the equations leave out
+
+- The class-AB control is an ideal floating bias between the two output gates. Its own devices and their capacitance are not modelled, beyond a wiring allowance of 20 fF on each internal node.
+- The steering pairs, the threshold replica and the bias block are counted in the supply current but not sized. Their design is the work of cfia_port and cfia_bias, whose benches will hold them.
+- The CMRR figure assumes the handover slope that cfia_port must reach. The kit's mismatch models and the port benches decide the row. The estimate takes 3 sigma as the least of 40 samples.
+- Only the odd harmonics are counted, since the even ones cancel in the fully differential core to first order.
+- The tables hold no source charge, so a device's source junction is taken equal to its drain junction.
+- The power-down figure is an estimate of subthreshold leakage at VGS = 0. Junction leakage and the gate leakage of the clamps are not in it.
+- Nothing here is simulated on the whole core. `sahel check` holds each kind of figure to ngspice on small circuits at tt, and the benches on the generated core come with the generator.
