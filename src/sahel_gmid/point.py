@@ -260,7 +260,9 @@ def render(result, model, kit, command, tables_folder, tables_header, spec_path,
         loop = evaluation.extra["loop"]
         figures.update(ugf=loop.ugf, dc_loop_gain=loop.dc_gain, second_pole=loop.second_pole,
                        slew=evaluation.extra["slew"], headroom=evaluation.extra["headroom_least"],
-                       port_match=evaluation.extra["port_match"])
+                       port_match=evaluation.extra["port_match"],
+                       vn_100khz_pmos_nv=evaluation.extra["vn_100khz_pmos_nv"])
+        figures.update({f"supply_{key}": value for key, value in evaluation.branches.items()})
         parts.append(_table(f"corner.{name}", figures))
 
     # Predictions for the schematic comparisons

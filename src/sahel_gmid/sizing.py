@@ -653,6 +653,7 @@ class Model:
         half = result.extra["half"]
         loop = result.extra["loop"]
         devices = result.devices
+        port = devices["port"]
         nodes = result.nodes
         figures = result.figures
         r, c1, c2, cp = (result.extra[name] for name in ("r", "c1", "c2", "cp"))
@@ -680,6 +681,13 @@ class Model:
             result.noise[name] = eq.referred_noise(half, [source], NOISE_FREQUENCY)
         result.noise["network"] = eq.network_noise(r, c1, r, c2, cp, NOISE_FREQUENCY, corner.temperature)
         figures["vn_100khz_nv"] = 1e9 * eq.rss(*result.noise.values())
+
+        # Find the noise where the PMOS pairs carry the tails instead, for the datasheet
+        pmos = devices["port_p_full"]
+        ratio = port["gm"] / pmos["gm"]
+        terms = [ratio * eq.referred_noise(half, [(2 * pmos["noise_total"], "fold_n", None)], NOISE_FREQUENCY)]
+        terms += [ratio * value for name, value in result.noise.items() if name not in ("port", "network")]
+        result.extra["vn_100khz_pmos_nv"] = 1e9 * eq.rss(result.noise["network"], *terms)
 
         # Find the distortion with the loop gain at each harmonic
         output_n, output_p = devices["output_n"], devices["output_p"]

@@ -44,7 +44,7 @@ When no candidate meets a required row, the command fails and names the row with
 | `[passive]` | resistor and capacitor devices, R1 and R2 as per-side legs of one unit each, C1, C2 and the Miller capacitors, each split into squares no larger than the kit allows |
 | `[device.ROLE]` | device, L, W, table units, current, count in the core, VGS and gm/ID at tt |
 | `[row.NAME]` | the row's worst corner, its figure there, its bound and margin, whether it is required and met |
-| `[corner.NAME]` | every figure at that corner, with the noise of each source, the unity-gain frequency, the slew rate and the least headroom |
+| `[corner.NAME]` | every figure at that corner, with the noise of each source, the noise where the PMOS pairs carry the tails, the supply current of each branch in A, the unity-gain frequency, the slew rate and the least headroom |
 | `[prediction.*]` | the four schematic comparisons at tt that `sahel check` runs (see `doc/check.md`) |
 | `[quad_n]`, `[quad_p]` | the port arrays, split into 4, 16 or 36 common-centroid units a device |
 | `[layout]` | array spacing, kept from the previous file |
