@@ -10,25 +10,25 @@ It installs the Debian packages that it uses when they are missing, checks that 
 
 ## Stage times
 
-Both runs below were made on the tool machine from clean clones of commit 44f320d. The first had all eight cores. The second was pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine, and the table builds then ran two workers. The Debian packages were already installed, so the install stage only checked them.
+The run below was made on the tool machine from a clean clone of commit 5d07d90, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds then ran two workers. The Debian packages were already installed, so the install stage only checked them.
 
-| stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| install packages | 0 | 0 |
-| check tools | 0 | 0 |
-| venv | 8 | 9 |
-| build tables, netlists, layouts | 12 | 37 |
-| tests | 55 | 88 |
-| pending list | 0 | 0 |
-| signoff cfia_sky130 | 10 | 11 |
-| signoff cfia_sg13g2 | 0 | 1 |
-| total | 85 | 146 |
+| stage | 2 cores (s) |
+|---|---|
+| install packages | 0 |
+| check tools | 0 |
+| venv | 7 |
+| build tables, netlists, layouts | 26 |
+| tests | 84 |
+| pending list | 0 |
+| signoff cfia_sky130 | 28 |
+| signoff cfia_sg13g2 | 0 |
+| total | 145 |
 
-The table stage builds the small grid of both kits, 16 batches. The tests build the same small grids again into `build/tests/lut`, hold them to direct ngspice runs, and run the one-batch SG13G2 grid for the run and parser tests. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is far inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
+The table stage builds the small grid of both kits, 16 batches. The tests build the same small grids again into `build/tests/lut`, hold them to direct ngspice runs, and run the one-batch SG13G2 grid for the run and parser tests. They also size a synthetic design on synthetic tables, hold the kit passives to ngspice, and run the four schematic comparisons of `sahel check` on both committed design points. The SKY130 sign-off stage grew from 11 s to 28 s, because the sized port arrays hold 100 units each where the hand-sized ones held 36. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is far inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
 
 ## What CI does not run
 
-CI does not build the default lookup-table grids, which take about a minute a kit on eight cores (`doc/performance.md`), and it does not run `sahel lut --check` on them. Those runs and their figures are in `doc/lut.md`. `bench/lut_speed.py` is not run either.
+CI does not build the default lookup-table grids, which take about a minute a kit on eight cores (`doc/performance.md`), and it does not run `sahel lut --check` on them. Those runs and their figures are in `doc/lut.md`. `bench/lut_speed.py` is not run either. Without the default tables, CI does not run `sahel size`. It checks the committed design points instead, through the netlists rebuilt from them and the schematic comparisons.
 
 The hand-sizing study in `benches/device` is not part of CI. It takes 82 s with six workers and its figures are quoted in `doc/hand_sizing.md`. Its parsers and figure functions are tested in `tests/test_hand_sizing.py`, which CI runs.
 
