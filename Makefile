@@ -4,16 +4,17 @@ KIT ?= sky130
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+GENERATOR_VENV := .venv-gen
 LAYOUT := build/layout/$(KIT)
 SAHEL := $(PY) -m sahel_gmid.cli
 
-.PHONY: design venv lut size check netlist layout guard-ring test signoff clean
+.PHONY: design venv generator-venv lut size check netlist layout guard-ring test signoff clean
 
 # Size and check the design points only on the default grids. Small grids
 # (CI) lack corners of the specification, so they keep the committed points.
 SIZING := $(if $(LUT_GRIDS),,size check)
 
-design: venv lut $(SIZING) netlist layout
+design: venv generator-venv lut $(SIZING) netlist layout
 
 # Make the virtual environment
 
@@ -24,6 +25,17 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# Make the generator venv
+
+# Hdl21 and the kits' Hdl21 packages pin their own dependencies, so the
+# generators run in a venv of their own, pinned in generators/requirements.txt.
+generator-venv: $(GENERATOR_VENV)/.installed
+
+$(GENERATOR_VENV)/.installed: generators/requirements.txt
+	$(PYTHON) -m venv $(GENERATOR_VENV)
+	$(GENERATOR_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r generators/requirements.txt
 	touch $@
 
 # Build the lookup tables of both kits on their default grids. CI sets
@@ -46,11 +58,13 @@ check: venv
 	$(SAHEL) check --kit sky130
 	$(SAHEL) check --kit sg13g2
 
-netlist: venv
-	$(SAHEL) quad --kit $(KIT)
+# Write the generated netlists of both kits
+netlist: venv generator-venv
+	$(SAHEL) netlist --kit sky130
+	$(SAHEL) netlist --kit sg13g2
 
 layout: venv
-	$(SAHEL) quad --kit $(KIT) --no-netlist --layout-dir $(LAYOUT)
+	$(SAHEL) layout --kit $(KIT) --out $(LAYOUT)
 
 # Check both rings before failing
 guard-ring: venv

@@ -30,7 +30,6 @@ def single_point_deck(kit, device, length, grid):
         f"x0 d g 0 b {device} w={kit.size(grid.fingers * grid.finger_width)} l={kit.size(length)} "
         f"{kit.fingers_parameter}={grid.fingers}",
         ".control",
-        "set num_threads=1",
         f"save {saves}",
         "op",
         "write op.raw",
@@ -47,12 +46,11 @@ def single_points(kit, grid, folder):
     lengths = grid.lengths[device]
     started = time.monotonic()
     for index in range(SINGLE_RUNS):
-        run = Path(folder) / f"point_{index}"
-        status = ngspice.run_deck(kit, run, "point.spice", single_point_deck(kit, device, lengths[index % lengths.size], grid))
-        ngspice.read_log(run, status)
-        plots = rawfile.read(run / "op.raw")
+        deck = single_point_deck(kit, device, lengths[index % lengths.size], grid)
+        result = ngspice.execute(kit, ngspice.Run(f"point_{index}", "point.spice", deck), folder)
+        plots = rawfile.read(result.folder / "op.raw")
         if len(plots) != 1:
-            raise ngspice.RunError(f"{run}: op.raw holds {len(plots)} plots")
+            raise ngspice.RunError(result.folder, f"op.raw holds {len(plots)} plots")
         print(f"lut speed: {kit.name} single point {index + 1}/{SINGLE_RUNS}", flush=True)
     return (time.monotonic() - started) / SINGLE_RUNS
 
@@ -70,7 +68,7 @@ def processor():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Time the default lookup tables against one point a process.")
     parser.add_argument("--kits", nargs="+", default=["sky130", "sg13g2"])
-    parser.add_argument("--workers", type=int, default=lut.workers_default())
+    parser.add_argument("--workers", type=int, default=ngspice.default_workers())
     parser.add_argument("--out", default=str(ROOT / "build" / "bench" / "lut"))
     arguments = parser.parse_args(argv)
 

@@ -1,13 +1,15 @@
 """Hand-sizing study figures."""
 
+import dataclasses
 import importlib.util
 import math
-from pathlib import Path
+import re
 
 import numpy as np
 import pytest
 
 from sahel_gmid import kit as kits
+from sahel_gmid import ngspice
 from sahel_gmid.design import ROOT, DesignError
 
 SPEC = importlib.util.spec_from_file_location("hand_sizing", ROOT / "benches" / "device" / "hand_sizing.py")
@@ -94,11 +96,11 @@ def split_values(errors):
     variants, values = {}, {}
     size = (128.0, 2.0)
     variants["0_whole_nf1"] = (*size, "whole_nf1")
-    values["0_whole_nf1 id"] = 50e-6
+    values["id_0_whole_nf1"] = 50e-6
     for fingers, error in errors.items():
         key = f"0_units_nf{fingers}"
         variants[key] = (*size, f"units_nf{fingers}")
-        values[f"{key} id"] = 50e-6 * (1 + error)
+        values[f"id_{key}"] = 50e-6 * (1 + error)
     return values, variants, size
 
 
@@ -159,65 +161,161 @@ def test_worst_slope_is_found_at_either_window_edge(gm_n, gm_p, worst_vcm):
     assert figures["cmrr_window"] < figures["cmrr_middle"]
 
 
-# Run folders
+# Runs of the study
 
-def write_run(folder, log, table=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ngspice.log").write_text(log)
-    if table is not None:
-        (folder / "pair_sweep.txt").write_text(table)
+@pytest.fixture(scope="module")
+def sky130():
+    return kits.load("sky130")
 
 
-GOOD_LOG = "Circuit: test\nRESULT 5e-05 gm 6.16e-04\nRESULT 5e-05 id 5.0e-05\n"
-POINT = hand_sizing.Run("point", "device_point.spice", "", expected=("5e-05 gm", "5e-05 id"))
-SWEEP = hand_sizing.Run("sweep", "pair_sweep.spice", "", table="pair_sweep.txt", rows=2,
-                        header=("v-sweep", "a", "b"))
-GOOD_TABLE = " v-sweep a b\n 0.3 1 2\n 0.31 1 2\n"
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kits.load("sg13g2")
 
 
-def test_a_good_run_is_read(tmp_path):
-    write_run(tmp_path / "point", GOOD_LOG)
-    values, table = hand_sizing.read_run(tmp_path / "point", POINT, 0)
-    assert values == {"5e-05 gm": 6.16e-4, "5e-05 id": 5e-5}
-    assert table is None
-    write_run(tmp_path / "sweep", "", GOOD_TABLE)
-    _, table = hand_sizing.read_run(tmp_path / "sweep", SWEEP, 0)
-    assert table.shape == (2, 3)
+def echoed_keys(text):
+    """The figure names that a deck echoes, with $target in place of the current."""
+    return re.findall(r'echo "sahel: (\S+) \$&', text)
 
 
-@pytest.mark.parametrize("log, status, message", [
-    (GOOD_LOG, 1, "ngspice exited with 1"),
-    (GOOD_LOG + "Error: no such vector vgfound\n", 0, "no such vector"),
-    ("RESULT 5e-05 gm 6.16e-04\n", 0, "missing figure '5e-05 id'"),
-    (GOOD_LOG + "RESULT 5e-05 gds\n", 0, "unparsed line"),
-    (GOOD_LOG + "RESULT 5e-05 gds nan\n", 0, "unparsed line"),
-    (GOOD_LOG + "RESULT 5e-05 gds 1.0e-06x\n", 0, "unparsed line"),
+def test_the_device_run_expects_what_its_deck_echoes(sky130):
+    run = hand_sizing.device_run(sky130, "point", hand_sizing.NMOS, 40.0, 1.0, "tt27")
+    keys = echoed_keys(run.text)
+    print(f"the deck echoes {keys}; the run expects {len(run.figures)} figures, first {run.figures[0]}")
+    assert keys == [f"{key}_$target" for key in hand_sizing.OP_KEYS]
+    assert set(run.figures) == {f"{key}_{current:g}" for key in hand_sizing.OP_KEYS for current in (LOW, HIGH)}
+    assert "id_2.5e-05" in run.figures
+    assert all(" " not in key for key in run.figures)
+    assert f'echo "{ngspice.END_MARKER}"' in run.text
+    assert "rndseed" not in run.text and "num_threads" not in run.text
+
+
+def test_the_split_run_expects_what_its_deck_echoes(sky130):
+    run = hand_sizing.split_run(sky130, "split", hand_sizing.PMOS, [(96.0, 2.0)], [1.2])
+    keys = echoed_keys(run.text)
+    print(f"the deck echoes {keys}")
+    assert keys == list(run.figures)
+    assert "id_0_units_nf2" in keys
+    assert "x0_units_nf2_3 d0_units_nf2 g0 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2" in run.text
+
+
+def test_the_pair_run_expects_its_table(sky130):
+    run = hand_sizing.pair_run(sky130, "pair_ss_cold", "ss_cold", (128.0, 2.0, 8), (96.0, 2.0, 8), (128.0, 2.0, 8))
+    table, = run.tables
+    print(f"{table.file}: {table.rows} rows of {len(table.columns)} columns")
+    assert table.file == "pair_sweep.txt"
+    assert table.rows == 241
+    assert table.columns[0] == "v-sweep"
+    assert table.columns[1] == "@m.xna.msky130_fd_pr__nfet_g5v0d10v5[id]"
+    assert len(table.columns) == 1 + len(hand_sizing.pair_columns())
+    assert f"wrdata pair_sweep.txt {' '.join(table.columns[1:])}" in run.text
+    assert ".lib /" in run.text and " ss\n" in run.text
+
+
+def test_the_device_bench_gives_the_reference_point(sky130, tmp_path):
+    """The SKY130 NMOS of 40/1 at 50 uA and tt, through the run layer, against doc/hand_sizing.md."""
+    run = hand_sizing.device_run(sky130, "device_nmos_w40_l1_tt27", hand_sizing.NMOS, 40.0, 1.0, "tt27")
+    result = ngspice.execute(sky130, run, tmp_path)
+    point = hand_sizing.point(result.figures, HIGH)
+    print(f"{result.folder.name}: gm/ID {point['gm'] / point['id']:.2f} /V, "
+          f"{point['vn100k'] * 1e9:.2f} nV/rtHz at 100 kHz in {result.seconds:.1f} s")
+    assert point["id"] == pytest.approx(HIGH, rel=1e-4)
+    assert point["gm"] / point["id"] == pytest.approx(12.3, abs=0.05)
+    assert point["vn100k"] == pytest.approx(22.47e-9, abs=0.005e-9)
+
+
+# Port devices at the array sizes
+
+def test_the_array_sizes_are_the_sky130_arrays():
+    sizes = hand_sizing.array_sizes()
+    print(f"array sizes {sizes}")
+    assert sizes == {"n": (1024.0, 1.0, 16, 16), "p": (1024.0, 1.0, 16, 16)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[quad_n]\nw = 1024.0\nl = 1.0\nunits = 16\nfingers = 16\n", r"missing table \[quad_p\]"),
+    ("[quad_n]\nw = 1024.0\nl = 1.0\nunits = 16\n[quad_p]\n", r"'fingers' in \[quad_n\] must be a positive number"),
+    ("[quad_n]\nw = 1024.0\nl = 1.0\nunits = 16\nfingers = 15.5\n[quad_p]\n",
+     r"'fingers' in \[quad_n\] must be a whole number"),
 ])
-def test_bad_logs_fail(tmp_path, log, status, message):
-    write_run(tmp_path / "point", log)
-    with pytest.raises(hand_sizing.RunError, match=message) as error:
-        hand_sizing.read_run(tmp_path / "point", POINT, status)
-    assert "point" in str(error.value)
+def test_a_design_point_without_array_sizes_fails(tmp_path, text, message):
+    path = tmp_path / "cfia.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message) as error:
+        hand_sizing.array_sizes(path)
+    print(error.value)
 
 
-def test_missing_log_fails(tmp_path):
-    (tmp_path / "point").mkdir()
-    with pytest.raises(hand_sizing.RunError, match="missing ngspice.log"):
-        hand_sizing.read_run(tmp_path / "point", POINT, 0)
-
-
-@pytest.mark.parametrize("table, message", [
-    (None, "missing table"),
-    (" v-sweep a b\n 0.3 1 2\n", "is 1 by 3, expected 2"),
-    (" v-sweep a b\n 0.3 1 2\n 0.31 1 nan\n", "finite rows"),
-    (" v-sweep a c\n 0.3 1 2\n 0.31 1 2\n", "header"),
-    ("", "header"),
-    (" v-sweep a b\n 0.3 1 2\n 0.31 1\n", "unparsed table"),
+@pytest.mark.parametrize("kit_name, nmos, pmos, instance, value", [
+    ("sky130", "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "w=64 l=1 nf=16",
+     "@m.xdut0.msky130_fd_pr__nfet_g5v0d10v5[gm]"),
+    ("sg13g2", "sg13_hv_nmos", "sg13_hv_pmos", "w=64u l=1u ng=16", "@n.xdut0.nsg13_hv_nmos[gm]"),
 ])
-def test_bad_tables_fail(tmp_path, table, message):
-    write_run(tmp_path / "sweep", "", table)
-    with pytest.raises(hand_sizing.RunError, match=message):
-        hand_sizing.read_run(tmp_path / "sweep", SWEEP, 0)
+def test_the_array_runs_follow_the_kit(kit_name, nmos, pmos, instance, value):
+    kit = kits.load(kit_name)
+    runs = hand_sizing.array_runs(kit, hand_sizing.array_sizes())
+    print(f"{kit_name}: {[run.name for run in runs]}")
+    assert hand_sizing.port_devices(kit) == (nmos, pmos)
+    assert [(run.meta["device"], run.meta["corner"]) for run in runs] == [
+        (device, corner) for device in (nmos, pmos) for corner in ("tt27", "ss_cold", "ff85")]
+    assert runs[0].name == "device_nmos_w1024_l1_tt27_units16_nf16"
+    first = runs[0].text
+    assert first.count(f" {nmos} {instance}") == 16
+    assert value in first
+    assert f".lib {kit.library} {kit.section('tt')}" in first
+    assert f".lib {kit.library} {kit.section('ss')}\n.temp -40" in runs[1].text
+
+    # Hold each model value to the kit's recipe, overlaps included
+    cgg = [line for line in first.splitlines() if line.strip().startswith("let cgg")][0]
+    for term in kit.recipes["cgg"]:
+        assert kit.op("xdut15", nmos, term.lstrip("-")) in cgg
+
+
+def test_a_kit_with_two_devices_of_one_polarity_fails(sky130):
+    nmos = sky130.device(hand_sizing.NMOS)
+    second = dataclasses.replace(nmos, name="second")
+    doubled = dataclasses.replace(sky130, devices={**sky130.devices, "second": second})
+    with pytest.raises(DesignError, match="2 devices of polarity n") as error:
+        hand_sizing.port_devices(doubled)
+    print(error.value)
+
+
+def test_an_sg13g2_array_device_runs(sg13g2, tmp_path):
+    sizes = hand_sizing.array_sizes()
+    run = hand_sizing.array_runs(sg13g2, sizes)[0]
+    result = ngspice.execute(sg13g2, run, tmp_path)
+    low, high = (hand_sizing.point(result.figures, current) for current in (LOW, HIGH))
+    print(f"{result.folder.name}: gm/ID {low['gm'] / low['id']:.2f} and {high['gm'] / high['id']:.2f} /V, "
+          f"VGS {low['vgs']:.3f} and {high['vgs']:.3f} V in {result.seconds:.1f} s")
+    assert low["id"] == pytest.approx(LOW, rel=1e-4) and high["id"] == pytest.approx(HIGH, rel=1e-4)
+    assert 0 < low["vgs"] < high["vgs"] < 1.5
+    assert 5 < high["gm"] / high["id"] < 40
+    row, = hand_sizing.array_rows({result.run.name: result})
+    assert row[:3] == [run.name, "sg13_hv_nmos", "tt, 27 C, 3.3 V"]
+
+
+def refuse(*arguments, **keywords):
+    raise AssertionError("the run layer was reached")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit"], "unknown kit 'nokit'"),
+    (["--kit", "nokit", "--arrays"], "unknown kit 'nokit'"),
+    (["--kit", "sg13g2"], "the full study runs on sky130 only, not sg13g2"),
+])
+def test_the_study_fails_before_the_run_layer(monkeypatch, arguments, message):
+    monkeypatch.setattr(ngspice, "run_all", refuse)
+    monkeypatch.setattr(ngspice, "execute", refuse)
+    with pytest.raises(SystemExit, match=f"FAILED .*{message}") as error:
+        hand_sizing.main(arguments)
+    print(error.value)
+
+
+def test_no_workers_fails_before_any_run(monkeypatch):
+    monkeypatch.setattr(ngspice, "execute", refuse)
+    with pytest.raises(SystemExit, match="FAILED the number of workers must be a whole number of at least 1, not 0"):
+        hand_sizing.main(["--arrays", "--workers", "0"])
+    print("--workers 0 fails before any run")
 
 
 # Kit mismatch text
@@ -307,9 +405,8 @@ def test_worst_mismatch_slope_at_either_window_edge(gm_n, gm_p, worst_vcm):
     assert figures["cmrr_window"] < figures["cmrr_middle"]
 
 
-def test_mismatch_deck_draws_each_device_as_units():
-    run = hand_sizing.port_mismatch_run(Path("/kit/sky130.lib.spice"), 7, (128.0, 2.0, 4, 2),
-                                        (96.0, 2.0, 4, 2))
+def test_mismatch_deck_draws_each_device_as_units(sky130):
+    run = hand_sizing.port_mismatch_run(sky130, 7, (128.0, 2.0, 4, 2), (96.0, 2.0, 4, 2))
     devices = [line for line in run.text.splitlines() if line.startswith(("xn_", "xp_"))]
     assert len(devices) == 2 * 4 * 4
     assert all("w=32 l=2 nf=2" in line for line in devices if line.startswith("xn_"))
@@ -317,6 +414,25 @@ def test_mismatch_deck_draws_each_device_as_units():
     assert all(line.split()[4] == "vdd" for line in devices if line.startswith("xp_"))
     assert " m=" not in run.text
     assert ".option seed=7" in run.text
-    assert "ss_mm" in run.text
-    assert run.rows == 49
-    assert len(run.header) == 1 + 8 + 32
+    assert run.seed == 7
+    assert f".lib {sky130.library} ss_mm" in run.text
+    table, = run.tables
+    print(f"{run.name}: {len(devices)} devices, {table.rows} rows of {len(table.columns)} columns")
+    assert table.rows == 49
+    assert len(table.columns) == 1 + 8 + 32
+
+
+def sample(cmrr_middle, cmrr_window):
+    return dict(offset_middle=1e-3, slope_middle=1e-3, cmrr_middle=cmrr_middle, cmrr_window=cmrr_window,
+                worst_vcm=1.75)
+
+
+@pytest.mark.parametrize("low, high", [(3, 5), (5, 3)])
+def test_the_worst_samples_are_named_whichever_seed_holds_them(low, high):
+    samples = {low: sample(55.0, 52.0), high: sample(75.0, 48.0)}
+    lines = hand_sizing.mismatch_lines(samples, {"slope_middle": 0.3}, 2e-3)
+    named = [line for line in lines if line.startswith("| worst CMRR")]
+    print("\n".join(named))
+    assert f"| worst CMRR at VDD/2 (dB), seed {low} | 55.0 |" in lines
+    assert f"| worst CMRR in the window (dB), seed {high} | 48.0 |" in lines
+    assert "| samples at or above 70 dB at VDD/2 | 1 of 2 |" in lines

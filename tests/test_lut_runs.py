@@ -31,13 +31,20 @@ def small(request):
 
 @pytest.fixture
 def point_run(tmp_path):
-    """Run the one-batch SG13G2 grid and keep its raw files for the parser tests."""
+    """Run the one-batch SG13G2 grid without its reader, which would delete the raw files the parser tests need."""
     kit = kits.load("sg13g2")
     grid = lut.load_grid(kit, POINT_GRID)
     batch = lut.Batch("sg13_hv_nmos", "tt", 27.0)
-    folder = tmp_path / batch.name
-    status = ngspice.run_deck(kit, folder, "lut.spice", lut.batch_deck(kit, grid, batch))
-    return kit, grid, batch, folder, status
+    run = dataclasses.replace(lut.batch_run(kit, grid, batch), reader=None)
+    result = ngspice.execute(kit, run, tmp_path)
+    print(f"{result.folder.name}: ran in {result.seconds:.1f} s")
+    return kit, grid, batch, result.folder, 0
+
+
+def read_batch(kit, grid, batch, folder, status):
+    """Read a batch as the pool worker does: the log first, then the raw files."""
+    ngspice.read(folder, lut.batch_run(kit, grid, batch), status)
+    return lut.read_batch(kit, grid, batch, folder)
 
 
 # Against ngspice
@@ -139,7 +146,7 @@ def test_a_run_without_its_osdi_model_names_its_folder_and_writes_nothing(tmp_pa
 
 def test_a_finished_run_reads(point_run):
     kit, grid, batch, folder, status = point_run
-    arrays, noise = lut.read_batch(kit, grid, batch, folder, status)
+    arrays, noise = read_batch(kit, grid, batch, folder, status)
     print(f"{folder.name}: ID {arrays['id'].min():.3g} to {arrays['id'].max():.3g} A")
     assert arrays["id"].shape == (2, 3, 2, 2)
     assert noise["thermal"].shape == (2, 2, 2, 2)
@@ -152,7 +159,7 @@ def corrupt(point_run, tmp_path, change):
     copy = tmp_path / "corrupt" / folder.name
     shutil.copytree(folder, copy)
     changed = change(copy)
-    return lambda: lut.read_batch(kit, grid, batch, copy, changed if isinstance(changed, int) else status)
+    return lambda: read_batch(kit, grid, batch, copy, changed if isinstance(changed, int) else status)
 
 
 def truncate(path, keep):
@@ -193,16 +200,9 @@ def test_a_damaged_log_fails_naming_its_folder(point_run, tmp_path, edit, messag
         log.write_text(edit(log.read_text()))
 
     read = corrupt(point_run, tmp_path, change)
-    with pytest.raises(ngspice.RunError, match=f"corrupt/sg13_hv_nmos_tt_t27: {message}"):
+    with pytest.raises(ngspice.RunError, match=f"corrupt/sg13_hv_nmos_tt_t27: {message}") as error:
         read()
-
-
-def test_a_figure_echoed_twice_fails(tmp_path):
-    (tmp_path / ngspice.LOG).write_text(f"sahel: gm 1e-3\nsahel: gm 2e-3\n{ngspice.END_MARKER}\n")
-    with pytest.raises(ngspice.RunError, match="unparsed line 'sahel: gm 2e-3'"):
-        ngspice.read_log(tmp_path, 0)
-    (tmp_path / ngspice.LOG).write_text(f"sahel: gm 1e-3\n{ngspice.END_MARKER}\n")
-    assert ngspice.read_log(tmp_path, 0) == {"gm": 1e-3}
+    print(error.value)
 
 
 def test_a_complex_plot_is_refused(point_run, tmp_path):

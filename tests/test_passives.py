@@ -1,17 +1,15 @@
 """Kit passives and VT mismatch against ngspice."""
 
 import math
-import os
 import re
 import shutil
-import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
 from sahel_gmid import kit as kits
 from sahel_gmid import ngspice
+from sahel_gmid.check import model_value
 from sahel_gmid.design import ROOT, DesignError, read_toml
 
 BUILD = ROOT / "build" / "tests" / "passives"
@@ -68,7 +66,7 @@ def passive_deck(kit, corner):
     for index, (width, length) in enumerate(capacitor_sizes(kit)):
         lines += [f"vc{index} c{index} 0 dc 0 ac 1",
                   f"xc{index} c{index} 0 {kit.passive_instance('cap', width, length)}"]
-    control = ["", ".control", "set num_threads=1", "",
+    control = ["", ".control", "",
                "* Measure the capacitors",
                f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
     for index in range(len(capacitor_sizes(kit))):
@@ -93,14 +91,6 @@ def passive_deck(kit, corner):
     return "\n".join(lines + control)
 
 
-def vth(kit, instance, device):
-    terms = []
-    for term in kit.recipes["vth"]:
-        sign, name = ("-", term[1:]) if term.startswith("-") else ("+", term)
-        terms.append(f"{sign} {kit.op(instance, device, name)}")
-    return " ".join(terms).lstrip("+ ")
-
-
 def mismatch_deck(kit):
     """PAIRS matched pairs of each MOS device at tt with the kit's mismatch models, all in one deck."""
     width, length = PAIR_SIZE
@@ -108,7 +98,7 @@ def mismatch_deck(kit):
              f".option seed={SEED}",
              f".lib {kit.library} {kit.section('tt', mismatch=True)}",
              f".temp {TEMPERATURES[0]:g}"]
-    control = [".control", "set num_threads=1", "op"]
+    control = [".control", "op"]
     for device in kit.devices.values():
         key = device.polarity
         bias = device.sign * PAIR_BIAS
@@ -118,20 +108,20 @@ def mismatch_deck(kit):
             for side in ("a", "b"):
                 lines.append(f"x{key}{side}{index} d{key} g{key} 0 0 {device.name} w={kit.size(width)} "
                              f"l={kit.size(length)} {kit.fingers_parameter}=1")
-            control += [f"let dvt = {vth(kit, f'x{key}a{index}', device.name)} - "
-                        f"({vth(kit, f'x{key}b{index}', device.name)})",
+            control += [f"let dvt = {model_value(kit, f'x{key}a{index}', device.name, 'vth')} - "
+                        f"({model_value(kit, f'x{key}b{index}', device.name, 'vth')})",
                         f'echo "sahel: dvt_{key}{index} $&dvt"']
     control += [f'echo "{ngspice.END_MARKER}"', ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
 
 
-def run(kit, name, deck):
-    folder = BUILD / name
-    started = time.monotonic()
-    status = ngspice.run_deck(kit, folder, "deck.spice", deck)
-    figures = ngspice.read_log(folder, status)
-    print(f"{name}: {len(figures)} figures in {time.monotonic() - started:.1f} s", flush=True)
-    return figures
+PASSIVE_FIGURES = ("r_tnom",) + tuple(f"{kind}_t{temperature:g}" for kind in ("r", "noise")
+                                      for temperature in TEMPERATURES)
+
+
+def report(result, done, total):
+    print(f"{result.run.name}: {len(result.figures)} figures in {result.seconds:.1f} s ({done}/{total})",
+          flush=True)
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -140,12 +130,13 @@ def runs(request):
     kit = kits.load(request.param)
     corners = list(kit.resistor.corners)
     assert set(corners) == set(kit.capacitor.corners), "the tests run resistor and capacitor corners together"
-    decks = {corner: passive_deck(kit, corner) for corner in corners}
-    decks["mismatch"] = mismatch_deck(kit)
-    with ThreadPoolExecutor(max_workers=min(len(decks), os.cpu_count() or 1)) as pool:
-        futures = {key: pool.submit(run, kit, f"{kit.name}_{key}", deck) for key, deck in decks.items()}
-        figures = {key: future.result() for key, future in futures.items()}
-    return kit, figures
+    capacitors = tuple(f"c{index}" for index in range(len(capacitor_sizes(kit))))
+    runs = {corner: ngspice.Run(f"{kit.name}_{corner}", "deck.spice", passive_deck(kit, corner),
+                                figures=PASSIVE_FIGURES + capacitors) for corner in corners}
+    pairs = tuple(f"dvt_{device.polarity}{index}" for device in kit.devices.values() for index in range(PAIRS))
+    runs["mismatch"] = ngspice.Run(f"{kit.name}_mismatch", "deck.spice", mismatch_deck(kit), figures=pairs, seed=SEED)
+    results = ngspice.run_all(kit, runs.values(), BUILD, progress=report)
+    return kit, {key: results[run.name].figures for key, run in runs.items()}
 
 
 def thermal_noise(ohms, temperature):

@@ -19,13 +19,13 @@ def checked(request):
     """Run the four benches of a kit's design point once, side by side."""
     kit = kits.load(request.param)
     data = point.load(check.design_path(kit.name))
-    decks = check.render(kit, data)
-    figures, errors = check.simulate(kit, decks, BUILD / kit.name)
+    runs = check.render(kit, data)
+    figures, errors = check.simulate(kit, runs, BUILD / kit.name)
     assert not errors, "\n".join(f"{bench}: {error}" for bench, error in errors.items())
     rows, conditions = check.judge(data, figures)
     for line in check.report_lines(check.Report(rows, conditions, errors)):
         print(f"{kit.name}: {line}")
-    return kit, data, decks, figures
+    return kit, data, runs, figures
 
 
 def test_the_design_points_are_there():
@@ -90,7 +90,8 @@ def test_a_wrong_prediction_fails_the_report(checked):
 def test_a_failed_run_fails_the_report(tmp_path):
     """A deck that ngspice can't run is reported with its folder, and the report fails."""
     kit = kits.load("sg13g2")
-    broken = check.Deck("network_noise", "* Broken deck\nr1 a 0\n.end\n", check.FIGURES["network_noise"])
+    broken = ngspice.Run("network_noise", "network_noise.spice", "* Broken deck\nr1 a 0\n.end\n",
+                         figures=check.FIGURES["network_noise"])
     figures, errors = check.simulate(kit, {"network_noise": broken}, tmp_path)
     print(f"broken deck: {errors.get('network_noise')}")
     assert not figures and set(errors) == {"network_noise"}
@@ -103,7 +104,7 @@ def test_a_failed_run_fails_the_report(tmp_path):
 @pytest.mark.parametrize("bench", check.BENCHES)
 def test_a_truncated_log_fails(checked, bench, tmp_path):
     """A real log cut just before the end marker holds every figure and must still fail."""
-    kit, _, decks, _ = checked
+    kit, _, runs, _ = checked
     folder = tmp_path / bench
     shutil.copytree(BUILD / kit.name / bench, folder)
     log = folder / ngspice.LOG
@@ -111,13 +112,13 @@ def test_a_truncated_log_fails(checked, bench, tmp_path):
     end = next(index for index, line in enumerate(lines) if line.strip() == ngspice.END_MARKER)
     log.write_text("".join(lines[:end]))
     with pytest.raises(ngspice.RunError, match="stops before") as error:
-        check.read(decks[bench], folder, 0)
+        ngspice.read(folder, runs[bench], 0)
     print(f"{kit.name} {bench}: {error.value}")
 
 
 @pytest.mark.parametrize("bench", check.BENCHES)
 def test_a_log_without_a_figure_fails(checked, bench, tmp_path):
-    kit, _, decks, _ = checked
+    kit, _, runs, _ = checked
     figure = check.FIGURES[bench][0]
     folder = tmp_path / bench
     shutil.copytree(BUILD / kit.name / bench, folder)
@@ -125,7 +126,7 @@ def test_a_log_without_a_figure_fails(checked, bench, tmp_path):
     kept = [line for line in log.read_text().splitlines(keepends=True) if not line.startswith(f"sahel: {figure} ")]
     log.write_text("".join(kept))
     with pytest.raises(ngspice.RunError, match=f"missing figure '{figure}'") as error:
-        check.read(decks[bench], folder, 0)
+        ngspice.read(folder, runs[bench], 0)
     print(f"{kit.name} {bench}: {error.value}")
 
 

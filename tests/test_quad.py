@@ -1,4 +1,4 @@
-"""Port-array netlists and layout parameters."""
+"""Port-array design points and layouts."""
 
 import math
 import re
@@ -11,7 +11,7 @@ import pytest
 
 from sahel_gmid.cli import main
 from sahel_gmid.design import ROOT, DesignError, load_kit, load_quads
-from sahel_gmid.quad import render_layout_params, write_netlists
+from sahel_gmid.quad import render_layout_params, write_layouts
 
 DESIGN = ROOT / "design" / "cfia_sky130.toml"
 
@@ -38,32 +38,6 @@ def design_copy(tmp_path, section="", key="", value=None):
     return path
 
 
-def device_lines(text):
-    return [line.split() for line in text.splitlines() if line.startswith("X")]
-
-
-def test_netlists_match_the_design_point(tmp_path):
-    print("writing both port-array netlists from the design point")
-    written = write_netlists(DESIGN, tmp_path)
-    _, _, quads = load_quads(DESIGN)
-    for quad, path in zip(quads, written):
-        lines = device_lines(path.read_text())
-        assert len(lines) == 4 * quad.units
-        for name in ("A_IN", "A_FB", "B_IN", "B_FB"):
-            units = [line for line in lines if line[0].startswith(f"X{name}_")]
-            width = sum(float(re.search(r"w=([\d.]+)", " ".join(line)).group(1)) for line in units)
-            assert width == pytest.approx(quad.w)
-            assert all(line[5] == quad.device for line in units)
-            assert all("m=" not in " ".join(line) for line in units)
-        print(f"{quad.cell}: {len(lines)} units, {quad.w:g} um a device")
-
-
-def test_committed_netlists_are_current(tmp_path):
-    print("comparing netlist/sky130 with a fresh render")
-    for path in write_netlists(DESIGN, tmp_path):
-        assert path.read_text() == (ROOT / "netlist" / "sky130" / path.name).read_text()
-
-
 def test_ports_and_tails():
     _, _, (quad_n, quad_p) = load_quads(DESIGN)
     assert quad_n.ports == ["INP", "FBP", "INN", "FBN", "A_IN_D", "A_FB_D", "B_IN_D", "B_FB_D",
@@ -84,7 +58,7 @@ def test_layout_parameters_carry_the_sizes():
 def test_unknown_kit_fails(capsys):
     with pytest.raises(DesignError, match="unknown kit 'nokit'"):
         load_kit("nokit")
-    assert main(["quad", "--kit", "nokit"]) == 1
+    assert main(["layout", "--kit", "nokit", "--out", "build/tests/nokit"]) == 1
     assert "nokit" in capsys.readouterr().err
 
 
@@ -106,6 +80,15 @@ def test_bad_design_points_fail(tmp_path, section, key, value, message):
         load_quads(path)
 
 
+def test_a_kit_without_layout_loads_but_draws_nothing(tmp_path):
+    print("loading the SG13G2 arrays, which have no [layout] table")
+    kit, spacing, quads = load_quads(ROOT / "design" / "cfia_sg13g2.toml")
+    assert spacing is None
+    assert [quad.body for quad in quads] == ["VSS", "VDD"]
+    with pytest.raises(DesignError, match="kit sg13g2: no port-array layout script"):
+        write_layouts(ROOT / "design" / "cfia_sg13g2.toml", tmp_path)
+
+
 def test_missing_and_garbled_design_fail(tmp_path):
     with pytest.raises(DesignError, match="no such file"):
         load_quads(tmp_path / "absent.toml")
@@ -119,7 +102,7 @@ def test_layout_builds_and_passes_the_guard_ring_rule(tmp_path):
     assert shutil.which("magic"), "magic is not on PATH"
     print("drawing both arrays with Magic into", tmp_path)
     result = subprocess.run(
-        [sys.executable, "-m", "sahel_gmid.cli", "quad", "--kit", "sky130", "--no-netlist", "--layout-dir", str(tmp_path)],
+        [sys.executable, "-m", "sahel_gmid.cli", "layout", "--kit", "sky130", "--out", str(tmp_path)],
         capture_output=True, text=True, cwd=ROOT, timeout=300,
     )
     print(result.stdout, result.stderr)

@@ -1,5 +1,5 @@
 * Device at a fixed drain current
-.lib {library} {corner}
+.lib {library} {section}
 .temp {temperature}
 
 * Hold the drain and sense its current as a voltage
@@ -9,8 +9,6 @@ vgate gate 0 dc 0 ac 1
 hsense sense 0 vdrain 1
 
 .control
-set num_threads=1
-set rndseed=1
 
 * Sweep the gate
 dc vgate {vg_start} {vg_stop} {vg_step}
@@ -44,13 +42,13 @@ foreach target {targets}
   let gm = {gm}
   let gds = {gds}
   let cgg = {cgg}
-  echo RESULT $target id $&id
-  echo RESULT $target vgs $&vgs
-  echo RESULT $target vth $&vth
-  echo RESULT $target vdsat $&vdsat
-  echo RESULT $target gm $&gm
-  echo RESULT $target gds $&gds
-  echo RESULT $target cgg $&cgg
+  echo "sahel: id_$target $&id"
+  echo "sahel: vgs_$target $&vgs"
+  echo "sahel: vth_$target $&vth"
+  echo "sahel: vdsat_$target $&vdsat"
+  echo "sahel: gm_$target $&gm"
+  echo "sahel: gds_$target $&gds"
+  echo "sahel: cgg_$target $&cgg"
 
 * Refer the drain noise to the gate
   noise v(sense) vgate dec 1 1e3 1e5
@@ -58,10 +56,11 @@ foreach target {targets}
   let vn1k = inoise_spectrum[0]
   let vn10k = inoise_spectrum[1]
   let vn100k = inoise_spectrum[2]
-  echo RESULT $target vn1k $&vn1k
-  echo RESULT $target vn10k $&vn10k
-  echo RESULT $target vn100k $&vn100k
+  echo "sahel: vn1k_$target $&vn1k"
+  echo "sahel: vn10k_$target $&vn10k"
+  echo "sahel: vn100k_$target $&vn100k"
 end
+echo "{end_marker}"
 .endc
 
 .end

@@ -2,14 +2,8 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +14,14 @@ REPO_ROOT = BENCH_DIR.parents[1]
 # Import the package from this checkout, since the study also runs outside the venv
 sys.path.insert(0, str(REPO_ROOT / "src"))
 from sahel_gmid import kit as kits  # noqa: E402
-from sahel_gmid.design import DesignError  # noqa: E402
+from sahel_gmid import ngspice  # noqa: E402
+from sahel_gmid.check import model_value  # noqa: E402
+from sahel_gmid.design import DesignError, read_toml  # noqa: E402
 
-RESULTS_FILE = REPO_ROOT / "build" / "hand_sizing" / "results.md"
+BUILD = REPO_ROOT / "build" / "hand_sizing"
 
+# The full study runs on SKY130 only, with the kit's native NMOS beside its port devices
+STUDY_KIT = "sky130"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
@@ -66,34 +64,9 @@ CMRR_ROW = 70.0
 
 OP_KEYS = ("id", "vgs", "vth", "vdsat", "gm", "gds", "cgg", "vn1k", "vn10k", "vn100k")
 
-
-class RunError(RuntimeError):
-    pass
-
-
-@dataclass
-class Run:
-    name: str
-    deck: str
-    text: str
-    expected: tuple = ()
-    table: str = ""
-    rows: int = 0
-    header: tuple = ()
-    meta: dict = field(default_factory=dict)
-
-
-def pdk_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set; point it at the folder that holds sky130A")
-    kit = Path(root) / "sky130A" / "libs.tech"
-    library = kit / "combined" / "sky130.lib.spice"
-    spinit = kit / "ngspice" / "spinit"
-    for path in (library, spinit):
-        if not path.is_file():
-            sys.exit(f"missing kit file {path}")
-    return library, spinit
+# Port devices at the sizes of the SKY130 arrays, on either kit
+ARRAY_POINT = REPO_ROOT / "design" / "cfia_sky130.toml"
+ARRAY_CORNERS = ("tt27", "ss_cold", "ff85")
 
 
 def template(deck):
@@ -104,35 +77,54 @@ def fmt(value):
     return f"{value:g}"
 
 
-def model_ref(instance, model, quantity):
-    return f"@m.{instance}.m{model}[{quantity}]"
+def polarity(kit, device):
+    return "n" if device == NATIVE else kit.device(device).polarity
 
 
-def instance_sum(instances, model, quantity):
-    return " + ".join(model_ref(name, model, quantity) for name in instances)
+def device_kind(kit, device):
+    if device == NATIVE:
+        return "native"
+    return {"n": "nmos", "p": "pmos"}[polarity(kit, device)]
+
+
+def size_text(kit, width, length, fingers):
+    return f"w={kit.size(width)} l={kit.size(length)} {kit.fingers_parameter}={fingers}"
+
+
+def instance_sum(kit, instances, device, quantity):
+    return " + ".join(f"({model_value(kit, name, device, quantity)})" for name in instances)
+
+
+def port_devices(kit):
+    """The kit's NMOS and PMOS port devices, the one device of each polarity in its description."""
+    found = {side: [device.name for device in kit.devices.values() if device.polarity == side]
+             for side in ("n", "p")}
+    for side, names in found.items():
+        if len(names) != 1:
+            raise DesignError(f"kit {kit.name}: {len(names)} devices of polarity {side} in {kit.path}, "
+                              "where the study takes one")
+    return found["n"][0], found["p"][0]
 
 
 # Device bench
 
-def dut_lines(model, width, length, units, fingers):
-    if units == 1:
-        lines = [f"xdut drain gate 0 0 {model} w={fmt(width)} l={fmt(length)} nf={fingers}"]
-        return lines, ["xdut"]
-    names = [f"xdut{index}" for index in range(units)]
-    unit_width = width / units
-    lines = [f"{name} drain gate 0 0 {model} w={fmt(unit_width)} l={fmt(length)} nf={fingers}"
-             for name in names]
+def dut_lines(kit, device, width, length, units, fingers):
+    names = ["xdut"] if units == 1 else [f"xdut{index}" for index in range(units)]
+    lines = [f"{name} drain gate 0 0 {device} {size_text(kit, width / units, length, fingers)}" for name in names]
     return lines, names
 
 
-def device_run(library, name, model, width, length, corner, units=1, fingers=1):
+def point_key(quantity, current):
+    return f"{quantity}_{fmt(current)}"
+
+
+def device_run(kit, name, device, width, length, corner, units=1, fingers=1):
     section, temperature, _ = CORNERS[corner]
-    lines, names = dut_lines(model, width, length, units, fingers)
-    pmos = model == PMOS
-    sign = -1.0 if pmos else 1.0
+    lines, names = dut_lines(kit, device, width, length, units, fingers)
+    sign = 1.0 if polarity(kit, device) == "n" else -1.0
     text = template("device_point.spice").format(
-        library=library,
-        corner=section,
+        library=kit.library,
+        section=kit.section(section),
         temperature=fmt(temperature),
         vds=fmt(sign * STUDY_VDS),
         dut="\n".join(lines),
@@ -142,23 +134,24 @@ def device_run(library, name, model, width, length, corner, units=1, fingers=1):
         targets=" ".join(fmt(current) for current in CURRENTS),
         current_sign=fmt(-sign),
         gate_sign=fmt(sign),
-        gm=instance_sum(names, model, "gm"),
-        gds=instance_sum(names, model, "gds"),
-        cgg=instance_sum(names, model, "cgg"),
-        vth=model_ref(names[0], model, "vth"),
-        vdsat=model_ref(names[0], model, "vdsat"),
+        gm=instance_sum(kit, names, device, "gm"),
+        gds=instance_sum(kit, names, device, "gds"),
+        cgg=instance_sum(kit, names, device, "cgg"),
+        vth=model_value(kit, names[0], device, "vth"),
+        vdsat=model_value(kit, names[0], device, "vdsat"),
+        end_marker=ngspice.END_MARKER,
     )
-    expected = tuple(f"{fmt(current)} {key}" for current in CURRENTS for key in OP_KEYS)
-    meta = dict(kind="device", model=model, w=width, l=length, corner=corner,
+    figures = tuple(point_key(key, current) for current in CURRENTS for key in OP_KEYS)
+    meta = dict(kind=device_kind(kit, device), device=device, w=width, l=length, corner=corner,
                 units=units, fingers=fingers)
-    return Run(name, "device_point.spice", text, expected, meta=meta)
+    return ngspice.Run(name, "device_point.spice", text, figures, meta=meta)
 
 
 # Unit split bench
 
-def split_run(library, name, model, sizes, gate_voltages, corner="tt27"):
+def split_run(kit, name, device, sizes, gate_voltages, corner="tt27"):
     section, temperature, _ = CORNERS[corner]
-    sign = -1.0 if model == PMOS else 1.0
+    sign = 1.0 if polarity(kit, device) == "n" else -1.0
     circuits, prints, expected, variants = [], [], [], {}
     for index, ((width, length), vgs) in enumerate(zip(sizes, gate_voltages)):
         circuits.append(f"vg{index} g{index} 0 {fmt(sign * vgs)}")
@@ -169,21 +162,20 @@ def split_run(library, name, model, sizes, gate_voltages, corner="tt27"):
         for label, units, fingers in forms:
             node = f"d{index}_{label}"
             circuits.append(f"vd{index}_{label} {node} 0 {fmt(sign * STUDY_VDS)}")
-            unit_width = width / units
             for unit in range(units):
-                circuits.append(f"x{index}_{label}_{unit} {node} g{index} 0 0 {model} "
-                                f"w={fmt(unit_width)} l={fmt(length)} nf={fingers}")
+                circuits.append(f"x{index}_{label}_{unit} {node} g{index} 0 0 {device} "
+                                f"{size_text(kit, width / units, length, fingers)}")
             key = f"{index}_{label}"
             prints.append(f"let i_{key} = abs(i(vd{index}_{label}))")
-            prints.append(f"echo RESULT {key} id $&i_{key}")
-            expected.append(f"{key} id")
+            prints.append(f'echo "sahel: id_{key} $&i_{key}"')
+            expected.append(f"id_{key}")
             variants[key] = (width, length, label)
         circuits.append("")
     text = template("unit_split.spice").format(
-        library=library, corner=section, temperature=fmt(temperature),
-        circuits="\n".join(circuits), prints="\n".join(prints))
-    meta = dict(kind="split", model=model, variants=variants, corner=corner)
-    return Run(name, "unit_split.spice", text, tuple(expected), meta=meta)
+        library=kit.library, section=kit.section(section), temperature=fmt(temperature),
+        circuits="\n".join(circuits), prints="\n".join(prints), end_marker=ngspice.END_MARKER)
+    meta = dict(kind=device_kind(kit, device), device=device, variants=variants, corner=corner)
+    return ngspice.Run(name, "unit_split.spice", text, tuple(expected), meta=meta)
 
 
 # Pair sweep bench
@@ -200,28 +192,23 @@ def pair_columns():
     return [(device, quantity) for device in PAIR_DEVICES for quantity in PAIR_QUANTITIES]
 
 
-def pair_run(library, name, corner, nmos_size, pmos_size, native_size):
+def pair_run(kit, name, corner, nmos_size, pmos_size, native_size):
     section, temperature, vdd = CORNERS[corner]
     start, stop = VCM_MARGIN, vdd - VCM_MARGIN
     rows = int(round((stop - start) / VCM_STEP)) + 1
-    saves = " ".join(model_ref(device, PAIR_DEVICES[device], quantity)
-                     for device, quantity in pair_columns())
+    saves = " ".join(kit.op(device, PAIR_DEVICES[device], quantity) for device, quantity in pair_columns())
     text = template("pair_sweep.spice").format(
-        library=library, corner=section, temperature=fmt(temperature),
+        library=kit.library, section=kit.section(section), temperature=fmt(temperature),
         vdd=fmt(vdd), vcm_mid=fmt(vdd / 2),
         n_drain=fmt(vdd - NMOS_DRAIN_BELOW_VDD), p_drain=fmt(PMOS_DRAIN),
         nmos=NMOS, pmos=PMOS, native=NATIVE,
-        n_w=fmt(nmos_size[0]), n_l=fmt(nmos_size[1]), n_nf=nmos_size[2],
-        p_w=fmt(pmos_size[0]), p_l=fmt(pmos_size[1]), p_nf=pmos_size[2],
-        v_w=fmt(native_size[0]), v_l=fmt(native_size[1]), v_nf=native_size[2],
-        nt_w=fmt(NMOS_TAIL[0]), nt_l=fmt(NMOS_TAIL[1]),
-        pt_w=fmt(PMOS_TAIL[0]), pt_l=fmt(PMOS_TAIL[1]),
+        n_size=size_text(kit, *nmos_size), p_size=size_text(kit, *pmos_size),
+        v_size=size_text(kit, *native_size), nt_size=size_text(kit, *NMOS_TAIL, 1),
+        pt_size=size_text(kit, *PMOS_TAIL, 1),
         tail_current=fmt(TAIL_CURRENT), saves=saves, table="pair_sweep.txt",
-        vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(VCM_STEP))
-    meta = dict(kind="pair", corner=corner, vdd=vdd)
-    header = ("v-sweep",) + tuple(saves.split())
-    return Run(name, "pair_sweep.spice", text, table="pair_sweep.txt", rows=rows,
-               header=header, meta=meta)
+        vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(VCM_STEP), end_marker=ngspice.END_MARKER)
+    table = ngspice.Table("pair_sweep.txt", ("v-sweep",) + tuple(saves.split()), rows)
+    return ngspice.Run(name, "pair_sweep.spice", text, tables=(table,), meta=dict(corner=corner, vdd=vdd))
 
 
 def cmrr_db(offset_slope):
@@ -234,7 +221,7 @@ def cmrr_db(offset_slope):
 PORT_DEVICES = ("a_in", "a_fb", "b_in", "b_fb")
 
 
-def port_mismatch_run(library, seed, nmos_size, pmos_size, corner=MISMATCH_CORNER):
+def port_mismatch_run(kit, seed, nmos_size, pmos_size, corner=MISMATCH_CORNER):
     """Both ports at one seed, each device as its layout's units"""
     section, temperature, vdd = CORNERS[corner]
     n_w, n_l, n_units, n_nf = nmos_size
@@ -243,15 +230,11 @@ def port_mismatch_run(library, seed, nmos_size, pmos_size, corner=MISMATCH_CORNE
     drains = {"n": fmt(vdd - NMOS_DRAIN_BELOW_VDD), "p": fmt(PMOS_DRAIN)}
     for port in ("a", "b"):
         lines += [f"* Port {port.upper()} tails",
-                  f"xnt_{port} ntail_{port} nbias_{port} 0 0 {NMOS} "
-                  f"w={fmt(NMOS_TAIL[0])} l={fmt(NMOS_TAIL[1])} nf=1",
-                  f"xnr_{port} nbias_{port} nbias_{port} 0 0 {NMOS} "
-                  f"w={fmt(NMOS_TAIL[0])} l={fmt(NMOS_TAIL[1])} nf=1",
+                  f"xnt_{port} ntail_{port} nbias_{port} 0 0 {NMOS} {size_text(kit, *NMOS_TAIL, 1)}",
+                  f"xnr_{port} nbias_{port} nbias_{port} 0 0 {NMOS} {size_text(kit, *NMOS_TAIL, 1)}",
                   f"inr_{port} vdd nbias_{port} {fmt(TAIL_CURRENT)}",
-                  f"xpt_{port} ptail_{port} pbias_{port} vdd vdd {PMOS} "
-                  f"w={fmt(PMOS_TAIL[0])} l={fmt(PMOS_TAIL[1])} nf=1",
-                  f"xpr_{port} pbias_{port} pbias_{port} vdd vdd {PMOS} "
-                  f"w={fmt(PMOS_TAIL[0])} l={fmt(PMOS_TAIL[1])} nf=1",
+                  f"xpt_{port} ptail_{port} pbias_{port} vdd vdd {PMOS} {size_text(kit, *PMOS_TAIL, 1)}",
+                  f"xpr_{port} pbias_{port} pbias_{port} vdd vdd {PMOS} {size_text(kit, *PMOS_TAIL, 1)}",
                   f"ipr_{port} pbias_{port} 0 {fmt(TAIL_CURRENT)}", ""]
     for device in PORT_DEVICES:
         port = device[0]
@@ -264,23 +247,22 @@ def port_mismatch_run(library, seed, nmos_size, pmos_size, corner=MISMATCH_CORNE
             for unit in range(units):
                 instance = f"x{kind}_{device}_{unit}"
                 lines.append(f"{instance} {drain} cm {tail} {body} {model} "
-                             f"w={fmt(width / units)} l={fmt(length)} nf={fingers}")
-                gm_saves.append(model_ref(instance, model, "gm"))
+                             f"{size_text(kit, width / units, length, fingers)}")
+                gm_saves.append(kit.op(instance, model, "gm"))
         lines.append("")
     currents = [f"i(vd{kind}_{device})" for device in PORT_DEVICES for kind in ("n", "p")]
     saves = currents + gm_saves
     start, stop = VCM_MARGIN, vdd - VCM_MARGIN
     rows = int(round((stop - start) / MISMATCH_STEP)) + 1
     text = template("port_mismatch.spice").format(
-        seed=seed, library=library, section=f"{section}_mm", temperature=fmt(temperature),
-        vdd=fmt(vdd), vcm_mid=fmt(vdd / 2), circuit="\n".join(lines), saves=" ".join(saves),
-        vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(MISMATCH_STEP),
-        table="port_mismatch.txt")
-    header = ("v-sweep",) + tuple(saves)
-    meta = dict(kind="mismatch", seed=seed, corner=corner, vdd=vdd,
-                units=(n_units, p_units))
-    return Run(f"mismatch_{corner}_seed{seed}", "port_mismatch.spice", text,
-               table="port_mismatch.txt", rows=rows, header=header, meta=meta)
+        seed=seed, library=kit.library, section=kit.section(section, mismatch=True),
+        temperature=fmt(temperature), vdd=fmt(vdd), vcm_mid=fmt(vdd / 2), circuit="\n".join(lines),
+        saves=" ".join(saves), vcm_start=fmt(start), vcm_stop=fmt(stop), vcm_step=fmt(MISMATCH_STEP),
+        table="port_mismatch.txt", end_marker=ngspice.END_MARKER)
+    table = ngspice.Table("port_mismatch.txt", ("v-sweep",) + tuple(saves), rows)
+    meta = dict(seed=seed, corner=corner, vdd=vdd, units=(n_units, p_units))
+    return ngspice.Run(f"mismatch_{corner}_seed{seed}", "port_mismatch.spice", text, tables=(table,),
+                       seed=seed, meta=meta)
 
 
 def port_offsets(table, units):
@@ -336,102 +318,17 @@ def mismatch_figures(table, vdd, units):
                 cmrr_middle=cmrr_db(slope_middle), cmrr_window=cmrr_db(slopes[worst]))
 
 
-# Read one run folder
-
-def read_run(folder, run, status):
-    """Parse a finished run, failing on any sign that ngspice did not end normally"""
-    folder = Path(folder)
-    if status != 0:
-        raise RunError(f"{folder}: ngspice exited with {status}")
-    log = folder / "ngspice.log"
-    if not log.is_file():
-        raise RunError(f"{folder}: missing ngspice.log")
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise RunError(f"{folder}: {errors[0].strip()}")
-    values = {}
-    for line in text.splitlines():
-        if not line.startswith("RESULT"):
-            continue
-        match = re.match(r"RESULT (\S+) (\S+) (\S+)\s*$", line)
-        try:
-            value = float(match.group(3)) if match else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise RunError(f"{folder}: unparsed line '{line.strip()}'")
-        values[f"{match.group(1)} {match.group(2)}"] = value
-    missing = [key for key in run.expected if key not in values]
-    if missing:
-        raise RunError(f"{folder}: missing figure '{missing[0]}'")
-    table = None
-    if run.table:
-        path = folder / run.table
-        if not path.is_file():
-            raise RunError(f"{folder}: missing table {run.table}")
-        header = tuple(path.read_text().splitlines()[0].split()) if path.stat().st_size else ()
-        if header != run.header:
-            raise RunError(f"{folder}: table {run.table} does not have the saved vectors as its header")
-        try:
-            table = np.loadtxt(path, skiprows=1, ndmin=2)
-        except ValueError as error:
-            raise RunError(f"{folder}: unparsed table {run.table}: {error}") from None
-        if (table.shape[0] != run.rows or table.shape[1] != len(run.header)
-                or not np.all(np.isfinite(table))):
-            raise RunError(f"{folder}: table {run.table} is {table.shape[0]} by {table.shape[1]}, "
-                           f"expected {run.rows} finite rows of {len(run.header)}")
-    return values, table
-
-
-# Run one deck
-
-def execute(run, run_root, spinit):
-    folder = Path(run_root) / run.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    (folder / run.deck).write_text(run.text)
-    started = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", run.deck], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    elapsed = time.monotonic() - started
-    values, table = read_run(folder, run, status)
-    return run.name, values, table, elapsed
-
-
-def run_all(runs, run_root, spinit, workers):
-    results = {}
-    total = len(runs)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(execute, run, run_root, spinit): run for run in runs}
-        for done, future in enumerate(as_completed(futures), start=1):
-            run = futures[future]
-            try:
-                name, values, table, elapsed = future.result()
-            except RunError as error:
-                for pending in futures:
-                    pending.cancel()
-                sys.exit(f"FAILED {error}")
-            results[name] = (run, values, table)
-            print(f"[{done:2d}/{total}] {name} done in {elapsed:.1f} s", flush=True)
-    return results
-
-
 # Study 1 figures
 
-def run_name(model, width, length, corner, units=1, fingers=1):
-    kind = {NMOS: "nmos", PMOS: "pmos", NATIVE: "native"}[model]
-    name = f"device_{kind}_w{fmt(width)}_l{fmt(length)}_{corner}"
+def run_name(kit, device, width, length, corner, units=1, fingers=1):
+    name = f"device_{device_kind(kit, device)}_w{fmt(width)}_l{fmt(length)}_{corner}"
     if units > 1:
         name += f"_units{units}_nf{fingers}"
     return name.replace(".", "p")
 
 
-def point(values, current):
-    return {key: values[f"{fmt(current)} {key}"] for key in OP_KEYS}
+def point(figures, current):
+    return {key: figures[point_key(key, current)] for key in OP_KEYS}
 
 
 def port_noise(nmos, pmos):
@@ -459,16 +356,16 @@ def choose_sizes(devices):
     return best[1:]
 
 
-def choose_fingers(split_values, variants, size):
+def choose_fingers(split_figures, variants, size):
     errors = {}
     whole = None
     for key, (width, length, label) in variants.items():
         if (width, length) == size and label == "whole_nf1":
-            whole = split_values[f"{key} id"]
+            whole = split_figures[f"id_{key}"]
     for fingers in UNIT_FINGERS:
         for key, (width, length, label) in variants.items():
             if (width, length) == size and label == f"units_nf{fingers}":
-                errors[fingers] = split_values[f"{key} id"] / whole - 1.0
+                errors[fingers] = split_figures[f"id_{key}"] / whole - 1.0
     passing = [fingers for fingers in UNIT_FINGERS if abs(errors[fingers]) <= 0.01]
     pool = passing or list(UNIT_FINGERS)
     return min(pool, key=lambda fingers: abs(errors[fingers])), errors
@@ -556,12 +453,12 @@ DEVICE_HEADER = ["run", "device", "W/L (um)", "form", "corner", "ID (uA)", "VGS 
 def device_rows(results, names):
     rows = []
     for name in names:
-        run, values, _ = results[name]
-        meta = run.meta
-        kind = {NMOS: "nfet", PMOS: "pfet", NATIVE: "native"}[meta["model"]]
+        result = results[name]
+        meta = result.run.meta
+        kind = {"nmos": "nfet", "pmos": "pfet", "native": "native"}[meta["kind"]]
         form = "whole, nf=1" if meta["units"] == 1 else f"{meta['units']} units, nf={meta['fingers']}"
         for current in CURRENTS:
-            op = point(values, current)
+            op = point(result.figures, current)
             rows.append([
                 name, kind, f"{fmt(meta['w'])}/{fmt(meta['l'])}", form, meta["corner"],
                 f"{op['id'] * 1e6:.1f}", f"{op['vgs']:.3f}", f"{op['vdsat']:.3f}",
@@ -593,15 +490,16 @@ NOISE_HEADER = ["NMOS W/L", "PMOS W/L", "gate area N + P (um2)", "NMOS pairs onl
 def split_rows(results, names):
     rows = []
     for name in names:
-        run, values, _ = results[name]
+        result = results[name]
+        variants = result.run.meta["variants"]
         wholes = {}
-        for key, (width, length, label) in run.meta["variants"].items():
+        for key, (width, length, label) in variants.items():
             if label == "whole_nf1":
-                wholes[(width, length)] = values[f"{key} id"]
-        for key, (width, length, label) in run.meta["variants"].items():
+                wholes[(width, length)] = result.figures[f"id_{key}"]
+        for key, (width, length, label) in variants.items():
             if label == "whole_nf1":
                 continue
-            current = values[f"{key} id"]
+            current = result.figures[f"id_{key}"]
             error = current / wholes[(width, length)] - 1.0
             shape, fingers = label.split("_nf")
             form = (f"{ARRAY_UNITS} units of {fmt(width / ARRAY_UNITS)}, nf={fingers}" if shape == "units"
@@ -712,52 +610,140 @@ def trace_rows(sweeps):
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default="/tmp/sizing_runs",
-                        help="folder for the run folders, outside the repository")
-    parser.add_argument("--workers", type=int, default=6)
-    args = parser.parse_args()
-    workers = max(1, min(args.workers, 6))
-    run_root = Path(args.runs).resolve()
-    if run_root == REPO_ROOT or REPO_ROOT in run_root.parents:
-        sys.exit("run folders must be outside the repository")
-    library, spinit = pdk_paths()
+# Port devices at the array sizes
+
+def array_sizes(path=ARRAY_POINT):
+    """W and L in um, units and fingers a unit of the SKY130 port arrays, by polarity."""
+    data = read_toml(path)
+    sizes = {}
+    for side in ("n", "p"):
+        table = data.get(f"quad_{side}")
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: missing table [quad_{side}]")
+        values = []
+        for key in ("w", "l", "units", "fingers"):
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise DesignError(f"{path}: '{key}' in [quad_{side}] must be a positive number, not {value!r}")
+            if key in ("units", "fingers") and not float(value).is_integer():
+                raise DesignError(f"{path}: '{key}' in [quad_{side}] must be a whole number, not {value!r}")
+            values.append(value)
+        width, length, units, fingers = values
+        sizes[side] = (float(width), float(length), int(units), int(fingers))
+    return sizes
+
+
+def array_runs(kit, sizes):
+    """The device bench of the kit's two port devices at the array sizes, at each array corner."""
+    runs = []
+    for device, side in zip(port_devices(kit), ("n", "p")):
+        width, length, units, fingers = sizes[side]
+        for corner in ARRAY_CORNERS:
+            name = run_name(kit, device, width, length, corner, units, fingers)
+            runs.append(device_run(kit, name, device, width, length, corner, units, fingers))
+    return runs
+
+
+ARRAY_HEADER = ["run", "device", "corner", "gm/ID at 25 uA (1/V)", "gm/ID at 50 uA (1/V)", "VTH at 50 uA (V)",
+                "VGS at 25 uA (V)", "VGS at 50 uA (V)", "vn 100 kHz at 25 uA (nV/rtHz)",
+                "vn 100 kHz at 50 uA (nV/rtHz)"]
+
+
+def array_rows(results):
+    rows = []
+    for name, result in results.items():
+        meta = result.run.meta
+        section, temperature, vdd = CORNERS[meta["corner"]]
+        low, high = (point(result.figures, current) for current in CURRENTS)
+        rows.append([name, meta["device"], f"{section}, {fmt(temperature)} C, {fmt(vdd)} V",
+                     f"{low['gm'] / low['id']:.2f}", f"{high['gm'] / high['id']:.2f}", f"{high['vth']:.3f}",
+                     f"{low['vgs']:.3f}", f"{high['vgs']:.3f}",
+                     f"{low['vn100k'] * 1e9:.2f}", f"{high['vn100k'] * 1e9:.2f}"])
+    return rows
+
+
+def arrays_study(kit, run_root, workers, command):
+    """Run the device bench on the kit's port devices at the SKY130 array sizes and return the report."""
+    sizes = array_sizes()
+    runs = array_runs(kit, sizes)
+    print(f"arrays: {len(runs)} device runs on {kit.name}", flush=True)
     started = time.monotonic()
+    results = ngspice.run_all(kit, runs, run_root, workers, progress)
+    elapsed = time.monotonic() - started
+
+    width, length, units, fingers = sizes["n"]
+    unit = f"{units} units of {fmt(width / units)} um with {kit.fingers_parameter}={fingers}"
+    if sizes["p"] != sizes["n"]:
+        p_width, _, p_units, p_fingers = sizes["p"]
+        unit += (f" for the NMOS and {p_units} units of {fmt(p_width / p_units)} um with "
+                 f"{kit.fingers_parameter}={p_fingers} for the PMOS")
+    lines = [f"# Port devices of {kit.name} at the SKY130 array sizes", "",
+             f"Made by `{command}`. Each run name is its folder under {run_root}.", "",
+             f"Each device is drawn as the SKY130 port arrays are, W/L = {fmt(width)}/{fmt(length)} as {unit}, "
+             f"in the device bench (deck device_point.spice) at VDS = {fmt(STUDY_VDS)} V with source and body "
+             "at ground. The PMOS rows give VSG and the magnitude of VTH. The noise is referred to the gate. "
+             "The corner's supply voltage does not enter the bench.", ""]
+    lines += table_lines(ARRAY_HEADER, array_rows(results)) + [""]
+    workers_used = ngspice.workers_for(workers, len(runs))
+    lines += [f"Wall time {elapsed:.0f} s with {workers_used} workers and {len(results)} ngspice runs.", ""]
+    return "\n".join(lines)
+
+
+# Full study
+
+def progress(result, done, total):
+    print(f"[{done:2d}/{total}] {result.run.name} done in {result.seconds:.1f} s", flush=True)
+
+
+def full_study(kit, run_root, workers, command):
+    """Run the four stages of the SKY130 study and return the report."""
+    if kit.name != STUDY_KIT:
+        raise DesignError(f"the full study runs on {STUDY_KIT} only, not {kit.name}; "
+                          "--arrays runs the port devices on any kit")
+    for device in (NMOS, PMOS):
+        kit.device(device)
+    started = time.monotonic()
+    stages = []
     nmos_sizes = NMOS_SIZES + NMOS_ADDED_SIZES
+
+    def run_stage(label, deck, runs):
+        stage_started = time.monotonic()
+        results = ngspice.run_all(kit, runs, run_root, workers, progress)
+        stages.append((label, deck, len(runs), time.monotonic() - stage_started))
+        return results
 
     # Run the reference point and the candidates
     print("stage 1: reference and candidate devices", flush=True)
     device_runs = []
-    for model in (NMOS, PMOS):
+    for device in (NMOS, PMOS):
         width, length = REFERENCE_SIZE
-        device_runs.append(device_run(library, run_name(model, width, length, "tt27"),
-                                      model, width, length, "tt27"))
-    for model, sizes in ((NMOS, nmos_sizes), (PMOS, PMOS_SIZES)):
+        device_runs.append(device_run(kit, run_name(kit, device, width, length, "tt27"),
+                                      device, width, length, "tt27"))
+    for device, sizes in ((NMOS, nmos_sizes), (PMOS, PMOS_SIZES)):
         for width, length in sizes:
             for corner in ("tt27", "ff85"):
-                device_runs.append(device_run(library, run_name(model, width, length, corner),
-                                              model, width, length, corner))
-    results = run_all(device_runs, run_root, spinit, workers)
+                device_runs.append(device_run(kit, run_name(kit, device, width, length, corner),
+                                              device, width, length, corner))
+    results = run_stage("1", "device_point.spice", device_runs)
     devices = {}
-    for run, values, _ in results.values():
-        meta = run.meta
-        devices[(meta["model"], (meta["w"], meta["l"]), meta["corner"])] = {
-            current: point(values, current) for current in CURRENTS}
+    for result in results.values():
+        meta = result.run.meta
+        devices[(meta["device"], (meta["w"], meta["l"]), meta["corner"])] = {
+            current: point(result.figures, current) for current in CURRENTS}
 
     # Check the unit split at the 50 uA gate voltage
     print("stage 2: unit split check", flush=True)
     split_runs = []
-    for model, sizes, kind in ((NMOS, nmos_sizes, "nmos"), (PMOS, PMOS_SIZES, "pmos")):
-        gates = [devices[(model, size, "tt27")][CURRENTS[1]]["vgs"] for size in sizes]
-        split_runs.append(split_run(library, f"split_{kind}_tt27", model, sizes, gates))
-    results.update(run_all(split_runs, run_root, spinit, workers))
+    for device, sizes, kind in ((NMOS, nmos_sizes, "nmos"), (PMOS, PMOS_SIZES, "pmos")):
+        gates = [devices[(device, size, "tt27")][CURRENTS[1]]["vgs"] for size in sizes]
+        split_runs.append(split_run(kit, f"split_{kind}_tt27", device, sizes, gates))
+    results.update(run_stage("2", "unit_split.spice", split_runs))
 
     # Pick the sizes and fingers
     n_size, p_size, noise, meets = choose_sizes(devices)
     n_split, p_split = results["split_nmos_tt27"], results["split_pmos_tt27"]
-    n_fingers, _ = choose_fingers(n_split[1], n_split[0].meta["variants"], n_size)
-    p_fingers, _ = choose_fingers(p_split[1], p_split[0].meta["variants"], p_size)
+    n_fingers, _ = choose_fingers(n_split.figures, n_split.run.meta["variants"], n_size)
+    p_fingers, _ = choose_fingers(p_split.figures, p_split.run.meta["variants"], p_size)
     print(f"chosen NMOS {fmt(n_size[0])}/{fmt(n_size[1])} as {ARRAY_UNITS} units of nf={n_fingers}, "
           f"PMOS {fmt(p_size[0])}/{fmt(p_size[1])} as {ARRAY_UNITS} units of nf={p_fingers}", flush=True)
 
@@ -766,77 +752,71 @@ def main():
     native_size = (n_size[0], max(n_size[1], 0.9))
     array_names = {}
     final_runs = []
-    for model, size, fingers in ((NMOS, n_size, n_fingers), (PMOS, p_size, p_fingers)):
+    for device, size, fingers in ((NMOS, n_size, n_fingers), (PMOS, p_size, p_fingers)):
         for corner in ("tt27", "ff85"):
-            name = run_name(model, *size, corner, ARRAY_UNITS, fingers)
-            array_names[(model, corner)] = name
-            final_runs.append(device_run(library, name, model, *size, corner, ARRAY_UNITS, fingers))
-    native_names = [run_name(NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers) for corner in CORNERS]
+            name = run_name(kit, device, *size, corner, ARRAY_UNITS, fingers)
+            array_names[(device, corner)] = name
+            final_runs.append(device_run(kit, name, device, *size, corner, ARRAY_UNITS, fingers))
+    native_names = [run_name(kit, NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers) for corner in CORNERS]
     for name, corner in zip(native_names, CORNERS):
-        final_runs.append(device_run(library, name, NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers))
+        final_runs.append(device_run(kit, name, NATIVE, *native_size, corner, ARRAY_UNITS, n_fingers))
     for corner in CORNERS:
-        final_runs.append(pair_run(library, f"pair_{corner}", corner,
+        final_runs.append(pair_run(kit, f"pair_{corner}", corner,
                                    (*n_size, ARRAY_UNITS * n_fingers), (*p_size, ARRAY_UNITS * p_fingers),
                                    (*native_size, ARRAY_UNITS * n_fingers)))
-    results.update(run_all(final_runs, run_root, spinit, workers))
+    results.update(run_stage("3", "device_point.spice, pair_sweep.spice", final_runs))
     arrays = {}
-    for (model, corner), name in array_names.items():
-        size = n_size if model == NMOS else p_size
-        arrays[(model, size, corner)] = {current: point(results[name][1], current)
-                                         for current in CURRENTS}
+    for (device, corner), name in array_names.items():
+        size = n_size if device == NMOS else p_size
+        arrays[(device, size, corner)] = {current: point(results[name].figures, current) for current in CURRENTS}
     array_noise = port_noise(arrays[(NMOS, n_size, "ff85")], arrays[(PMOS, p_size, "ff85")])
 
     # Read the mismatch coefficients
     areas = {NMOS: n_size[0] * n_size[1], PMOS: p_size[0] * p_size[1],
              NATIVE: native_size[0] * native_size[1]}
-    coefficients, sigmas = {}, {}
-    try:
-        kit = kits.load("sky130")
-        for model in (NMOS, PMOS, NATIVE):
-            coefficients[model] = kit.vt_coefficient(model)
-    except DesignError as error:
-        sys.exit(f"FAILED {error}")
-    for model, (_, value) in coefficients.items():
-        sigmas[model] = math.sqrt(2) * value / math.sqrt(areas[model])
+    coefficients = {device: kit.vt_coefficient(device) for device in (NMOS, PMOS, NATIVE)}
+    sigmas = {device: math.sqrt(2) * value / math.sqrt(areas[device])
+              for device, (_, value) in coefficients.items()}
 
     # Refer the NMOS less PMOS offset of both ports to the input
     handover_sigma = math.sqrt(2) * math.hypot(sigmas[NMOS], sigmas[PMOS])
 
     # Sample the kit mismatch of both ports
-    print(f"stage 4: {MISMATCH_SAMPLES} mismatch samples of both ports at {MISMATCH_CORNER}",
-          flush=True)
-    mismatch_runs = [port_mismatch_run(library, seed, (*n_size, ARRAY_UNITS, n_fingers),
+    print(f"stage 4: {MISMATCH_SAMPLES} mismatch samples of both ports at {MISMATCH_CORNER}", flush=True)
+    mismatch_runs = [port_mismatch_run(kit, seed, (*n_size, ARRAY_UNITS, n_fingers),
                                        (*p_size, ARRAY_UNITS, p_fingers))
                      for seed in range(1, MISMATCH_SAMPLES + 1)]
-    samples = run_all(mismatch_runs, run_root, spinit, workers)
+    samples = run_stage("4", "port_mismatch.spice", mismatch_runs)
     sample_figures = {}
-    for name, (run, _, table) in samples.items():
-        sample_figures[run.meta["seed"]] = mismatch_figures(table, run.meta["vdd"], run.meta["units"])
+    for result in samples.values():
+        meta = result.run.meta
+        sample_figures[meta["seed"]] = mismatch_figures(result.tables["port_mismatch.txt"], meta["vdd"],
+                                                        meta["units"])
     results.update(samples)
 
     sweeps = {}
     for corner in CORNERS:
-        run, _, table = results[f"pair_{corner}"]
-        sweeps[run.name] = (run.meta["vdd"], pair_figures(table, run.meta["vdd"], handover_sigma))
+        result = results[f"pair_{corner}"]
+        sweeps[result.run.name] = (result.run.meta["vdd"],
+                                   pair_figures(result.tables["pair_sweep.txt"], result.run.meta["vdd"],
+                                                handover_sigma))
 
     # Write the report
     lines = ["# Hand sizing results", "",
-             f"Made by `python3 benches/device/hand_sizing.py --runs {run_root}`. "
-             "Each run name is its folder under the run root.", ""]
+             f"Made by `{command}`. Each run name is its folder under {run_root}.", ""]
 
     lines += ["## Reference point, deck device_point.spice, W/L = 40/1, tt, 27 C", ""]
-    reference = [run_name(model, *REFERENCE_SIZE, "tt27") for model in (NMOS, PMOS)]
+    reference = [run_name(kit, device, *REFERENCE_SIZE, "tt27") for device in (NMOS, PMOS)]
     lines += table_lines(DEVICE_HEADER, device_rows(results, reference)) + [""]
 
     lines += ["## Candidates, deck device_point.spice, VDS = 1.0 V", ""]
-    candidates = [run_name(model, *size, corner)
-                  for model, sizes in ((NMOS, NMOS_SIZES), (PMOS, PMOS_SIZES))
+    candidates = [run_name(kit, device, *size, corner)
+                  for device, sizes in ((NMOS, NMOS_SIZES), (PMOS, PMOS_SIZES))
                   for size in sizes for corner in ("tt27", "ff85")]
     lines += table_lines(DEVICE_HEADER, device_rows(results, candidates)) + [""]
 
     lines += ["## Added NMOS sizes, deck device_point.spice, VDS = 1.0 V", ""]
-    added = [run_name(NMOS, *size, corner) for size in NMOS_ADDED_SIZES
-             for corner in ("tt27", "ff85")]
+    added = [run_name(kit, NMOS, *size, corner) for size in NMOS_ADDED_SIZES for corner in ("tt27", "ff85")]
     lines += table_lines(DEVICE_HEADER, device_rows(results, added)) + [""]
 
     lines += ["## Port noise at 100 kHz, ff, 85 C, both ports (nV/rtHz)", ""]
@@ -844,8 +824,7 @@ def main():
 
     lines += ["## Unit split, deck unit_split.spice, tt, 27 C, VGS for 50 uA whole", ""]
     lines += table_lines(["run", "W/L (um)", "form", "ID (uA)", "against whole, nf=1 (%)",
-                          "within 1 %"], split_rows(results, [n_split[0].name,
-                                                              p_split[0].name])) + [""]
+                          "within 1 %"], split_rows(results, [n_split.run.name, p_split.run.name])) + [""]
 
     verdict = "meets" if meets else "misses"
     lines += ["## Recommended sizes", "",
@@ -877,9 +856,8 @@ def main():
     lines += table_lines(["VCM (V)"] + list(sweeps), trace_rows(sweeps)) + [""]
 
     lines += ["## Mismatch coefficients read from the kit model text", ""]
-    rows = [[model, parameter, f"{value * 1e3:.1f}", fmt(areas[model]),
-             f"{sigmas[model] * 1e3:.2f}"]
-            for model, (parameter, value) in coefficients.items()]
+    rows = [[device, parameter, f"{value * 1e3:.1f}", fmt(areas[device]), f"{sigmas[device] * 1e3:.2f}"]
+            for device, (parameter, value) in coefficients.items()]
     lines += table_lines(["device", "parameter", "A_VT per device (mV um)", "area (um2)",
                           "sigma of the pair VT difference (mV)"], rows) + [""]
     lines += [f"The CMRR columns of the handover table take {handover_sigma * 1e3:.2f} mV as "
@@ -890,13 +868,38 @@ def main():
     lines += mismatch_lines(sample_figures, sweeps[f"pair_{MISMATCH_CORNER}"][1], handover_sigma)
 
     elapsed = time.monotonic() - started
-    lines += [f"Wall time {elapsed:.0f} s with {workers} workers and {len(results)} "
-              "ngspice runs.", ""]
-    report = "\n".join(lines)
-    RESULTS_FILE.parent.mkdir(parents=True, exist_ok=True)
-    RESULTS_FILE.write_text(report)
+    lines += ["## Runs", ""]
+    lines += table_lines(["stage", "deck", "runs", "wall time (s)"],
+                         [[label, deck, count, f"{seconds:.0f}"] for label, deck, count, seconds in stages]) + [""]
+    workers_used = ngspice.workers_for(workers, max(count for _, _, count, _ in stages))
+    lines += [f"Wall time {elapsed:.0f} s with up to {workers_used} workers and {len(results)} ngspice runs.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", default=STUDY_KIT, help=f"kit description kits/KIT.toml (default {STUDY_KIT})")
+    parser.add_argument("--arrays", action="store_true",
+                        help="run only the port devices at the SKY130 array sizes, on any kit")
+    parser.add_argument("--runs", help="folder of the run folders, outside the repository or under build/ "
+                                       "(default build/hand_sizing/KIT/runs)")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one a usable core)")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser.parse_args(argv)
+    command = " ".join(["benches/device/hand_sizing.py"] + argv)
+    try:
+        kit = kits.load(arguments.kit)
+        run_root = Path(arguments.runs or BUILD / kit.name / "runs").absolute()
+        if arguments.arrays:
+            report, out = arrays_study(kit, run_root, arguments.workers, command), BUILD / kit.name / "arrays.md"
+        else:
+            report, out = full_study(kit, run_root, arguments.workers, command), BUILD / kit.name / "results.md"
+    except DesignError as error:
+        sys.exit(f"FAILED {error}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report)
     print(report)
-    print(f"wrote {RESULTS_FILE}", flush=True)
+    print(f"wrote {out}", flush=True)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ vcm cm 0 {vcm_mid}
 {circuit}
 
 .control
-set num_threads=1
 save {saves}
 
 * Sweep the common mode of all four gates
@@ -20,6 +19,7 @@ dc vcm {vcm_start} {vcm_stop} {vcm_step}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {saves}
+echo "{end_marker}"
 .endc
 
 .end

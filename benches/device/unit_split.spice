@@ -1,14 +1,13 @@
 * Whole device against four units of W/4
-.lib {library} {corner}
+.lib {library} {section}
 .temp {temperature}
 
 {circuits}
 
 .control
-set num_threads=1
-set rndseed=1
 op
 {prints}
+echo "{end_marker}"
 .endc
 
 .end

@@ -26,8 +26,6 @@ vinject inject 0 dc 0 ac 1
 .nodeset v(g)={{ (p.vsb + p.vgs) | n }} v(drive)={{ (p.vsb + p.vgs) | n }}
 
 .control
-set num_threads=1
-set rndseed=1
 
 * Read the operating point
 op

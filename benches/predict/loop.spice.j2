@@ -70,8 +70,6 @@ vprobe bg fbi dc 0 ac 1
 .nodeset v(p)={{ p.fold_p | n }} v(n)={{ p.fold_n | n }} v(gp)={{ p.gate_p | n }} v(o)={{ vcm | n }} v(fb)={{ vcm | n }} v(ta)={{ p.tail | n }}
 
 .control
-set num_threads=1
-set rndseed=1
 
 * Read the operating point
 op

@@ -23,8 +23,6 @@ cp{{ side }} fb{{ side }} 0 {{ p.cp | n }}
 
 {% endfor %}
 .control
-set num_threads=1
-set rndseed=1
 
 * Measure the noise between the feedback nodes
 noise v(fbp, fbn) voutp lin 1 {{ p.frequency | n }} {{ p.frequency | n }}

@@ -43,8 +43,6 @@ hout_p out middle vhold_p 1
 hout_n middle 0 vhold_n -1
 
 .control
-set num_threads=1
-set rndseed=1
 
 * Read the operating point
 op

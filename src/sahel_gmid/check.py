@@ -1,9 +1,6 @@
 """Predictions against ngspice on the schematic."""
 
 import math
-import os
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -106,13 +103,6 @@ class LoopDevice:
     body: str
     current: str
     saturation: str
-
-
-@dataclass(frozen=True)
-class Deck:
-    bench: str
-    text: str
-    expects: tuple
 
 
 @dataclass(frozen=True)
@@ -219,7 +209,7 @@ def _environment():
 
 
 def render(kit, data):
-    """The four decks of a design point, each with the figures its log must hold."""
+    """The four runs of a design point, each with the figures its log must hold."""
     predictions = data["prediction"]
     for name in ("corner",) + BENCHES:
         if not isinstance(predictions.get(name), dict):
@@ -243,54 +233,35 @@ def render(kit, data):
     loop_keys = ["out"] + [f"current_{d.name}" for d in devices if d.current]
     loop_keys += [f"saturation_{d.name}" for d in devices]
     environment = _environment()
-    decks = {}
+    runs = {}
     for bench in BENCHES:
         text = environment.get_template(f"{bench}.spice.j2").render(p=predictions[bench], **common, **extra[bench])
         expects = FIGURES[bench] + tuple(key for key, _ in SHOWN[bench])
         if bench == "loop":
             expects += tuple(loop_keys)
-        decks[bench] = Deck(bench, text, expects)
-    return decks
+        runs[bench] = ngspice.Run(bench, f"{bench}.spice", text, figures=expects)
+    return runs
 
 
 # Runs
 
-def read(deck, folder, status):
-    """The figures of a finished run, failing when one that the deck echoes is missing."""
-    figures = ngspice.read_log(folder, status)
-    for key in deck.expects:
-        if key not in figures:
-            raise ngspice.RunError(f"{folder}: missing figure '{key}'")
-    return figures
+def simulate(kit, runs, root, workers=None, progress=print):
+    """Run each bench in its own folder under root, side by side, and return the figures and the failure.
 
-
-def run_bench(kit, deck, folder):
-    status = ngspice.run_deck(kit, folder, f"{deck.bench}.spice", deck.text)
-    return read(deck, folder, status)
-
-
-def simulate(kit, decks, runs, workers=None, progress=print):
-    """Run each deck in its own folder under runs, side by side, and return the figures and the failures."""
-    runs = Path(runs)
-    workers = workers or min(len(decks), os.cpu_count() or 1)
-
-    def one(deck):
-        started = time.monotonic()
-        try:
-            figures = run_bench(kit, deck, runs / deck.bench)
-        except DesignError as error:
-            progress(f"{kit.name} {deck.bench}: FAILED after {time.monotonic() - started:.1f} s: {error}")
-            return deck.bench, None, error
-        progress(f"{kit.name} {deck.bench}: ran in {time.monotonic() - started:.1f} s")
-        return deck.bench, figures, None
+    The first run that fails stops the others, so the failures hold one run at most.
+    """
+    def report(result, done, total):
+        progress(f"{kit.name} {result.run.name}: ran in {result.seconds:.1f} s")
 
     # Start the loop bench first, as it runs longest
-    order = sorted(decks.values(), key=lambda deck: deck.bench != "loop")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(one, order))
-    figures = {bench: found for bench, found, _ in outcomes if found is not None}
-    errors = {bench: error for bench, _, error in outcomes if error is not None}
-    return figures, errors
+    order = sorted(runs.values(), key=lambda run: run.name != "loop")
+    try:
+        results = ngspice.run_all(kit, order, root, workers, report)
+    except ngspice.RunError as error:
+        bench = error.folder.name
+        progress(f"{kit.name} {bench}: FAILED: {error}")
+        return {}, {bench: error}
+    return {name: result.figures for name, result in results.items()}, {}
 
 
 # Comparison
@@ -339,8 +310,7 @@ def judge(data, figures):
 
 
 def check(kit, data, runs, workers=None, progress=print):
-    decks = render(kit, data)
-    figures, errors = simulate(kit, decks, runs, workers, progress)
+    figures, errors = simulate(kit, render(kit, data), runs, workers, progress)
     rows, conditions = judge(data, figures)
     return Report(rows, conditions, errors)
 

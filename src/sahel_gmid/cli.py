@@ -11,12 +11,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="sahel", description="gm/ID sizing of low-noise instrumentation front ends")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    quad = commands.add_parser("quad", help="write the port arrays' netlists and Magic layouts")
-    quad.add_argument("--kit", required=True)
-    quad.add_argument("--design", help="design point (default design/cfia_KIT.toml)")
-    quad.add_argument("--netlist-dir", help="default netlist/KIT")
-    quad.add_argument("--layout-dir", help="draw the layouts into this folder")
-    quad.add_argument("--no-netlist", action="store_true", help="draw the layouts only")
+    netlist = commands.add_parser("netlist", help="write the generated cells' netlists through Hdl21")
+    netlist.add_argument("--kit", required=True)
+    netlist.add_argument("--design", help="design point (default design/cfia_KIT.toml)")
+    netlist.add_argument("--out", help="default netlist/KIT")
+
+    layout = commands.add_parser("layout", help="draw the port arrays with Magic")
+    layout.add_argument("--kit", required=True)
+    layout.add_argument("--design", help="design point (default design/cfia_KIT.toml)")
+    layout.add_argument("--out", required=True, help="folder of the layouts")
 
     lut = commands.add_parser("lut", help="build the gm/ID lookup tables of a kit")
     lut.add_argument("--kit", required=True)
@@ -55,16 +58,18 @@ def main(argv=None):
             from .check import run_command
 
             return run_command(arguments.kit, arguments.design, arguments.runs)
-        if arguments.command == "quad":
+        if arguments.command == "netlist":
+            from .netlist import write_netlists
+
+            design = arguments.design or ROOT / "design" / f"cfia_{arguments.kit}.toml"
+            command = "sahel " + " ".join(argv if argv is not None else sys.argv[1:])
+            write_netlists(arguments.kit, design, arguments.out or ROOT / "netlist" / arguments.kit, command)
+        if arguments.command == "layout":
             from .design import load_kit
-            from .quad import write_layouts, write_netlists
+            from .quad import write_layouts
 
             load_kit(arguments.kit)
-            design = arguments.design or ROOT / "design" / f"cfia_{arguments.kit}.toml"
-            if not arguments.no_netlist:
-                write_netlists(design, arguments.netlist_dir or ROOT / "netlist" / arguments.kit)
-            if arguments.layout_dir:
-                write_layouts(design, arguments.layout_dir)
+            write_layouts(arguments.design or ROOT / "design" / f"cfia_{arguments.kit}.toml", arguments.out)
     except DesignError as error:
         print(f"sahel: error: {error}", file=sys.stderr)
         return 1

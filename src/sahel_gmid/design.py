@@ -135,10 +135,13 @@ def load_quads(design_path):
     if not isinstance(kit_name, str):
         raise DesignError(f"{design_path}: missing key 'kit'")
     kit = load_kit(kit_name)
+    # Read the array spacing where the kit has a layout
     layout = design.get("layout")
-    if not isinstance(layout, dict):
-        raise DesignError(f"{design_path}: missing table [layout]")
-    spacing = {key: _number(layout, key, f"{design_path} [layout]") for key in LAYOUT_KEYS}
+    spacing = None
+    if layout is not None:
+        if not isinstance(layout, dict):
+            raise DesignError(f"{design_path}: [layout] must be a table")
+        spacing = {key: _number(layout, key, f"{design_path} [layout]") for key in LAYOUT_KEYS}
 
     quads = []
     for polarity in ("n", "p"):
@@ -164,12 +167,14 @@ def load_quads(design_path):
             raise DesignError(f"{where}: l = {l} um is below the kit's minimum {info['min_l']} um")
         if w / (units * fingers) < info["min_w"]:
             raise DesignError(f"{where}: a finger of {w / (units * fingers)} um is below the kit's minimum {info['min_w']} um")
-        array = kit["array"][polarity]
+        array = kit.get("array", {}).get(polarity)
+        if not isinstance(array, dict) or not isinstance(array.get("body"), str):
+            raise DesignError(f"kit {kit_name}: missing [array.{polarity}] body")
         quads.append(QuadArray(
             cell=f"cfia_quad_{polarity}", device=device, polarity=polarity,
             w=w, l=l, units=units, fingers=fingers, body=array["body"],
             tails=(f"A_TAIL_{polarity.upper()}", f"B_TAIL_{polarity.upper()}"),
-            diff_layer=info["diff_layer"], tap_layer=array["tap_layer"],
-            tap_contact=array["tap_contact"], well=array["well"],
+            diff_layer=info.get("diff_layer"), tap_layer=array.get("tap_layer"),
+            tap_contact=array.get("tap_contact"), well=array.get("well"),
         ))
     return kit, spacing, quads

@@ -9,7 +9,6 @@ import re
 import sys
 import time
 import zipfile
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -262,8 +261,6 @@ def batch_deck(kit, grid, batch):
     lines += [
         "",
         ".control",
-        "set num_threads=1",
-        "set rndseed=1",
         "",
         "* Run the noise grid, one plot a bias point",
         "set appendwrite",
@@ -303,10 +300,9 @@ def batch_deck(kit, grid, batch):
 
 # Batch results
 
-def read_batch(kit, grid, batch, folder, status):
-    """Parse one finished batch into arrays over (L, VGS, VDS, VSB), failing on anything missing."""
+def read_batch(kit, grid, batch, folder):
+    """Parse the raw files of one finished batch into arrays over (L, VGS, VDS, VSB), failing on anything missing."""
     folder = Path(folder)
-    ngspice.read_log(folder, status)
     sign = kit.device(batch.device).sign
     lengths = grid.lengths[batch.device]
     instances = [f"x{index}" for index in range(lengths.size)]
@@ -352,13 +348,13 @@ def read_batch(kit, grid, batch, folder, status):
                                  ("flicker_100khz", flicker[:, 1])):
                 noise[name][position] = values.reshape(order).transpose(2, 1, 0)
     except rawfile.RawError as error:
-        raise ngspice.RunError(f"{folder}: {error}") from None
+        raise ngspice.RunError(folder, str(error)) from None
 
     for name, values in list(arrays.items()) + list(noise.items()):
         if not np.all(np.isfinite(values)) and name != "thermal":
-            raise ngspice.RunError(f"{folder}: {name} has values that are not finite")
+            raise ngspice.RunError(folder, f"{name} has values that are not finite")
     if not np.all(arrays["id"] > 0):
-        raise ngspice.RunError(f"{folder}: id is not positive everywhere")
+        raise ngspice.RunError(folder, "id is not positive everywhere")
     return arrays, noise
 
 
@@ -402,22 +398,22 @@ def drain_noise(kit, names, data, instance, device):
     return np.where(valid, thermal, np.nan), flicker
 
 
-def run_batch(kit, grid, batch, run_root):
-    """Run one batch in its own folder and return its arrays with the wall time."""
-    folder = Path(run_root) / batch.name
-    started = time.monotonic()
-    status = ngspice.run_deck(kit, folder, "lut.spice", batch_deck(kit, grid, batch))
-    arrays, noise = read_batch(kit, grid, batch, folder, status)
-    for raw in folder.glob("*.raw"):
+def batch_run(kit, grid, batch):
+    """The run of one batch, read in the pool worker."""
+    return ngspice.Run(batch.name, "lut.spice", batch_deck(kit, grid, batch), reader=read_run,
+                       meta={"grid": grid, "batch": batch})
+
+
+def read_run(kit, result):
+    """Read a finished batch into its arrays, then delete its raw files, the bulk of the folder."""
+    grid, batch = result.run.meta["grid"], result.run.meta["batch"]
+    arrays, noise = read_batch(kit, grid, batch, result.folder)
+    for raw in result.folder.glob("*.raw"):
         raw.unlink()
-    return batch, arrays, noise, time.monotonic() - started
+    return arrays, noise
 
 
 # Build
-
-def workers_default():
-    return len(os.sched_getaffinity(0))
-
 
 def say(text):
     print(text, flush=True)
@@ -432,31 +428,22 @@ def build(kit, grid, out, workers=None, command=None, runs=None, progress=say):
     version = ngspice.version()
     batches = [Batch(device, corner, temperature) for device in grid.lengths
                for corner in grid.corners for temperature in grid.temperatures]
-    workers = workers or workers_default()
+    workers = ngspice.workers_for(workers, len(batches))
     command = command or "sahel " + " ".join(sys.argv[1:])
     points = sum(grid.points(batch.device) for batch in batches)
     progress(f"lut {kit.name}: {len(batches)} {'batch' if len(batches) == 1 else 'batches'}, "
-             f"{points} points, {workers} workers")
+             f"{points} points, {workers} {'worker' if workers == 1 else 'workers'}")
+
+    def report(result, done, total):
+        batch = result.run.meta["batch"]
+        progress(f"lut {kit.name}: {done}/{total} {batch.device} {batch.corner} {batch.temperature:g} C "
+                 f"in {result.seconds:.1f} s")
 
     started = time.monotonic()
-    results = []
-    busy = 0.0
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        pending = {pool.submit(run_batch, kit, grid, batch, runs) for batch in batches}
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                error = future.exception()
-                if error is not None:
-                    for other in pending:
-                        other.cancel()
-                    raise error
-                batch, arrays, noise, seconds = future.result()
-                results.append((batch, arrays, noise))
-                busy += seconds
-                progress(f"lut {kit.name}: {len(results)}/{len(batches)} {batch.device} "
-                         f"{batch.corner} {batch.temperature:g} C in {seconds:.1f} s")
+    finished = ngspice.run_all(kit, [batch_run(kit, grid, batch) for batch in batches], runs, workers, report)
     elapsed = time.monotonic() - started
+    busy = sum(result.seconds for result in finished.values())
+    results = [(result.run.meta["batch"], *result.data) for result in finished.values()]
 
     # Replace the folder's tables only now that every batch is in
     out.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,6 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import ngspice, rawfile
 from .design import DesignError
@@ -97,7 +96,7 @@ def direct_deck(kit, device, corner, temperature, points):
         saves += [kit.op(f"x{index}_{unit}", device, name) for unit in range(point.units) for name in names]
     count = len(points)
     omega = f"(2*pi*{AC_FREQUENCY:g})"
-    control = [".control", "set num_threads=1", "set rndseed=1", "",
+    control = [".control", "",
                "* Write the operating point", "save all " + " ".join(saves), "op", "write op.raw", ""]
 
     # Drive each terminal in turn and read the capacitances from the AC currents
@@ -126,13 +125,19 @@ def direct_deck(kit, device, corner, temperature, points):
     return "\n".join(lines + control)
 
 
-def simulate(kit, device, corner, temperature, points, folder):
-    """Run the points directly and return, for each, its operating point, AC and noise figures."""
-    folder = Path(folder)
-    status = ngspice.run_deck(kit, folder, "check.spice",
-                              direct_deck(kit, device, corner, temperature, points))
-    echoed = ngspice.read_log(folder, status)
-    results = []
+def direct_run(kit, device, corner, temperature, points, name=None):
+    """The run of a direct deck, read in the pool worker into one set of figures a point."""
+    name = name or f"check_{device}_{corner}_t{temperature:g}"
+    figures = tuple(f"x{k}.{figure}_ac" for k in range(len(points)) for figure in AC_LIMITS)
+    return ngspice.Run(name, "check.spice", direct_deck(kit, device, corner, temperature, points),
+                       figures=figures, reader=read_direct, meta={"device": device, "points": tuple(points)})
+
+
+def read_direct(kit, result):
+    """Each point's operating point, AC and noise figures from a finished direct run."""
+    device, points = result.run.meta["device"], result.run.meta["points"]
+    folder = result.folder
+    values_by_point = []
     try:
         op = rawfile.read(folder / "op.raw")
         if len(op) != 1 or op[0].data.shape[0] != 1:
@@ -149,10 +154,7 @@ def simulate(kit, device, corner, temperature, points, folder):
                 values[f"op_{quantity}"] = sum(float(op[0].vector(kit.op(f"x{k}_{unit}", device, name))[0])
                                                for unit in range(point.units))
             for name in AC_LIMITS:
-                key = f"x{k}.{name}_ac"
-                if key not in echoed:
-                    raise ngspice.RunError(f"{folder}: missing figure '{key}'")
-                values[f"{name}_ac"] = echoed[key]
+                values[f"{name}_ac"] = result.figures[f"x{k}.{name}_ac"]
             plots = rawfile.read(folder / f"noise_{k}.raw")
             if len(plots) != 1:
                 raise rawfile.RawError(f"noise_{k}.raw holds {len(plots)} plots, expected 1")
@@ -161,35 +163,48 @@ def simulate(kit, device, corner, temperature, points, folder):
             values.update(noise_thermal=sum(float(thermal[0]) for thermal, _ in parts),
                           noise_flicker=sum(float(flicker[0, 1]) for _, flicker in parts),
                           noise_flicker_1hz=sum(float(flicker[0, 0]) for _, flicker in parts))
-            results.append(values)
+            values_by_point.append(values)
     except rawfile.RawError as error:
-        raise ngspice.RunError(f"{folder}: {error}") from None
-    return results
+        raise ngspice.RunError(folder, str(error)) from None
+    return values_by_point
 
 
-def check_tables(kit, grid, tables, run_root, progress=print):
+def simulate(kit, device, corner, temperature, points, root, name=None):
+    """Run the points directly in one folder under root and return, for each, its figures."""
+    return ngspice.execute(kit, direct_run(kit, device, corner, temperature, points, name), root).data
+
+
+def check_tables(kit, grid, tables, run_root, progress=print, workers=None):
     """Size each check point from the tables, simulate it directly and compare, at each check condition."""
     if not grid.checks:
         raise DesignError(f"{grid.source}: no [[lut.check]] points")
-    rows = []
+    sized, runs = {}, []
     for device in grid.lengths:
         for corner, temperature in CONDITIONS:
             table = tables.get((device, corner, temperature))
             if table is None:
                 raise TableError(f"no table of {device} at {corner}, {temperature:g} C to check")
-            sized = [table.scaled(c["l"], c["vgs"], c["vds"], c["vsb"], c["units"]) for c in grid.checks]
-            points = [Point(s["l"], s["units"], s["fingers"], s["finger_width"], s["vgs"], s["vds"], s["vsb"])
-                      for s in sized]
-            folder = Path(run_root) / f"check_{device}_{corner}_t{temperature:g}"
-            measured = simulate(kit, device, corner, temperature, points, folder)
-            for index, (expected, direct) in enumerate(zip(sized, measured)):
-                label = f"{device} {corner} {temperature:g} C point {index + 1}"
-                found = compare(expected, direct, DIRECT_LIMITS, "direct run")
-                found += compare(expected, {name: direct[f"{name}_ac"] for name in AC_LIMITS}, AC_LIMITS, "AC")
-                for row in found:
-                    rows.append((label, row))
-                worst = max(abs(row.error) for row in found)
-                state = "pass" if all(row.passed for row in found) else "FAIL"
-                progress(f"lut check: {label}: {expected['units']} units, W = {expected['w']:.4g} um, "
-                         f"worst error {100 * worst:.2f} %, {state}")
+            points = [table.scaled(c["l"], c["vgs"], c["vds"], c["vsb"], c["units"]) for c in grid.checks]
+            run = direct_run(kit, device, corner, temperature,
+                             [Point(size["l"], size["units"], size["fingers"], size["finger_width"],
+                                    size["vgs"], size["vds"], size["vsb"]) for size in points])
+            sized[run.name] = (device, corner, temperature, points)
+            runs.append(run)
+
+    def report(result, done, total):
+        progress(f"lut check: {result.run.name} ran in {result.seconds:.1f} s ({done}/{total})")
+
+    results = ngspice.run_all(kit, runs, run_root, workers, report)
+    rows = []
+    for name, (device, corner, temperature, points) in sized.items():
+        for index, (expected, direct) in enumerate(zip(points, results[name].data)):
+            label = f"{device} {corner} {temperature:g} C point {index + 1}"
+            found = compare(expected, direct, DIRECT_LIMITS, "direct run")
+            found += compare(expected, {figure: direct[f"{figure}_ac"] for figure in AC_LIMITS}, AC_LIMITS, "AC")
+            for row in found:
+                rows.append((label, row))
+            worst = max(abs(row.error) for row in found)
+            state = "pass" if all(row.passed for row in found) else "FAIL"
+            progress(f"lut check: {label}: {expected['units']} units, W = {expected['w']:.4g} um, "
+                     f"worst error {100 * worst:.2f} %, {state}")
     return rows

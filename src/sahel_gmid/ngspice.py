@@ -1,76 +1,256 @@
 """ngspice runs, one folder each."""
 
+import math
+import os
 import re
 import shutil
 import subprocess
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .design import DesignError
+import numpy as np
+
+from .design import ROOT, DesignError
 
 END_MARKER = "sahel: end of run"
 LOG = "ngspice.log"
+INIT = ".spiceinit"
+DEFAULT_SEED = 1
+
+# Seed and thread settings that a deck may carry itself
+DECK_SEEDS = re.compile(r"^[ \t]*(?:\.?options?\b[^\n]*?\bseed[ \t]*=[ \t]*|set[ \t]+rndseed[ \t]*=[ \t]*)(\S+)",
+                        re.IGNORECASE | re.MULTILINE)
+DECK_THREADS = re.compile(r"^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*(\S+)", re.IGNORECASE | re.MULTILINE)
+DECK_OPTION_SEED = re.compile(r"^[ \t]*\.options?\b[^\n]*?\bseed[ \t]*=", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"\s*(error|fatal)\b", re.IGNORECASE)
 
 
 class RunError(DesignError):
-    """An ngspice run that did not end normally or left something out."""
+    """An ngspice run that did not end normally or left something out, named by its folder."""
+
+    def __init__(self, folder, message):
+        super().__init__(folder, message)
+        self.folder = None if folder is None else Path(folder)
+        self.message = message
+
+    def __str__(self):
+        return self.message if self.folder is None else f"{self.folder}: {self.message}"
 
 
-def run_deck(kit, folder, deck, text):
-    """Write a deck into its own folder beside the kit's init file and run it in batch mode.
+@dataclass(frozen=True)
+class Table:
+    """A table that a deck writes with wrdata: its file, the vectors of its header and its row count."""
 
-    The folder is emptied first. The deck must end its control script by
-    echoing END_MARKER, so that a log cut short is told apart from a finished one.
+    file: str
+    columns: tuple
+    rows: int
+
+
+@dataclass(frozen=True)
+class Run:
+    """One deck, the figures and tables that its run must leave, and its seed.
+
+    reader, when given, is a module-level function that the pool worker
+    calls as reader(kit, result) once the log and the tables have been read.
+    What it returns becomes the result's data.
     """
-    folder = Path(folder)
+
+    name: str
+    deck: str
+    text: str
+    figures: tuple = ()
+    tables: tuple = ()
+    seed: int = DEFAULT_SEED
+    reader: object = None
+    meta: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    """A finished run: its echoed figures, its tables by file and its wall time in seconds."""
+
+    run: Run
+    folder: Path
+    figures: dict
+    tables: dict
+    seconds: float
+    data: object = None
+
+
+# Environment
+
+def environment(kit):
+    """The environment of every run: the kit's PDK and PDK_ROOT, and one OpenMP thread."""
+    values = kit.environment()
+    values["OMP_NUM_THREADS"] = "1"
+    return values
+
+
+def init_text(kit, seed):
+    """The kit's init file with one ngspice thread and the run's seed added at its end."""
+    text = kit.init.read_text(errors="replace")
+    return (text.rstrip("\n") + "\n\n* sahel run layer: one thread and a fixed seed\n"
+            f"set num_threads=1\nset rndseed={seed}\n")
+
+
+def deck_text(folder, run):
+    """The deck as written into the folder, with the run's seed set before the circuit is parsed.
+
+    ngspice seeds the generator of the netlist's agauss from its process id
+    after it has read the init file, so set rndseed alone leaves a kit's
+    mismatch models unseeded. Only .option seed holds at parse time, and the
+    run layer adds it after the title line of a deck that lacks one.
+    """
+    if isinstance(run.seed, bool) or not isinstance(run.seed, int) or run.seed < 1:
+        raise RunError(folder, f"the seed must be a whole number of at least 1, not {run.seed!r}")
+    for value in DECK_SEEDS.findall(run.text):
+        if value != str(run.seed):
+            raise RunError(folder, f"the deck sets the seed {value}, not the run's seed {run.seed}")
+    for value in DECK_THREADS.findall(run.text):
+        if value != "1":
+            raise RunError(folder, f"the deck sets num_threads={value}; a run has one thread")
+    if DECK_OPTION_SEED.search(run.text):
+        return run.text
+    title, _, rest = run.text.partition("\n")
+    return f"{title}\n.option seed={run.seed}\n{rest}"
+
+
+def _folder(run, root):
+    if not run.name or Path(run.name).name != run.name or run.name in (".", ".."):
+        raise RunError(Path(root) / str(run.name), "a run name must be one folder name")
+    folder = Path(root).absolute() / run.name
+    resolved = folder.resolve()
+    build = ROOT / "build"
+    if resolved.is_relative_to(ROOT) and (resolved == build or not resolved.is_relative_to(build)):
+        raise RunError(folder, "run folders lie outside the repository or under build/")
+    return folder
+
+
+# One run
+
+def prepare(kit, run, root):
+    """Empty the run's folder and write the deck and the init file into it."""
+    folder = _folder(run, root)
+    text = deck_text(folder, run)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copyfile(kit.init, folder / ".spiceinit")
-    (folder / deck).write_text(text)
-    try:
-        with open(folder / LOG, "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=kit.environment(),
-                                    stdin=subprocess.DEVNULL, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-    except FileNotFoundError:
-        raise RunError(f"{folder}: ngspice is not on PATH") from None
-    return status
+    (folder / INIT).write_text(init_text(kit, run.seed))
+    (folder / run.deck).write_text(text)
+    return folder
+
+
+def spawn(kit, run, folder):
+    """Run ngspice in batch mode on a prepared folder and return its exit status."""
+    values = environment(kit)
+    binary = shutil.which("ngspice", path=values.get("PATH", ""))
+    if binary is None:
+        raise RunError(folder, "ngspice is not on PATH")
+    with open(Path(folder) / LOG, "w") as log:
+        return subprocess.run([binary, "-b", run.deck], cwd=folder, env=values, stdin=subprocess.DEVNULL,
+                              stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def execute(kit, run, root):
+    """Run one deck in ROOT/NAME and read it, failing with the folder's name on anything missing."""
+    started = time.monotonic()
+    folder = prepare(kit, run, root)
+    figures, tables = read(folder, run, spawn(kit, run, folder))
+    result = Result(run, folder, figures, tables, 0.0)
+    if run.reader is not None:
+        try:
+            result.data = run.reader(kit, result)
+        except RunError:
+            raise
+        except DesignError as error:
+            raise RunError(folder, str(error)) from error
+    result.seconds = time.monotonic() - started
+    return result
+
+
+# Reading a run
+
+def read(folder, run, status):
+    """The figures and tables of a finished run, failing unless ngspice ended normally and left them all."""
+    folder = Path(folder)
+    figures = read_log(folder, status)
+    missing = [key for key in run.figures if key not in figures]
+    if missing:
+        raise RunError(folder, f"missing figure '{missing[0]}'")
+    tables = {table.file: read_table(folder, table) for table in run.tables}
+    return figures, tables
 
 
 def read_log(folder, status):
-    """Return the figures that a finished run echoed, failing unless ngspice ended normally.
+    """The figures that a run echoed, failing unless ngspice exited with 0 and the log is whole and parses.
 
-    A deck reports a figure as a line 'sahel: KEY VALUE'. Any other line that
-    starts with 'sahel:', but for END_MARKER, is an unparsed line.
+    A deck reports a figure as a line 'sahel: KEY VALUE', with KEY one
+    token and VALUE a finite number, and ends by echoing END_MARKER.
     """
     folder = Path(folder)
+    if status < 0:
+        raise RunError(folder, f"ngspice was stopped by signal {-status}{_first_error(folder)}")
     if status != 0:
-        raise RunError(f"{folder}: ngspice exited with {status}{_first_error(folder)}")
+        raise RunError(folder, f"ngspice exited with {status}{_first_error(folder)}")
     path = folder / LOG
     if not path.is_file():
-        raise RunError(f"{folder}: {LOG} is missing")
-    lines = path.read_text(errors="replace").splitlines()
+        raise RunError(folder, f"{LOG} is missing")
     figures = {}
     ended = False
-    for line in lines:
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
-            raise RunError(f"{folder}: {line.strip()}")
+    for line in path.read_text(errors="replace").splitlines():
+        if ERROR_LINE.match(line):
+            raise RunError(folder, line.strip())
         if not line.startswith("sahel:"):
             continue
         if line.strip() == END_MARKER:
             ended = True
             continue
         match = re.fullmatch(r"sahel: (\S+) (\S+)\s*", line)
-        try:
-            value = float(match.group(2)) if match else None
-        except ValueError:
-            value = None
+        value = _number(match.group(2)) if match else None
         if value is None or match.group(1) in figures:
-            raise RunError(f"{folder}: unparsed line '{line.strip()}'")
+            raise RunError(folder, f"unparsed line '{line.strip()}'")
         figures[match.group(1)] = value
     if not ended:
-        raise RunError(f"{folder}: the log stops before '{END_MARKER}'")
+        raise RunError(folder, f"the log stops before '{END_MARKER}'")
     return figures
+
+
+def read_table(folder, table):
+    """One wrdata table as an array of rows, failing on a lost vector, an unparsed row or a wrong row count."""
+    folder = Path(folder)
+    path = folder / table.file
+    if not path.is_file():
+        raise RunError(folder, f"table {table.file} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise RunError(folder, f"table {table.file} is empty")
+    header = tuple(lines[0].split())
+    absent = [column for column in table.columns if column not in header]
+    if absent:
+        raise RunError(folder, f"table {table.file} lacks the vector '{absent[0]}'")
+    if header != tuple(table.columns):
+        raise RunError(folder, f"table {table.file} has the header '{' '.join(header)}', "
+                               f"not the {len(table.columns)} vectors of its run")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        values = [_number(word) for word in line.split()]
+        if len(values) != len(header) or None in values:
+            raise RunError(folder, f"unparsed line {number} of {table.file}: '{line.strip()}'")
+        rows.append(values)
+    if len(rows) != table.rows:
+        raise RunError(folder, f"table {table.file} has {len(rows)} rows, expected {table.rows}")
+    return np.array(rows, dtype=float).reshape(len(rows), len(header))
+
+
+def _number(word):
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def _first_error(folder):
@@ -78,9 +258,61 @@ def _first_error(folder):
     if not path.is_file():
         return ""
     for line in path.read_text(errors="replace").splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "could not" in line.lower():
+        if ERROR_LINE.match(line) or "could not" in line.lower():
             return f" ({line.strip()})"
     return ""
+
+
+# Pool
+
+def default_workers():
+    """The cores that this process may use."""
+    return len(os.sched_getaffinity(0))
+
+
+def workers_for(count, runs):
+    """The workers of a pool: the count given or one a usable core, never more than the runs."""
+    if count is None:
+        count = default_workers()
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise DesignError(f"the number of workers must be a whole number of at least 1, not {count!r}")
+    return max(1, min(count, runs))
+
+
+def say(result, done, total):
+    print(f"{result.run.name}: {done}/{total} in {result.seconds:.1f} s", flush=True)
+
+
+def run_all(kit, runs, root, workers=None, progress=say):
+    """Run every deck in its own folder under root, a worker a run, and return the results by run name.
+
+    progress(result, done, total) is called as each run finishes. The first
+    run that fails cancels the runs not yet started and is raised once the
+    running ones have ended.
+    """
+    runs = list(runs)
+    names = [run.name for run in runs]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise RunError(Path(root).absolute() / doubled[0], "two runs share this folder")
+    if not runs:
+        return {}
+    pool = ProcessPoolExecutor(max_workers=workers_for(workers, len(runs)))
+    results = {}
+    try:
+        futures = {pool.submit(execute, kit, run, root): run for run in runs}
+        for future in as_completed(futures):
+            try:
+                result = future.result()
+            except BrokenProcessPool:
+                raise RunError(Path(root).absolute() / futures[future].name,
+                               "the worker stopped before the run ended") from None
+            results[result.run.name] = result
+            if progress is not None:
+                progress(result, len(results), len(runs))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return {name: results[name] for name in names}
 
 
 def version():
@@ -88,9 +320,9 @@ def version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
-        raise RunError("ngspice is not on PATH") from None
+        raise RunError(None, "ngspice is not on PATH") from None
     for line in result.stdout.splitlines():
         match = re.search(r"(ngspice-\S+)", line)
         if match:
             return match.group(1)
-    raise RunError("ngspice -v printed no version")
+    raise RunError(None, "ngspice -v printed no version")

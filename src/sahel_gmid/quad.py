@@ -1,31 +1,18 @@
-"""Netlists and layouts of the CFIA port arrays."""
+"""Magic layouts of the CFIA port arrays."""
 
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
-import jinja2
-
 from .design import ROOT, DesignError, kit_file, load_quads, relative
 
-TEMPLATES = ROOT / "templates"
 LAYOUT_SCRIPT = {"sky130": ROOT / "layout" / "sky130" / "cfia_quad.tcl"}
 
 
 def fmt(value):
     """Print a size in um without float noise."""
     return f"{value:.6g}"
-
-
-def render_netlist(quad, kit, design_path):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template("cfia_quad.spice.j2")
-    return template.render(quad=quad, kit=kit, design=relative(design_path), fmt=fmt)
 
 
 def render_layout_params(quad, spacing):
@@ -50,23 +37,10 @@ def render_layout_params(quad, spacing):
         "ports": "{" + " ".join(quad.ports) + "}",
     }
     entries.update({key: fmt(value) for key, value in spacing.items()})
-    lines = [f"# {quad.cell} layout parameters, written by `sahel quad` from the design point", "array set quad {"]
+    lines = [f"# {quad.cell} layout parameters, written by `sahel layout` from the design point", "array set quad {"]
     lines += [f"    {key} {value}" for key, value in entries.items()]
     lines.append("}")
     return "\n".join(lines) + "\n"
-
-
-def write_netlists(design_path, netlist_dir):
-    kit, _, quads = load_quads(design_path)
-    netlist_dir = Path(netlist_dir)
-    netlist_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for quad in quads:
-        target = netlist_dir / f"{quad.cell}.spice"
-        target.write_text(render_netlist(quad, kit["name"], design_path))
-        print(f"sahel quad: wrote {relative(target)} ({4 * quad.units} units, {fmt(quad.gate_area)} um2 of gate a device)")
-        written.append(target)
-    return written
 
 
 def write_layouts(design_path, layout_dir):
@@ -75,6 +49,8 @@ def write_layouts(design_path, layout_dir):
     script = LAYOUT_SCRIPT.get(kit["name"])
     if script is None:
         raise DesignError(f"kit {kit['name']}: no port-array layout script")
+    if spacing is None:
+        raise DesignError(f"{relative(design_path)}: missing table [layout]")
     magic = shutil.which("magic")
     if magic is None:
         raise DesignError("magic is not on PATH")
@@ -90,7 +66,7 @@ def write_layouts(design_path, layout_dir):
             view.unlink(missing_ok=True)
         log = layout_dir / f"{quad.cell}.magic.log"
         environment = {"QUAD_PARAMS": str(params), "QUAD_OUT": str(layout_dir)}
-        print(f"sahel quad: drawing {quad.cell} with Magic")
+        print(f"sahel layout: drawing {quad.cell} with Magic")
         with log.open("w") as handle:
             result = subprocess.run(
                 [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],

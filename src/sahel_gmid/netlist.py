@@ -1,0 +1,194 @@
+"""Netlists through the Hdl21 generators."""
+
+import json
+import os
+import re
+import shlex
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit as kits
+from .design import ROOT, DesignError, load_quads, relative
+
+GENERATOR_VENV = ROOT / ".venv-gen"
+
+# Give up on a generator run after this long, as it writes a few files
+GENERATOR_TIMEOUT = 300
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+    params: dict
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    instances: tuple
+    header: tuple
+
+
+def generator_python():
+    """The generator venv's Python, which SAHEL_GENERATOR_PYTHON may name instead."""
+    python = Path(os.environ.get("SAHEL_GENERATOR_PYTHON") or GENERATOR_VENV / "bin" / "python")
+    if not python.is_file():
+        raise DesignError(f"no generator Python at {python}; run `make generator-venv`")
+    return python
+
+
+def quad_cells(quads):
+    return [{
+        "generator": "cfia_quad",
+        "params": {"cell": quad.cell, "device": quad.device, "polarity": quad.polarity, "w": quad.w,
+                   "l": quad.l, "units": quad.units, "fingers": quad.fingers, "body": quad.body},
+    } for quad in quads]
+
+
+def run_generators(kit, request, work):
+    """Run the generators on one request in the generator venv, printing what they print."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / "request.json"
+    path.write_text(json.dumps(request, indent=2) + "\n")
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1"}
+    try:
+        result = subprocess.run([str(generator_python()), "-m", "generators", str(path)], cwd=ROOT,
+                                env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=GENERATOR_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise DesignError(f"the generators did not finish {relative(path)} in {GENERATOR_TIMEOUT} s") from None
+    for line in result.stdout.splitlines():
+        print(f"  {line}", flush=True)
+    if result.returncode != 0:
+        detail = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise DesignError(f"the generators failed on {relative(path)} (exit {result.returncode}): {detail}")
+
+
+def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
+    """Write every generated cell of a design point, then read each netlist back."""
+    kit = kits.load(kit_name)
+    kit_data, _, quads = load_quads(design_path)
+    if kit_data["name"] != kit.name:
+        raise DesignError(f"{relative(design_path)} is a point of kit {kit_data['name']}, not {kit.name}")
+    netlist_dir = Path(netlist_dir).resolve()
+    request = {
+        "kit": {"name": kit.name, "length_unit": kit.length_unit, "fingers_parameter": kit.fingers_parameter},
+        "design": relative(design_path),
+        "command": command or f"sahel netlist --kit {kit.name}",
+        "out": str(netlist_dir),
+        "cells": quad_cells(quads),
+    }
+    for quad in quads:
+        (netlist_dir / f"{quad.cell}.spice").unlink(missing_ok=True)
+    print(f"sahel netlist: {kit.name}, {len(quads)} cells from {relative(design_path)}", flush=True)
+    run_generators(kit, request, work or ROOT / "build" / "generator" / kit.name)
+
+    written = []
+    for quad in quads:
+        path = netlist_dir / f"{quad.cell}.spice"
+        check_quad(read_netlist(path, quad.cell), quad, kit)
+        print(f"sahel netlist: wrote {relative(path)} ({4 * quad.units} units, "
+              f"{quad.gate_area:g} um2 of gate a device)", flush=True)
+        written.append(path)
+    return written
+
+
+# Read a netlist back
+
+def _logical_lines(text, path):
+    """Join continuation lines, keeping comments apart."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not lines or lines[-1][1].startswith("*"):
+                raise DesignError(f"{path}:{number}: a continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line.strip():
+            lines.append((number, line.strip()))
+    return lines
+
+
+def _number(text):
+    """A parameter value as a number in the netlist's own unit, SPICE suffixes taken."""
+    match = re.fullmatch(r"'?([-+0-9.eE]+)(u|n|m|p|f|k)?'?", text)
+    if not match:
+        return None
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12, "f": 1e-15, "k": 1e3, None: 1.0}[match.group(2)]
+    try:
+        return float(match.group(1)) * scale
+    except ValueError:
+        return None
+
+
+def read_netlist(path, cell):
+    """Read one generated subcircuit, failing on anything that does not parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{relative(path)}: the generators wrote no netlist")
+    text = path.read_text()
+    header = []
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            break
+        header.append(line[1:].strip())
+    lines = _logical_lines(text, relative(path))
+    name, ports, instances, ended = None, (), [], False
+    for number, line in lines:
+        if line.startswith("*"):
+            continue
+        try:
+            words = shlex.split(line)
+        except ValueError:
+            raise DesignError(f"{relative(path)}:{number}: unbalanced quotes") from None
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise DesignError(f"{relative(path)}:{number}: unexpected .SUBCKT line")
+            name, ports = words[1], tuple(words[2:])
+        elif keyword == ".ends":
+            ended = True
+        elif keyword.startswith("x") and name is not None and not ended:
+            positional = [word for word in words[1:] if "=" not in word]
+            pairs = [word.split("=", 1) for word in words[1:] if "=" in word]
+            if len(positional) < 2:
+                raise DesignError(f"{relative(path)}:{number}: an instance without nodes and a model")
+            params = {key.lower(): value for key, value in pairs}
+            instances.append(Instance(words[0], tuple(positional[:-1]), positional[-1], params))
+        else:
+            raise DesignError(f"{relative(path)}:{number}: unparsed line '{line[:60]}'")
+    if name != cell or not ended:
+        raise DesignError(f"{relative(path)}: no whole subcircuit {cell}")
+    return Subcircuit(name, ports, tuple(instances), tuple(header))
+
+
+def check_quad(subcircuit, quad, kit):
+    """Hold a port-array netlist to its design point: ports, units, devices, sizes and fingers."""
+    where = f"{subcircuit.name} netlist"
+    if list(subcircuit.ports) != quad.ports:
+        raise DesignError(f"{where}: ports {' '.join(subcircuit.ports)} are not {' '.join(quad.ports)}")
+    expected = {}
+    for device in quad.devices():
+        for unit in range(1, quad.units + 1):
+            nodes = (device["drain"], device["gate"], device["source"], quad.body)
+            expected[f"x{device['name']}_{unit}".lower()] = nodes
+    found = {instance.name.lower(): instance for instance in subcircuit.instances}
+    if sorted(found) != sorted(expected) or len(found) != len(subcircuit.instances):
+        raise DesignError(f"{where}: {len(subcircuit.instances)} instances, expected {len(expected)} "
+                          f"named X{quad.devices()[0]['name']}_1 and so on")
+    scale = 1e-6 if kit.length_unit == "u" else 1.0
+    for name, nodes in expected.items():
+        instance = found[name]
+        if instance.nodes != nodes or instance.model != quad.device:
+            raise DesignError(f"{where}: {instance.name} is {' '.join(instance.nodes)} {instance.model}, "
+                              f"expected {' '.join(nodes)} {quad.device}")
+        sizes = {key: _number(instance.params.get(key, "")) for key in ("w", "l", kit.fingers_parameter, "m")}
+        wanted = {"w": quad.unit_w * scale, "l": quad.l * scale, kit.fingers_parameter: quad.fingers, "m": 1}
+        for key, value in wanted.items():
+            if sizes[key] is None or abs(sizes[key] - value) > 1e-9 * abs(value):
+                raise DesignError(f"{where}: {instance.name} has {key}={instance.params.get(key)}, "
+                                  f"expected {value:g}")

@@ -8,7 +8,9 @@ The design that proves the tool is a fully differential indirect current-feedbac
 
 | part | state |
 |---|---|
-| cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays on SKY130, sized by `sahel size`, with a SPICE netlist and a Magic layout that pass DRC, LVS and extraction in `signoff` |
+| cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays, sized by `sahel size` and netlisted by an Hdl21 generator on both kits. The SKY130 arrays have a Magic layout that passes DRC, LVS and extraction in `signoff` |
+| generators | `sahel netlist`, Hdl21 generators run in a venv of their own, described in `doc/generator.md` |
+| run layer | `sahel_gmid.ngspice`, the one module that runs every ngspice deck of the tool, each in a folder of its own with one thread and a fixed seed, described in `doc/runs.md` |
 | guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
 | lookup tables | `sahel lut`, gm/ID tables of the four MOS devices of both kits at every corner and temperature of the specification, held to direct ngspice runs, described in `doc/lut.md` |
 | sizing | `sahel size`, hand equations for every row of the specification fed from the tables at every corner, and a search for the least supply current, which writes `design/cfia_sky130.toml` and `design/cfia_sg13g2.toml`, described in `doc/sizing.md` |
@@ -22,11 +24,11 @@ The design that proves the tool is a fully differential indirect current-feedbac
 You need the tool machine's kits and programs on PATH: Magic, Netgen, ngspice, KLayout, Python 3.11 and the PDKs under `$PDK_ROOT` (`/opt/pdk` by default). Two commands then do all the set-up on a fresh machine.
 
 ```
-make design   # venv, lookup tables, sizing, schematic comparisons, port-array netlists and layouts
+make design   # venvs, lookup tables, sizing, schematic comparisons, port-array netlists and layouts
 make test     # the test suite (pytest)
 ```
 
-`make design` writes the lookup tables to `build/lut/sky130` and `build/lut/sg13g2`, the design points to `design/`, the netlists to `netlist/sky130` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). The tables take about a minute a kit on eight cores and 600 MB a kit. Sizing needs the tables of every corner, so a build on the small test grids (`LUT_GRIDS`, as CI does) keeps the committed design points and skips `make size` and `make check`. `make guard-ring` runs the guard-ring rule on the built layouts.
+`make design` makes the main venv `.venv` and the generator venv `.venv-gen`, and writes the lookup tables to `build/lut/sky130` and `build/lut/sg13g2`, the design points to `design/`, the netlists to `netlist/sky130` and `netlist/sg13g2` and the layouts to `build/layout/sky130` (`.mag` and `.gds`). The tables take about a minute a kit on eight cores and 600 MB a kit. Sizing needs the tables of every corner, so a build on the small test grids (`LUT_GRIDS`, as CI does) keeps the committed design points and skips `make size` and `make check`. `make guard-ring` runs the guard-ring rule on the built layouts.
 
 ## Sign-off
 
@@ -51,7 +53,7 @@ Each array holds the four matched devices of the two input ports of the core. Ea
 | VSS | body, dummies and ring | |
 | VDD | | body, dummies and ring |
 
-The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel size` writes (`doc/sizing.md`). The array spacing is kept from the previous file. `sahel quad --kit sky130` renders the netlists from `templates/cfia_quad.spice.j2`, and `layout/sky130/cfia_quad.tcl` draws the layout with the kit's Magic device generators.
+The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel size` writes (`doc/sizing.md`). The array spacing is kept from the previous file. `sahel netlist --kit K` writes the netlists of both kits through `generators/cfia_quad.py` (`doc/generator.md`), and `sahel layout --kit sky130`, which `make layout` calls, draws the layout with `layout/sky130/cfia_quad.tcl` and the kit's Magic device generators.
 
 ## Repository
 
@@ -60,12 +62,12 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel s
 | src/sahel_gmid/ | the Python package and the `sahel` command |
 | kits/ | kit descriptions: devices, model library and corner sections, init and OSDI files, how ngspice names each model value, and the default lookup-table grid |
 | design/ | committed design points and the sizing search (`search.toml`) |
-| templates/ | Jinja2 SPICE templates |
+| generators/ | Hdl21 generators, one module a cell kind, and the pinned requirements of their venv |
 | netlist/ | generated netlists, committed, each naming its generator |
 | layout/sky130/ | Magic Tcl |
 | rules/ | the project's own KLayout checks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/device/ | the hand-sizing study and its ngspice decks |
 | bench/ | the lookup-table speed benchmark |
-| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the generators (`generator.md`), the ngspice run layer (`runs.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

@@ -6,7 +6,7 @@ This note describes the sub-blocks of the CFIA core as the project builds them. 
 
 | cell | state | rule set here |
 |---|---|---|
-| cfia_quad_n, cfia_quad_p | built, DRC, LVS and extraction pass in `signoff` | sizes from `sahel size`, `doc/sizing.md` |
+| cfia_quad_n, cfia_quad_p | generated on both kits, SKY130 layout passes DRC, LVS and extraction in `signoff` | sizes from `sahel size`, `doc/sizing.md`, netlists from `doc/generator.md` |
 | cfia_port | not built | keep the NMOS to PMOS handover out of VDD/2 +- 0.45 V at every corner |
 | cfia_cmfb | not built | sense the common-mode error with two complementary pairs, with no averagers and no reset |
 | cfia_bias | not built | open the IBIAS branch in power-down with a series switch |
@@ -14,7 +14,7 @@ This note describes the sub-blocks of the CFIA core as the project builds them. 
 
 ## Port arrays
 
-cfia_quad_n and cfia_quad_p hold the four matched devices of port A and port B, drawn as common-centroid arrays with dummies and a closed guard ring. The README lists their ports. The sizes are in `design/cfia_sky130.toml`.
+cfia_quad_n and cfia_quad_p hold the four matched devices of port A and port B, drawn as common-centroid arrays with dummies and a closed guard ring. The README lists their ports. The sizes are in `design/cfia_sky130.toml` and `design/cfia_sg13g2.toml`, and `generators/cfia_quad.py` writes the netlists of both kits. Every block that follows is written by a generator of its own and keeps the naming rule of `doc/generator.md`, so that FBP, FBN and every node a bench reaches are ports of the sub-cells and labelled nets of the top.
 
 ## cfia_port
 

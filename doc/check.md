@@ -17,9 +17,9 @@ sahel check --kit sg13g2 --design design/cfia_sg13g2.toml --runs /tmp/check_sg13
 | --design FILE | design point, default `design/cfia_K.toml` |
 | --runs DIR | folder of the run folders, default `build/check/K` |
 
-The command renders the four decks from the Jinja2 templates in `benches/predict/` and runs them side by side. Each run has its own folder under the runs folder with the kit's ngspice init file copied in, one ngspice thread and a fixed seed. The decks load the kit's library section of the prediction corner's process and take `.temp` from the prediction corner. The command prints a line as each run ends, then a row for each figure with the prediction, the ngspice figure and their ratio. Rows marked `shown` are operating-point values printed beside the value the tool expects, to help you find a cause, and are not judged.
+The command renders the four decks from the Jinja2 templates in `benches/predict/` and runs them side by side through the run layer (ngspice runs), the loop bench first, as it runs longest. Each run has its own folder under the runs folder with the kit's ngspice init file, one ngspice thread and seed 1. The decks load the kit's library section of the prediction corner's process and take `.temp` from the prediction corner. The command prints a line as each run ends, then a row for each figure with the prediction, the ngspice figure and their ratio. Rows marked `shown` are operating-point values printed beside the value the tool expects, to help you find a cause, and are not judged.
 
-The command exits with 1 when a ratio lies outside the band, when the loop testbench misses one of its operating-point conditions, or when a run fails. A run fails when ngspice exits with an error, when its log stops before the end marker, or when a figure is missing from it. The message then names the run folder, where you find the deck and `ngspice.log`.
+The command exits with 1 when a ratio lies outside the band, when the loop testbench misses one of its operating-point conditions, or when a run fails. A run fails when ngspice exits with an error, when its log stops before the end marker, or when a figure is missing from it or does not parse (ngspice runs, section Failures). The first run that fails stops the others, and the report then judges no figure. The message names the run folder, where you find the deck and `ngspice.log`.
 
 ## Testbenches
 

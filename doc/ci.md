@@ -30,6 +30,6 @@ The table stage builds the small grid of both kits, 16 batches. The tests build 
 
 CI does not build the default lookup-table grids, which take about a minute a kit on eight cores (`doc/performance.md`), and it does not run `sahel lut --check` on them. Those runs and their figures are in `doc/lut.md`. `bench/lut_speed.py` is not run either. Without the default tables, CI does not run `sahel size`. It checks the committed design points instead, through the netlists rebuilt from them and the schematic comparisons.
 
-The hand-sizing study in `benches/device` is not part of CI. It takes 82 s with six workers and its figures are quoted in `doc/hand_sizing.md`. Its parsers and figure functions are tested in `tests/test_hand_sizing.py`, which CI runs.
+The hand-sizing study in `benches/device` is not part of CI. Its last run took 79 s with four workers, and its figures are quoted in Hand sizing of the port arrays, section Running the study and after. Its runs, figure functions and one device bench of each kit are tested in `tests/test_hand_sizing.py`, and the run layer in `tests/test_ngspice.py`, both of which CI runs.
 
 In a clone outside the project folder `signoff` finds no locked limits to compare, and its lock check reports N/A. In the project folder the same check passes.

@@ -1,25 +1,34 @@
 # Hand sizing of the port arrays
 
-The NMOS and PMOS port arrays, cfia_quad_n and cfia_quad_p, first carried hand sizes from single-device ngspice runs. `sahel size` now writes their sizes into `design/cfia_sky130.toml` from the lookup tables (`doc/sizing.md`). This note keeps the study that set the hand sizes and measured the handover, tells you which ngspice run gave each figure, and says what the study leaves out. Every figure below comes from one run of the study on the tool machine, made with the command in the next section. The run names are the run folders that the study writes.
+The NMOS and PMOS port arrays, cfia_quad_n and cfia_quad_p, first carried hand sizes from single-device ngspice runs. `sahel size` now writes their sizes into `design/cfia_sky130.toml` from the lookup tables (`doc/sizing.md`). This note keeps the study that set the hand sizes and measured the handover, tells you which ngspice run gave each figure, and says what the study leaves out. Every figure of the full study below comes from one run on the tool machine, made with the command in the next section, and the array figures from the two commands in the section Port devices at the array sizes. The run names are the run folders that the study writes.
 
 ## Running the study
 
-The study is `benches/device/hand_sizing.py`. It writes SKY130 decks from the templates beside it, runs each in its own folder with the kit's ngspice init copied in, one ngspice thread a run, and a pool of up to six workers.
+The study is `benches/device/hand_sizing.py`. It writes its decks from the templates beside it and runs them through the run layer (ngspice runs, section Running decks), each deck in its own folder with the kit's init file, one ngspice thread and a fixed seed. The devices, library sections, instance lines and model values come from the kit description, and each model value is the kit's recipe, as in the schematic check.
 
 ```
-python3 benches/device/hand_sizing.py --runs /tmp/sizing_runs --workers 6
+.venv/bin/python benches/device/hand_sizing.py --workers 4
 ```
 
-It prints each run as it finishes and writes the full tables to `build/hand_sizing/results.md`. The run folder must lie outside the repository. The study stops with `FAILED` and the run folder's name when ngspice exits with an error, when a figure or table is missing, when a line or a table does not parse, or when the kit model text has no mismatch coefficient. On the tool machine with six workers, the last run took 82 s for 78 ngspice runs.
+| option | meaning |
+|---|---|
+| --kit K | kit description `kits/K.toml`, default sky130 |
+| --arrays | run only the port devices at the sizes of the SKY130 arrays (see Port devices at the array sizes below) |
+| --runs DIR | folder of the run folders, outside the repository or under `build/`, default `build/hand_sizing/K/runs` |
+| --workers N | ngspice runs at once, default one a usable core |
 
-| stage | deck | runs | what it gives |
-|---|---|---|---|
-| 1 | device_point.spice | 26 | operating point and gate-referred noise of one device at 25 uA and 50 uA, VDS = 1.0 V |
-| 2 | unit_split.spice | 2 | drain current of each candidate drawn whole and as four units of W/4 at two finger counts |
-| 3 | device_point.spice, pair_sweep.spice | 10 | the chosen sizes in array form, the native NMOS at the same size, and NMOS, PMOS and native pairs swept over the common mode |
-| 4 | port_mismatch.spice | 40 | both ports in array form with the kit's mismatch models at ss_cold, seeds 1 to 40 |
+The full study runs on SKY130 only. Its candidate sizes, its native NMOS and its pair sweeps are SKY130's, so on another kit it stops with `FAILED` before any run. It prints each run as it finishes and writes the full tables to `build/hand_sizing/sky130/results.md`. The study stops with `FAILED` and the run folder's name when a run fails (ngspice runs, section Failures), and when the kit model text has no mismatch coefficient.
 
-The corners are tt27 (tt, 27 C, 3.3 V), ff85 (ff, 85 C, 3.6 V) and ss_cold (ss, -40 C, 3.0 V).
+The last run of the command above on the tool machine took 79 s for 78 ngspice runs with four workers. Each stage is one pool.
+
+| stage | deck | runs | wall time (s) | run names | what it gives |
+|---|---|---|---|---|---|
+| 1 | device_point.spice | 26 | 25 | device_nmos_w40_l1_tt27 to device_pmos_w96_l2_ff85 | operating point and gate-referred noise of one device at 25 uA and 50 uA, VDS = 1.0 V |
+| 2 | unit_split.spice | 2 | 4 | split_nmos_tt27, split_pmos_tt27 | drain current of each candidate drawn whole and as four units of W/4 at two finger counts |
+| 3 | device_point.spice, pair_sweep.spice | 10 | 12 | device_*_units4_nf2, pair_tt27, pair_ff85, pair_ss_cold | the chosen sizes in array form, the native NMOS at the same size, and NMOS, PMOS and native pairs swept over the common mode |
+| 4 | port_mismatch.spice | 40 | 38 | mismatch_ss_cold_seed1 to mismatch_ss_cold_seed40 | both ports in array form with the kit's mismatch models at ss_cold, seeds 1 to 40 |
+
+The corners are tt27 (tt, 27 C, 3.3 V), ff85 (ff, 85 C, 3.6 V) and ss_cold (ss, -40 C, 3.0 V). That run gave every figure of this note as it stood before the study moved to the run layer. Only the CGG column of the report moved, because it now takes the kit's recipe, which adds the overlap capacitances. No figure here uses CGG.
 
 ## Hand sizes
 
@@ -93,6 +102,19 @@ The kit's native device sky130_fd_pr__nfet_05v0_nvt, at the NMOS size of 128/2, 
 | pair_ss_cold | 0.48 | 2.70 | 1.029 |
 
 At ff85 and 50 uA a native device gives 7.26 nV/rtHz at 100 kHz, so native pairs alone would give both ports about 14.5 nV/rtHz. A port of native NMOS pairs with PMOS pairs that take over only below about 0.5 V would move the handover out of the window at all three corners. The study reads a VT coefficient of 6.0 mV um for the native device, but the kit's native model takes it from the parameter of sky130_fd_pr__nfet_01v8_nat, so treat that figure with care. cfia_port is the place for this change, and cfia_quad_n keeps the nfet_g5v0d10v5 of its issue until then.
+
+## Port devices at the array sizes
+
+`--arrays` runs only the device bench, on the kit's NMOS and PMOS port devices drawn as the SKY130 arrays cfia_quad_n and cfia_quad_p are. Both arrays are W/L = 1024/1 as 16 units of 64/1 with 16 fingers each, read from `[quad_n]` and `[quad_p]` of the SKY130 design point. Each device runs at tt, 27 C, at ss, -40 C and at ff, 85 C, with VDS = 1.0 V and source and body at ground. The supply of each corner, 3.3 V, 3.0 V and 3.6 V, does not enter the bench. The PMOS rows give VSG and the magnitude of VTH, and the noise is referred to the gate. The command writes the table to `build/hand_sizing/K/arrays.md`.
+
+```
+.venv/bin/python benches/device/hand_sizing.py --arrays --kit sky130 --workers 4
+.venv/bin/python benches/device/hand_sizing.py --arrays --kit sg13g2 --workers 4
+```
+
+The last runs on the tool machine took 8 s on SKY130 and 1 s on SG13G2, six ngspice runs each with four workers. The run names are the folders under `build/hand_sizing/sky130/runs` and `build/hand_sizing/sg13g2/runs`.
+
+The figures of both kits stand side by side in the generator guide (Generators, section Port devices on both kits), where the SG13G2 ports are sized from them.
 
 ## What the study does not cover
 

@@ -11,7 +11,7 @@ sahel lut --kit sky130
 sahel lut --kit sg13g2 --check
 ```
 
-One batch is one ngspice process. It holds every length of one device at one corner and temperature, sweeps VGS and VDS at each VSB and runs the noise grid, in its own run folder under `build/lut/KIT/runs` with the kit's init file copied in and one ngspice thread. A pool of one worker per core runs the batches, and the command prints a line as each batch finishes. The tables are written only when every batch has been read in full. An old table in the folder is replaced only then.
+One batch is one ngspice run. It holds every length of one device at one corner and temperature, sweeps VGS and VDS at each VSB and runs the noise grid. The batches go through the run layer (ngspice runs), each in its own run folder under `build/lut/KIT/runs` with the kit's init file, one ngspice thread and seed 1. A pool of one worker a usable core runs them. Each worker reads its batch's raw files and deletes them, and the command prints a line as each batch finishes. The first batch that fails stops the build with its run folder's name. The tables are written only when every batch has been read in full. An old table in the folder is replaced only then.
 
 | option | meaning |
 |---|---|
@@ -19,7 +19,7 @@ One batch is one ngspice process. It holds every length of one device at one cor
 | --grid FILE | a TOML file whose `[lut]` table replaces the kit's default grid |
 | --out DIR | table folder, default `build/lut/K` |
 | --runs DIR | folder of the run folders, default `OUT/runs` |
-| --workers N | ngspice processes at once, default one a core |
+| --workers N | ngspice runs at once, default one a usable core and never more than the batches |
 | --check | after the build, run the grid's check points directly and compare (see below) |
 | --no-build | compare the tables already in the folder |
 | --verbose | print every compared figure, not only the failures |
@@ -104,7 +104,7 @@ Two kit quirks show in the tables.
 
 ## Checks against ngspice
 
-`sahel lut --check` sizes each check point of the grid from the tables at tt and 27 C and at ff and 85 C, simulates the same device directly in one deck, and compares. The three default check points lie off the grid on every axis: L of 1.3, 2.7 and 0.75 um, VGS of 1.215, 1.085 and 1.63 V, VDS of 1.25, 0.85 and 2.15 V, VSB of 0.3, 0.1 and 0.9 V, with 3, 20 and 5 units.
+`sahel lut --check` sizes each check point of the grid from the tables at tt and 27 C and at ff and 85 C, simulates the same devices directly, and compares. Each device and condition is one deck, and the run layer runs the decks side by side. The three default check points lie off the grid on every axis: L of 1.3, 2.7 and 0.75 um, VGS of 1.215, 1.085 and 1.63 V, VDS of 1.25, 0.85 and 2.15 V, VSB of 0.3, 0.1 and 0.9 V, with 3, 20 and 5 units.
 
 | figure | compared with | limit |
 |---|---|---|

@@ -35,7 +35,7 @@ When no candidate meets a required row, the command fails and names the row with
 
 ## The design point
 
-`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel quad` and the layout read the port arrays from it.
+`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel netlist` and `sahel layout` read the port arrays from it.
 
 | table | contents |
 |---|---|

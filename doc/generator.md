@@ -1,0 +1,111 @@
+# Generators
+
+Every cell of the CFIA core is written by an Hdl21 generator from the design point. A generator is a plain Python function over a parameter dataclass, one module a cell kind under `generators/`. The generators run in a venv of their own, and the `sahel` package calls them there and reads back the netlists they write. Today the port arrays cfia_quad_n and cfia_quad_p are generated on both kits. The other cells of the core follow, and `signoff/pending` lists them.
+
+| cell | generator | SKY130 | SG13G2 |
+|---|---|---|---|
+| cfia_quad_n | `generators/cfia_quad.py` | sky130_fd_pr__nfet_g5v0d10v5, schematic and layout | sg13_hv_nmos, schematic only |
+| cfia_quad_p | `generators/cfia_quad.py` | sky130_fd_pr__pfet_g5v0d10v5, schematic and layout | sg13_hv_pmos, schematic only |
+
+The SG13G2 layout is the next release.
+
+## Writing the netlists
+
+`make design` makes the generator venv and writes the netlists of both kits. You can run the two steps by hand.
+
+```
+make generator-venv
+sahel netlist --kit sky130
+sahel netlist --kit sg13g2
+```
+
+| option | meaning |
+|---|---|
+| --kit K | kit description `kits/K.toml` |
+| --design FILE | design point, default `design/cfia_K.toml` |
+| --out DIR | folder of the netlists, default `netlist/K` |
+
+`sahel netlist` reads the design point and writes a request to `build/generator/K/request.json`. The request holds the kit's size unit and finger parameter, the design point's name, the command and each cell's parameters. The command then runs `python -m generators` on the request in `.venv-gen`. It reads each netlist back and holds it to the design point. It checks the subcircuit's ports in order, one instance a unit with the unit's name, nodes and device, and each unit's W, L, finger count and a multiplier of 1. A netlist that does not parse, a missing one and any difference fail the command with the file and the instance named.
+
+The netlists are committed. CI writes them again on every run and fails when they differ from the committed files. Each netlist begins with a header that names its generator with the Hdl21 versions, the command and the design point. Edit the generator or the design point, never the netlist.
+
+## The generator venv
+
+Hdl21 and the kits' Hdl21 packages pin their own dependencies, so they live apart from the main venv. `make generator-venv` makes `.venv-gen` from `generators/requirements.txt`, which pins every package.
+
+| package | version | serves |
+|---|---|---|
+| hdl21 | 7.0.0 | modules, instances and the SPICE netlister |
+| sky130-hdl21 | 7.0.0 | the SKY130 devices |
+| ihp-hdl21 | 7.0.0 | the SG13G2 devices |
+
+You can point `sahel netlist` at another interpreter with `SAHEL_GENERATOR_PYTHON`. Without either, the command fails and tells you to run `make generator-venv`.
+
+## Devices
+
+The generator finds each device of the kit description in its package by the device's SPICE name. Both packages serve every device that the arrays use, so no device goes through a Jinja2 template, and the Jinja2 template of the arrays is retired.
+
+Two behaviours of the packages are worth knowing.
+
+- The IHP package documents its sizes in um, but the SG13G2 subcircuits take metres. The generator writes each size with its unit, as in `w='112u'`, from the kit description's size unit. A bare number would make a device of 112 m.
+- The SKY130 package writes its own estimates of the drain and source areas and perimeters, from a diffusion length of 0.29 um, and nrd and nrs. ngspice evaluates them inside the device. The lookup tables draw each unit with the model's defaults of zero, so the generated schematic carries junction capacitance that the tables leave out. Extraction replaces the estimates with the drawn areas.
+
+The netlister prefixes each instance with `x`, so the layout's device XA_IN_1 is `xA_IN_1` in the netlist. SPICE, ngspice and Netgen read names without regard to case, so the two are the same device. Every parameter value is quoted, and the subcircuit line and each instance run over continuation lines.
+
+## Naming rule for cells
+
+FBP, FBN and every internal node that a testbench must reach are ports of their sub-cells and labelled nets of the top cell. A bench then probes or injects at a net name that survives netlisting, LVS and extraction, and never at an instance's internal node.
+
+Each cell of your own repeats its units as separate instances. No instance of a cell of the project carries a multiplier. The layout draws each unit as its own device, and LVS compares them one to one.
+
+## Checks
+
+`tests/test_generator.py` runs in CI after `make design`.
+
+| test | what it holds |
+|---|---|
+| committed netlists | both kits' netlists written again are byte for byte the committed files |
+| header | the header names `generators/cfia_quad.py`, Hdl21 7.0.0, the command and the design point |
+| units and sizes | ports, unit count, device, finger count and multiplier against the design point |
+| member current | A_IN of each generated array against the same units written by hand, at 20 uA a member in ngspice at tt, within 0.1 % |
+| failures | an unknown kit (`nokit`), a point of another kit, a missing generator venv, a generator that writes nothing, a device or parameter that the generator refuses |
+| damaged netlists | a lost `.ENDS`, a wrong cell name, unbalanced quotes, an unparsed line, a stray continuation, a lost unit, a doubled width, a wrong unit of length, a wrong finger count, a multiplier of 2, swapped ports and a unit on the wrong tail each fail |
+
+`signoff run signoff/cfia_sky130.toml` compares the SKY130 Magic layouts with the generated netlists. DRC, LVS and extraction pass on both arrays.
+
+## Port devices on both kits
+
+cfia_port on SG13G2 starts from these figures. The device bench of the hand-sizing study ran each kit's port devices at the size of the SKY130 arrays, W/L = 1024/1 as 16 units of 64 um with 16 fingers, at VDS = 1.0 V with source and body at ground. The run layer ran it with these commands (Hand sizing of the port arrays, section Port devices at the array sizes).
+
+```
+.venv/bin/python benches/device/hand_sizing.py --arrays --kit sky130 --workers 4
+.venv/bin/python benches/device/hand_sizing.py --arrays --kit sg13g2 --workers 4
+```
+
+Each column is one run. Its folder is `device_nmos_w1024_l1_CORNER_units16_nf16` or `device_pmos_w1024_l1_CORNER_units16_nf16` under `build/hand_sizing/sky130/runs` or `build/hand_sizing/sg13g2/runs`, with CORNER tt27, ss_cold or ff85. The noise is referred to the gate. The PMOS rows give VSG and the magnitude of VTH.
+
+NMOS ports, sky130_fd_pr__nfet_g5v0d10v5 against sg13_hv_nmos:
+
+| figure | SKY130 tt, 27 C | SKY130 ss, -40 C | SKY130 ff, 85 C | SG13G2 tt, 27 C | SG13G2 ss, -40 C | SG13G2 ff, 85 C |
+|---|---|---|---|---|---|---|
+| gm/ID at 25 uA (1/V) | 18.08 | 23.31 | 15.12 | 27.27 | 34.61 | 22.75 |
+| gm/ID at 50 uA (1/V) | 18.39 | 23.67 | 15.39 | 25.61 | 31.73 | 21.64 |
+| VTH at 50 uA (V) | 0.812 | 0.927 | 0.708 | 0.614 | 0.696 | 0.527 |
+| VGS at 25 uA (V) | 0.692 | 0.838 | 0.559 | 0.543 | 0.655 | 0.428 |
+| VGS at 50 uA (V) | 0.730 | 0.868 | 0.605 | 0.569 | 0.676 | 0.459 |
+| noise at 100 kHz, 25 uA (nV/rtHz) | 6.98 | 5.73 | 8.06 | 4.57 | 3.65 | 5.40 |
+| noise at 100 kHz, 50 uA (nV/rtHz) | 5.85 | 4.89 | 6.67 | 3.61 | 2.96 | 4.19 |
+
+PMOS ports, sky130_fd_pr__pfet_g5v0d10v5 against sg13_hv_pmos:
+
+| figure | SKY130 tt, 27 C | SKY130 ss, -40 C | SKY130 ff, 85 C | SG13G2 tt, 27 C | SG13G2 ss, -40 C | SG13G2 ff, 85 C |
+|---|---|---|---|---|---|---|
+| gm/ID at 25 uA (1/V) | 19.42 | 24.16 | 16.46 | 21.68 | 26.77 | 18.46 |
+| gm/ID at 50 uA (1/V) | 18.79 | 23.03 | 16.07 | 19.34 | 23.33 | 16.72 |
+| VTH at 50 uA (V) | 0.966 | 1.149 | 0.801 | 0.668 | 0.778 | 0.558 |
+| VSG at 25 uA (V) | 0.937 | 1.118 | 0.773 | 0.601 | 0.739 | 0.464 |
+| VSG at 50 uA (V) | 0.973 | 1.147 | 0.815 | 0.634 | 0.766 | 0.503 |
+| noise at 100 kHz, 25 uA (nV/rtHz) | 3.79 | 3.04 | 4.43 | 5.12 | 4.09 | 6.06 |
+| noise at 100 kHz, 50 uA (nV/rtHz) | 2.99 | 2.44 | 3.46 | 3.95 | 3.21 | 4.62 |
+
+Every device sits in weak inversion at both currents. At the same size and current, SG13G2's NMOS reaches about 1.5 times the gm/ID of SKY130's, with 0.15 V less VGS and two thirds of the noise. Its PMOS is close to SKY130's in gm/ID but about 0.33 V lower in VSG and a third noisier. SKY130's NMOS is the one device whose gm/ID rises slightly from 25 uA to 50 uA. The SG13G2 design point of `sahel size` draws its arrays at other sizes, so these figures compare the kits and do not describe that point.
