@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 RULE = ROOT / "rules" / "guard_ring.py"
@@ -79,10 +79,11 @@ def test_same_cell_twice_passes():
     assert last_line(proc) == PASS_LINE
 
 
-@pytest.mark.skipif(not os.path.exists(os.environ.get("PYTHON_EXE", "/nonexistent")),
-                    reason="PYTHON_EXE (EDA python with klayout) not set")
 def test_runs_under_eda_python():
-    proc = run_rule(CASES / "n_ring_ok.gds", "cfia_quad_n:p", python=os.environ["PYTHON_EXE"])
+    python = os.environ.get("PYTHON_EXE", "")
+    assert python and os.path.exists(python), f"PYTHON_EXE names no EDA Python with klayout: {python!r}"
+    print(f"running the rule under {python}")
+    proc = run_rule(CASES / "n_ring_ok.gds", "cfia_quad_n:p", python=python)
     assert proc.returncode == 0
     assert last_line(proc) == PASS_LINE
 
