@@ -10,21 +10,21 @@ It installs the Debian packages that it uses when they are missing, checks that 
 
 ## Stage times
 
-The run below was made on the tool machine from a clean clone of commit 5d07d90, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds then ran two workers. The Debian packages were already installed, so the install stage only checked them.
+The run below was made on the tool machine from a clean clone of commit 578c223, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds then ran two workers. The Debian packages were already installed, so the install stage only checked them.
 
 | stage | 2 cores (s) |
 |---|---|
 | install packages | 0 |
 | check tools | 0 |
 | venv | 7 |
-| build tables, netlists, layouts | 26 |
-| tests | 84 |
+| build tables, netlists, layouts | 52 |
+| tests | 104 |
 | pending list | 0 |
-| signoff cfia_sky130 | 28 |
-| signoff cfia_sg13g2 | 0 |
-| total | 145 |
+| signoff cfia_sky130 | 36 |
+| signoff cfia_sg13g2 | 1 |
+| total | 200 |
 
-The table stage builds the small grid of both kits, 16 batches. The tests build the same small grids again into `build/tests/lut`, hold them to direct ngspice runs, and run the one-batch SG13G2 grid for the run and parser tests. They also size a synthetic design on synthetic tables, hold the kit passives to ngspice, and run the four schematic comparisons of `sahel check` on both committed design points. The SKY130 sign-off stage grew from 11 s to 28 s, because the sized port arrays hold 100 units each where the hand-sized ones held 36. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is far inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
+The table stage builds the small grid of both kits, 16 batches, and makes the generator venv from PyPI before it writes the netlists of both kits. Made alone on eight cores, the generator venv took 13 s. The tests build the same small grids again into `build/tests/lut`, hold them to direct ngspice runs, and run the one-batch SG13G2 grid for the run and parser tests. They also size a synthetic design on synthetic tables, hold the kit passives to ngspice, run the four schematic comparisons of `sahel check` on both committed design points, run the run-layer tests and one device bench of the hand-sizing study on each kit, and write both kits' arrays through the generators. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is far inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
 
 ## What CI does not run
 
