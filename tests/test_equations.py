@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from sahel_gmid import equations as eq
+from sahel_gmid.sizing import NOISE_FREQUENCY
 
 BOLTZMANN = 1.380649e-23
 
@@ -140,14 +141,143 @@ def test_half_circuit_miller_capacitor_sets_the_crossing(half):
     assert large.phase_margin > small.phase_margin
 
 
-def test_folding_node_noise_refers_one_to_one(half):
-    density = 1e-24
-    referred = eq.referred_noise(half, [(density, "fold_p", None)], 1e5)
-    assert referred == pytest.approx(math.sqrt(2 * density) / half.gm_drive, rel=1e-9)
-    output = eq.referred_noise(half, [(density, "out", None)], 1e5)
+# Noise referral
+
+DENSITY = 1e-24
+LOW = 1e-3
+
+# Loadings of the folding nodes: as built, then a heavy NMOS-side node and a heavy PMOS-side node
+LOADINGS = {
+    "as built": {},
+    "heavy fold_n": {"fold_n": device(2e-4, 6e-5, cdd=1e-13)},
+    "heavy fold_p": {"fold_p": device(3e-4, 6e-5, cdd=1e-13)},
+}
+
+
+def referral(half, start, end, frequency):
+    """Ratio of a source's input-referred density to that of the same current drawn out of fold_p."""
+    return eq.referred_noise(half, [(DENSITY, start, end)], frequency) * half.gm_drive / math.sqrt(2 * DENSITY)
+
+
+def folding_nodes(half, frequency):
+    """Admittance of each folding node to ground, and the gm + gmb + gds of its cascode.
+
+    The Miller capacitor counts as grounded, since the output barely moves
+    for a current that the cascode passes on, and so does the cascode's
+    gate-source capacitance, its gate being at AC ground.
+    """
+    omega = 2j * math.pi * frequency
+    node_p = (half.port.gds + half.fold_p.gds + half.mirror.gds
+              + omega * (half.port.cdd + half.fold_p.cdd + half.mirror.cdd + half.cascode_p.junction
+                         + half.wiring + half.miller + half.cascode_p.cgs))
+    node_n = (half.port_off.gds + half.fold_n.gds
+              + omega * (half.port_off.cdd + half.fold_n.cdd + half.cascode_n.junction
+                         + half.wiring + half.miller + half.cascode_n.cgs))
+    through_p = half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds
+    through_n = half.cascode_n.gm + half.cascode_n.gmb + half.cascode_n.gds
+    return node_p, node_n, through_p, through_n
+
+
+# Hold each hand figure exactly at low frequency and within 2 % at the sizing frequency
+TOLERANCES = ((LOW, 1e-6), (NOISE_FREQUENCY, 0.02))
+
+
+def check_fold_p_referral(half):
+    """The earlier check: fold_p refers one to one, the output far less, and a NaN density fails."""
+    referred = eq.referred_noise(half, [(DENSITY, "fold_p", None)], NOISE_FREQUENCY)
+    assert referred == pytest.approx(math.sqrt(2 * DENSITY) / half.gm_drive, rel=1e-9)
+    output = eq.referred_noise(half, [(DENSITY, "out", None)], NOISE_FREQUENCY)
     assert output < referred / 100
-    with pytest.raises(eq.EquationError):
-        eq.referred_noise(half, [(float("nan"), "fold_p", None)], 1e5)
+    for density in (float("nan"), -DENSITY):
+        with pytest.raises(eq.EquationError):
+            eq.referred_noise(half, [(density, "fold_p", None)], NOISE_FREQUENCY)
+
+
+def check_fold_n_referral(half):
+    """fold_n refers by share_n/share_p, each share being through/(through + node) of its cascode."""
+    for frequency, tolerance in TOLERANCES:
+        node_p, node_n, through_p, through_n = folding_nodes(half, frequency)
+        share_p = through_p / (through_p + node_p)
+        share_n = through_n / (through_n + node_n)
+        hand = abs(share_n / share_p)
+        code = referral(half, "fold_n", None, frequency)
+        print(f"fold_n at {frequency:g} Hz: share_n {abs(share_n):.6f}, share_p {abs(share_p):.6f}, "
+              f"hand {hand:.6f}, code {code:.6f}")
+        assert code == pytest.approx(hand, rel=tolerance)
+
+
+def check_cascode_referral(half):
+    """A cascode's drain noise refers by its node's admittance over through, the PMOS side's share aside."""
+    for frequency, tolerance in TOLERANCES:
+        node_p, node_n, through_p, through_n = folding_nodes(half, frequency)
+        share_p = through_p / (through_p + node_p)
+        hands = {"cascode_p": abs(node_p / through_p),
+                 "cascode_n": abs(node_n / (through_n + node_n) / share_p)}
+        codes = {"cascode_p": referral(half, "fold_p", "gate", frequency),
+                 "cascode_n": referral(half, "fold_n", "gate", frequency)}
+        for name, hand in hands.items():
+            print(f"{name} at {frequency:g} Hz: hand {hand:.6f}, code {codes[name]:.6f}")
+            assert codes[name] == pytest.approx(hand, rel=tolerance)
+    return codes
+
+
+@pytest.mark.parametrize("loading", LOADINGS)
+def test_folding_node_noise_refers_by_the_cascode_shares(half, loading):
+    loaded = replace(half, **LOADINGS[loading])
+    print(f"loading {loading}")
+    check_fold_p_referral(loaded)
+    check_fold_n_referral(loaded)
+
+
+@pytest.mark.parametrize("loading", LOADINGS)
+def test_cascode_noise_refers_by_the_node_conductance(half, loading):
+    loaded = replace(half, **LOADINGS[loading])
+    print(f"loading {loading}")
+    codes = check_cascode_referral(loaded)
+    if loading == "as built":
+        assert max(codes.values()) < 0.1
+
+
+# Planted referral faults, none of which the earlier check sees
+
+def fold_p_for_the_folding_nodes(self, frequencies, start, end, target="out", common_mode=False):
+    """Refer every source that starts on a folding node through fold_p, dropping its end node."""
+    node = "fold_p" if start in ("fold_p", "fold_n") else start
+    return self.transfer(frequencies, node, target, common_mode)
+
+
+def end_dropped(self, frequencies, start, end, target="out", common_mode=False):
+    return self.transfer(frequencies, start, target, common_mode)
+
+
+BUILD = eq.HalfCircuit._build
+
+
+def swapped_node_conductances(self, common_mode):
+    """Build the matrices with the fold_p and fold_n node conductances exchanged."""
+    g, c = BUILD(self, common_mode)
+    node_p = self.port.gds + self.fold_p.gds + self.mirror.gds
+    node_n = self.port_off.gds + self.fold_n.gds
+    p, n = eq.NODES.index("fold_p"), eq.NODES.index("fold_n")
+    g[p, p] += node_n - node_p
+    g[n, n] += node_p - node_n
+    return g, c
+
+
+@pytest.mark.parametrize("fault, check", [
+    (("current_transfer", fold_p_for_the_folding_nodes), check_fold_n_referral),
+    (("current_transfer", fold_p_for_the_folding_nodes), check_cascode_referral),
+    (("current_transfer", end_dropped), check_cascode_referral),
+    (("_build", swapped_node_conductances), check_fold_n_referral),
+    (("_build", swapped_node_conductances), check_cascode_referral),
+], ids=["fold_p for fold_n", "fold_p for cascodes", "end dropped", "swapped nodes, fold_n", "swapped nodes, cascodes"])
+def test_a_planted_referral_fault_fails_the_check(half, monkeypatch, fault, check):
+    monkeypatch.setattr(eq.HalfCircuit, *fault)
+    check_fold_p_referral(half)
+    print(f"{fault[1].__name__}: the earlier check passes")
+    with pytest.raises(AssertionError) as error:
+        check(half)
+    print(f"{fault[1].__name__}: {check.__name__} fails, {str(error.value).splitlines()[0]}")
 
 
 # Distortion and slew

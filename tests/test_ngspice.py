@@ -267,15 +267,68 @@ def test_run_all_reports_each_run_as_it_finishes(kit, tmp_path):
     assert ngspice.run_all(kit, [], tmp_path) == {}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_first_failure_stops_the_pool(kit, tmp_path, order):
-    runs = [ngspice.Run("broken", "broken.spice", "* Broken deck\nr1 a 0\n.end\n"), divider_run("good")][::order]
+BROKEN = ngspice.Run("broken", "broken.spice", "* Broken deck\nr1 a 0\n.end\n")
+GOOD = ("good_a", "good_b", "good_c")
+
+
+def check_first_failure_stops(kit, root):
+    """Run a broken deck and then three good ones on one worker, and check that none of the good ones ran."""
+    runs = [BROKEN] + [divider_run(name) for name in GOOD]
+    reported = []
+    with pytest.raises(ngspice.RunError) as error:
+        ngspice.run_all(kit, runs, root, workers=1, progress=lambda result, *_: reported.append(result.run.name))
+    made = sorted(path.name for path in root.iterdir() if path.is_dir())
+    print(f"first failure: {error.value}; folders made {made}; reported {reported}")
+    assert error.value.folder == root / "broken"
+    assert str(error.value).startswith(f"{root / 'broken'}: ngspice exited with 1")
+    assert not (root / GOOD[-1]).exists(), f"the last run {GOOD[-1]} ran after {BROKEN.name} had failed"
+    assert made == ["broken"]
+    assert reported == []
+
+
+def test_the_first_failure_stops_the_pool(kit, tmp_path):
+    check_first_failure_stops(kit, tmp_path)
+
+
+def run_every_deck_then_raise(kit, runs, root, workers=None, progress=ngspice.say):
+    """run_all with the planted fault: every deck runs and the first failure is raised only at the end."""
+    results, failures = {}, []
+    for run in runs:
+        try:
+            results[run.name] = ngspice.execute(kit, run, root)
+        except ngspice.RunError as error:
+            failures.append(error)
+            continue
+        if progress is not None:
+            progress(results[run.name], len(results), len(runs))
+    if failures:
+        raise failures[0]
+    return results
+
+
+def test_a_pool_that_runs_every_deck_before_raising_fails_the_check(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run_all", run_every_deck_then_raise)
+    with pytest.raises(AssertionError, match="the last run good_c ran after broken had failed") as error:
+        check_first_failure_stops(kit, tmp_path)
+    print(f"planted fault caught: {str(error.value).splitlines()[0]}")
+
+
+def test_a_pool_that_submits_every_deck_at_once_fails_the_check(kit, tmp_path, monkeypatch):
+    """Hand every run to the pool at once, as run_all once did, and check that the pool's own queue runs them."""
+    monkeypatch.setattr(ngspice, "islice", lambda runs, count: runs)
+    with pytest.raises(AssertionError) as error:
+        check_first_failure_stops(kit, tmp_path)
+    print(f"planted fault caught: {str(error.value).splitlines()[0]}")
+
+
+def test_a_failure_after_good_runs_still_fails_the_pool(kit, tmp_path):
+    runs = [divider_run("good"), BROKEN]
     reported = []
     with pytest.raises(ngspice.RunError, match="broken: ngspice exited with 1") as error:
         ngspice.run_all(kit, runs, tmp_path, workers=1, progress=lambda result, *_: reported.append(result.run.name))
-    print(f"order {order}: {error.value}; reported {reported}")
+    print(f"broken last: {error.value}; reported {reported}")
     assert error.value.folder == tmp_path / "broken"
-    assert "broken" not in reported
+    assert reported == ["good"]
 
 
 def test_two_runs_in_one_folder_fail(kit, tmp_path):

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from sahel_gmid import check, ngspice, point
+from sahel_gmid import check, equations, ngspice, point
 from sahel_gmid import kit as kits
 from sahel_gmid.design import ROOT
 
@@ -51,28 +51,86 @@ def test_the_loop_bench_sits_at_its_operating_point(checked):
     for condition in conditions:
         print(f"{kit.name}: {condition.text}, {'pass' if condition.passed else 'FAIL'}")
     assert all(condition.passed for condition in conditions)
-
-    # Show the port currents against their design current
-    design = data["device"]["port_n"]["current"]
-    for name in ("a_in", "b_fb", "load_n"):
-        current = figures["loop"][f"current_{name}"]
-        print(f"{kit.name}: {name} carries {current * 1e6:.3f} uA, design {design * 1e6:.3f} uA")
+    held = {condition.name for condition in conditions if condition.name.startswith("current_")}
+    assert held == {f"current_{name}" for name in check.HELD_PORTS}
 
 
-def test_the_gain_from_the_resistors(checked):
-    """(1 + R2/R1) T/(1 + T) from the design point's resistors and the measured DC loop gain."""
+@pytest.mark.parametrize("name", check.HELD_PORTS)
+@pytest.mark.parametrize("factor", [0.90, 1.10])
+def test_a_port_current_off_the_design_fails_the_bench(checked, name, factor):
+    """The bug of an unjudged port current: one current moved by 10 % must fail the operating point."""
     kit, data, _, figures = checked
-    passive = data["passive"]
-    r1 = passive["r1"] * passive["r1_units"]
-    r2 = passive["r2"] * passive["r2_units"]
-    loop_gain = figures["loop"]["dc_gain"]
-    gain = (1 + r2 / r1) * loop_gain / (1 + loop_gain)
-    tool = data["prediction"]["loop"]["gain"]
-    closed = figures["loop"]["gain"]
-    print(f"{kit.name}: R1 = {r1:.0f} Ohm, R2 = {r2:.0f} Ohm, T = {loop_gain:.5g}, gain {gain:.6f}, "
-          f"tool {tool:.6f}, ngspice closed loop {closed:.6f}")
-    assert gain == pytest.approx(tool, rel=GAIN_LIMIT)
-    assert gain == pytest.approx(closed, rel=GAIN_LIMIT)
+    moved = dict(figures["loop"])
+    moved[f"current_{name}"] *= factor
+    _, conditions = check.judge(data, {"loop": moved})
+    failed = [condition.text for condition in conditions if not condition.passed]
+    print(f"{kit.name}: {name} times {factor:g}: {failed}")
+    assert failed and all(name in text for text in failed)
+
+
+@pytest.mark.parametrize("error, passed", [(-0.0501, False), (-0.0499, True), (0.0499, True), (0.0501, False)])
+def test_the_port_current_limit(error, passed):
+    data = {"device": {"port_n": {"current": 50e-6}}}
+    condition = check.port_current(data, "b_fb", 50e-6 * (1 + error))
+    print(condition.text, "pass" if condition.passed else "FAIL")
+    assert condition.passed is passed
+
+
+# Gain error
+
+def deck_resistor(text, name):
+    """The value of a resistor line of a rendered deck."""
+    values = [line.split()[3] for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(values) == 1, f"{len(values)} lines of {name} in the deck"
+    return float(values[0])
+
+
+def gain_errors_outside(errors, low=0.8, high=1.25):
+    """Each pair of gain errors, (1 + R2/R1 - gain)/(1 + R2/R1), whose ratio lies outside the band."""
+    names = list(errors)
+    outside = []
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            ratio = errors[first] / errors[second] if errors[second] else float("inf")
+            if not low <= ratio <= high:
+                outside.append(f"{first}/{second} = {ratio:.4g}")
+    return outside
+
+
+def test_the_gain_error_from_the_resistors(checked):
+    """The tool's gain error, the recomputation from the deck's resistors and port gm, and ngspice's."""
+    kit, data, runs, figures = checked
+    loop = figures["loop"]
+    text = runs["loop"].text
+    r1, r2 = deck_resistor(text, "r1"), deck_resistor(text, "r2")
+    ideal = 1 + r2 / r1
+    gain = equations.dda_gain(r1, r2, loop["gm_a_in"], loop["gm_b_fb"], loop["dc_gain"])
+    errors = {
+        "tool": data["prediction"]["loop"]["gain_error"],
+        "resistors": 1 - gain / ideal,
+        "ngspice": loop["gain_error"],
+    }
+    print(f"{kit.name}: R1 = {r1:.0f} Ohm, R2 = {r2:.0f} Ohm, T = {loop['dc_gain']:.5g}, "
+          f"gm_a_in/gm_b_fb = {loop['gm_a_in'] / loop['gm_b_fb']:.6f}; gain errors "
+          + ", ".join(f"{name} {100 * value:.5f} %" for name, value in errors.items()))
+    assert not gain_errors_outside(errors)
+
+
+def test_gain_errors_of_opposite_sign_or_a_factor_apart_fail():
+    """The figures of the bench that held B_fb at a fixed source voltage must fail, though their gains agree."""
+    tool, ngspice_gain = 1.99993, 2.00101
+    assert ngspice_gain == pytest.approx(tool, rel=GAIN_LIMIT)
+    outside = gain_errors_outside({"tool": 1 - tool / 2, "ngspice": 1 - ngspice_gain / 2})
+    print(f"gains {tool} and {ngspice_gain}: {outside}")
+    assert outside
+    assert gain_errors_outside({"tool": 3.5e-5, "ngspice": 7.0e-5})
+    assert gain_errors_outside({"tool": 7.0e-5, "ngspice": 3.5e-5})
+    assert not gain_errors_outside({"tool": 3.5e-5, "ngspice": 3.6e-5})
+
+
+def test_a_missing_resistor_line_fails():
+    with pytest.raises(AssertionError, match="0 lines of r1"):
+        deck_resistor("* deck\nr2 o fb 100000\n.end\n", "r1")
 
 
 def test_a_wrong_prediction_fails_the_report(checked):
@@ -138,6 +196,15 @@ def test_a_log_without_a_figure_fails(checked, bench, tmp_path):
 def test_the_ratio_limits(ratio, passed):
     rows = check.compare("gm", {"gm": ratio}, {"gm": 1.0}, ("gm",))
     print(f"ratio {rows[0].ratio:.4f}: {'pass' if rows[0].passed else 'FAIL'}")
+    assert rows[0].passed is passed
+
+
+@pytest.mark.parametrize("ratio, passed", [
+    (0.7999, False), (0.8001, True), (1.2499, True), (1.2501, False),
+])
+def test_the_gain_error_band(ratio, passed):
+    rows = check.compare("loop", {"gain_error": 3.6e-5 * ratio}, {"gain_error": 3.6e-5}, ("gain_error",))
+    print(f"gain error ratio {rows[0].ratio:.4f}: {'pass' if rows[0].passed else 'FAIL'}")
     assert rows[0].passed is passed
 
 

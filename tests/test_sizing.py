@@ -1,14 +1,20 @@
 """Least-current sizing on synthetic tables."""
 
+import contextlib
+import io
+import itertools
 import math
+import re
 import shutil
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sahel_gmid import cli, kit as kits, lut, point, sizing
-from sahel_gmid.design import ROOT, DesignError
+from sahel_gmid import cli, equations as eq, kit as kits, lut, point, sizing
+from sahel_gmid.design import ROOT, DesignError, relative
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 LIMITS = CASES / "limits.toml"
@@ -58,13 +64,13 @@ def synthetic_arrays(axes, polarity, corner, temperature):
     }
 
 
-def write_synthetic(folder, polarity, corner, temperature):
+def write_synthetic(folder, polarity, corner, temperature, device=None):
     _, kelvin, arrays = synthetic_arrays(AXES, polarity, corner, temperature)
     noise_mesh, _, noise_arrays = synthetic_arrays(NOISE_AXES, polarity, corner, temperature)
     thermal = 4 * BOLTZMANN * kelvin * (2 / 3) * (noise_arrays["gm"] + noise_arrays["gds"])
     flicker = 2e-11 * noise_arrays["gm"] ** 2 / noise_mesh[0]
     noise = {"thermal": thermal, "flicker_1hz": flicker, "flicker_100khz": flicker / 1e5 ** 0.9}
-    device = f"synthetic_{polarity}fet"
+    device = device or f"synthetic_{polarity}fet"
     header = {"format": lut.FORMAT, "kit": "sky130", "device": device, "polarity": polarity, "corner": corner,
               "temperature": temperature, "finger_width": 4.0, "fingers": 2, "length_bins": [],
               "grid": AXES, "noise_grid": NOISE_AXES, "command": "tests/test_sizing.py", "ngspice": "none"}
@@ -78,6 +84,18 @@ def tables(tmp_path_factory):
     for corner, temperature in CONDITIONS:
         for polarity in ("n", "p"):
             write_synthetic(folder, polarity, corner, temperature)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def kit_tables(tmp_path_factory):
+    """The synthetic tables under the SKY130 device names, which `sahel size --kit sky130` looks for."""
+    folder = tmp_path_factory.mktemp("kit_named_tables")
+    names = sizing.Process.of(kits.load("sky130"))
+    print(f"writing synthetic tables of {names.nmos} and {names.pmos} into {folder}")
+    for corner, temperature in CONDITIONS:
+        for polarity, device in (("n", names.nmos), ("p", names.pmos)):
+            write_synthetic(folder, polarity, corner, temperature, device)
     return folder
 
 
@@ -105,8 +123,8 @@ def result(process, tables):
     return run(process, tables)
 
 
-def limits_with(tmp_path, row, key, value):
-    text = LIMITS.read_text()
+def limits_with(tmp_path, row, key, value, source=LIMITS):
+    text = source.read_text()
     start = text.index(f'name = "{row}"')
     end = text.index("\n\n", start) if "\n\n" in text[start:] else len(text)
     block = text[start:end]
@@ -155,6 +173,47 @@ def test_worst_corner_without_figures_fails(values):
         sizing.worst_corner(row(maximum=1.0), values)
 
 
+# Record of the best figures
+
+def kept_figure(row, values):
+    """The figure that a Record keeps for a row after noting the values in turn."""
+    record = sizing.Record([row])
+    for value in values:
+        record.note(row, value)
+    return record.best[row.name]
+
+
+def assert_record_keeps_the_best(row, values, best):
+    kept = kept_figure(row, values)
+    print(f"{row.sense} {row.bound:g}: noted {values}, kept {kept:g}, best {best:g}")
+    assert kept == best
+
+
+NOTED = [
+    (row(maximum=1.0), (0.8, 0.5), 0.5),
+    (row(maximum=1.0), (0.5, 0.8), 0.5),
+    (row(minimum=55.0), (60.0, 70.0), 70.0),
+    (row(minimum=55.0), (70.0, 60.0), 70.0),
+]
+
+
+@pytest.mark.parametrize("noted_row, values, best", NOTED)
+def test_record_keeps_the_best_figure_in_either_order(noted_row, values, best):
+    assert_record_keeps_the_best(noted_row, values, best)
+
+
+def note_the_worst(self, row, value):
+    if row.name not in self.best or row.worse(value, self.best[row.name]):
+        self.best[row.name] = value
+
+
+def test_record_check_fails_on_a_record_that_keeps_the_worst(monkeypatch):
+    monkeypatch.setattr(sizing.Record, "note", note_the_worst)
+    for noted_row, values, best in NOTED:
+        with pytest.raises(AssertionError):
+            assert_record_keeps_the_best(noted_row, values, best)
+
+
 def entry(name, margin, required=True, figure="noise.vn_100khz_nv"):
     return {"row": name, "figure": figure, "margin": margin, "required": required}
 
@@ -179,10 +238,39 @@ class Found:
     objective: float
 
 
-@pytest.mark.parametrize("objectives, least", [((0.3, 0.2), 1), ((0.2, 0.3), 0), ((0.2, 0.2), 0), ((None, 0.4), 1)])
-def test_least_current_in_either_order(objectives, least):
+LEAST = [((0.3, 0.2), 1), ((0.2, 0.3), 0), ((0.2, 0.2), 0), ((None, 0.4), 1), ((0.4, None), 0),
+         ((None, None), None), ((), None)]
+
+
+def assert_least_current(objectives, least):
     results = [None if value is None else Found(value) for value in objectives]
-    assert sizing.least_current(results) is results[least]
+    chosen = sizing.least_current(results)
+    print(f"objectives {objectives}: least_current picks {chosen}")
+    assert chosen is (None if least is None else results[least])
+
+
+@pytest.mark.parametrize("objectives, least", LEAST)
+def test_least_current_in_either_order(objectives, least):
+    assert_least_current(objectives, least)
+
+
+def least_current_unguarded(results):
+    best = None
+    for result in results:
+        if best is None:
+            best = result
+        elif result.objective < best.objective:
+            best = result
+    return best
+
+
+def test_least_current_check_fails_when_a_later_none_is_not_skipped(monkeypatch):
+    """Sizer.run passes [best, found] with found mostly None, the order that the unguarded version trips on."""
+    monkeypatch.setattr(sizing, "least_current", least_current_unguarded)
+    for objectives, least in [((0.3, 0.2), 1), ((0.2, 0.3), 0), ((None, 0.4), 1)]:
+        assert_least_current(objectives, least)
+    with pytest.raises((AssertionError, AttributeError)):
+        assert_least_current((0.4, None), 0)
 
 
 # Specification and search files
@@ -254,19 +342,128 @@ def test_sizing_is_deterministic(process, tables, result):
     assert again.objective == result.objective
 
 
+# Bound the lattice by count, so that a grown search space fails here rather than running for long
+LATTICE_LIMIT = 5000
+
+
+def lattice(search):
+    """Every candidate of the search space, each choice free of the search's ordering and pruning."""
+    s = search
+    choices = {
+        "tail": s.tail, "fold": s.fold, "output": s.output, "sense": s.sense, "port_l": s.port_lengths,
+        "port_units": s.port_units, "pmos_units": s.pmos_units, "fold_p_l": s.fold_lengths,
+        "fold_p_gm_id": s.fold_gm_id, "fold_n_l": s.fold_lengths, "fold_n_gm_id": s.fold_gm_id,
+        "output_l": s.output_lengths, "output_gm_id": s.output_gm_id, "bypass": s.bypass, "miller": s.miller,
+    }
+    count = math.prod(len(values) for values in choices.values())
+    assert count <= LATTICE_LIMIT, f"the lattice holds {count} candidates, more than {LATTICE_LIMIT}"
+    for values in itertools.product(*choices.values()):
+        yield sizing.Candidate(**dict(zip(choices, values)))
+
+
+def supply_current(model, candidate, corner, tt, units):
+    """A candidate's supply current at one corner in A, from the branches that its evaluation adds."""
+    quiescent, _, _ = model.output_stage(corner, tt, candidate.output, candidate.output_l, units["output_n"],
+                                         units["output_p"])
+    return sum(sizing.supply_branches(model.search, candidate.currents, corner.vdd, quiescent).values())
+
+
+def meets_everywhere(model, candidate, corners, required, margin, currents=None):
+    """Whether the model's evaluation meets every required row with the margin at every corner."""
+    tt = next(corner for corner in corners if corner.process == "tt")
+    units = model.sizes(candidate, tt)
+    for corner in corners:
+        evaluation = model.evaluate(candidate, corner, tt, units)
+        if currents is not None:
+            assert 1e-3 * evaluation.figures["idd_ma"] == pytest.approx(currents[corner.name], rel=1e-9)
+        if not all(row.meets(evaluation.figures[row.key], margin) for row in required):
+            return False
+    return True
+
+
+def cheaper_candidates_that_meet(model, corners, required, margin, objective, stop_after=None):
+    """Candidates of the whole lattice that draw less than objective at every corner and meet every row.
+
+    Returns them with the counts of the candidates judged, stopping after stop_after of them are found.
+    """
+    tt = next(corner for corner in corners if corner.process == "tt")
+    counts = {"lattice": 0, "dearer": 0, "missed": 0, "unjudged": 0}
+    meeting = []
+    for candidate in lattice(model.search):
+        counts["lattice"] += 1
+        try:
+            units = model.sizes(candidate, tt)
+            currents = {corner.name: supply_current(model, candidate, corner, tt, units) for corner in corners}
+            if max(currents.values()) >= objective * (1 - 1e-12):
+                counts["dearer"] += 1
+                continue
+            if not meets_everywhere(model, candidate, corners, required, margin, currents):
+                counts["missed"] += 1
+                continue
+        except (lut.TableError, eq.EquationError) as error:
+            print(f"cannot evaluate {candidate}: {error}")
+            counts["unjudged"] += 1
+            continue
+        meeting.append((candidate, max(currents.values())))
+        if stop_after is not None and len(meeting) >= stop_after:
+            break
+    return meeting, counts
+
+
+def assert_no_cheaper_candidate(model, corners, rows, margin, found, stop_after=None):
+    required = [row for row in rows if row.name in found.required]
+    start = time.perf_counter()
+    meeting, counts = cheaper_candidates_that_meet(model, corners, required, margin, found.objective, stop_after)
+    print(f"lattice below {1e3 * found.objective:.4f} mA: {counts['lattice']} candidates judged in "
+          f"{time.perf_counter() - start:.1f} s, {counts['dearer']} draw as much or more, "
+          f"{counts['missed']} miss a required row, {counts['unjudged']} cannot be evaluated, "
+          f"{len(meeting)} meet every row")
+    for candidate, current in meeting:
+        print(f"  {1e3 * current:.4f} mA meets every row: {candidate}")
+    assert counts["unjudged"] == 0
+    assert not meeting
+
+
 def test_no_cheaper_lattice_point_meets_the_rows(process, tables, result):
-    """Every current set below the chosen one, tried alone, must miss a row."""
+    """Every candidate of the lattice that draws less than the chosen point misses a required row."""
     model = make_model(process, tables)
     corners, rows = sizing.load_specification(LIMITS)
-    sizer = sizing.Sizer(model, corners, rows, 0.1, progress=lambda text: None)
-    required = [row for row in rows if not row.stretch]
-    s = model.search
-    cheaper = [(tail, fold) for tail in s.tail for fold in s.fold
-               if sizer.nominal_current((tail, fold, s.output[0], s.sense[0])) < result.objective]
-    print(f"{len(cheaper)} cheaper tail and fold pairs")
-    for tail, fold in cheaper:
-        found = sizer.run_pair(tail, fold, required, None)
-        assert found is None or found.objective >= result.objective
+    required = [row for row in rows if row.name in result.required]
+    print(f"chosen: {1e3 * result.objective:.4f} mA, {result.candidate}")
+    assert meets_everywhere(model, result.candidate, corners, required, 0.1)
+    assert_no_cheaper_candidate(model, corners, rows, 0.1, result)
+
+
+def test_lattice_check_fails_on_a_search_that_drops_the_last_front_ends(process, tables, result, monkeypatch):
+    """Slice the front ends [:-FRONTS_TRIED] instead of [:FRONTS_TRIED], which drops those that pass."""
+    fronts = sizing.Sizer.fronts
+    monkeypatch.setattr(sizing.Sizer, "fronts", lambda self, tail, fold, required:
+                        fronts(self, tail, fold, required)[:-sizing.FRONTS_TRIED])
+    planted = run(process, tables)
+    print(f"planted search: {1e3 * planted.objective:.4f} mA against {1e3 * result.objective:.4f} mA")
+    assert planted.objective > result.objective
+    corners, rows = sizing.load_specification(LIMITS)
+    with pytest.raises(AssertionError):
+        assert_no_cheaper_candidate(make_model(process, tables), corners, rows, 0.1, planted, stop_after=1)
+
+
+def test_lattice_check_fails_on_a_noise_estimate_that_drops_a_passing_front_end(process, tables, result,
+                                                                                monkeypatch):
+    """Overstate the first noise estimate by a quarter, so that it rules out front ends that pass."""
+    fronts = sizing.Sizer.fronts
+
+    def overstated(self, tail, fold, required):
+        tightened = [replace(row, maximum=row.maximum / 1.25) if row.key == "vn_100khz_nv" else row
+                     for row in required]
+        return fronts(self, tail, fold, tightened)
+
+    monkeypatch.setattr(sizing.Sizer, "fronts", overstated)
+    planted = run(process, tables)
+    print(f"planted search: {1e3 * planted.objective:.4f} mA against {1e3 * result.objective:.4f} mA")
+    assert planted.objective > result.objective
+    corners, rows = sizing.load_specification(LIMITS)
+    with pytest.raises(AssertionError):
+        assert_no_cheaper_candidate(make_model(process, tables), corners, rows, 0.1, planted, stop_after=1)
 
 
 def test_supply_bound_just_below_the_design_fails_naming_the_row(process, tables, result, tmp_path):
@@ -278,13 +475,42 @@ def test_supply_bound_just_below_the_design_fails_naming_the_row(process, tables
     assert "supply_current" in str(error.value)
 
 
-def test_noise_below_the_floor_fails_naming_the_row_and_best_figure(process, tables, tmp_path):
+def noise_floor_failure(process, tables, tmp_path, monkeypatch):
+    """Size for a noise bound below the floor, returning the message and every noise figure noted."""
+    noted = []
+    note = sizing.Record.note
+
+    def spy(self, row, value):
+        if row.name == "input_noise":
+            noted.append(value)
+        note(self, row, value)
+
+    monkeypatch.setattr(sizing.Record, "note", spy)
     path = limits_with(tmp_path, "input_noise", "max", 0.5)
     with pytest.raises(sizing.SizingError) as error:
         run(process, tables, limits=path)
-    print(error.value)
-    assert "input_noise" in str(error.value)
-    assert "best figure reached" in str(error.value)
+    return str(error.value), noted
+
+
+def assert_message_gives_the_least_noise(message, noted):
+    print(message)
+    print(f"{len(noted)} noise figures noted, from {min(noted):.4g} to {max(noted):.4g} nV/rtHz")
+    assert "input_noise" in message
+    match = re.search(r"input_noise \(.*?the best figure reached is (\S+) nV/rtHz\)", message)
+    assert match, "the message gives no best figure for input_noise"
+    assert min(noted) < max(noted)
+    assert float(match.group(1)) == pytest.approx(min(noted), rel=5e-4)
+
+
+def test_noise_below_the_floor_fails_naming_the_row_and_best_figure(process, tables, tmp_path, monkeypatch):
+    assert_message_gives_the_least_noise(*noise_floor_failure(process, tables, tmp_path, monkeypatch))
+
+
+def test_noise_message_check_fails_on_a_record_that_keeps_the_worst(process, tables, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing.Record, "note", note_the_worst)
+    message, noted = noise_floor_failure(process, tables, tmp_path, monkeypatch)
+    with pytest.raises(AssertionError):
+        assert_message_gives_the_least_noise(message, noted)
 
 
 def test_missing_corner_table_fails(process, tables, tmp_path):
@@ -296,13 +522,73 @@ def test_missing_corner_table_fails(process, tables, tmp_path):
     assert "synthetic_pfet at ss and 85 C" in str(error.value)
 
 
-def test_garbled_table_fails(tmp_path):
-    folder = tmp_path / "tables"
-    folder.mkdir()
-    (folder / "synthetic_nfet_tt_t27.npz").write_bytes(b"not a table")
-    status = cli.main(["size", "--kit", "sky130", "--tables", str(folder), "--out", str(tmp_path / "point.toml")])
+GARBLED = "sky130_fd_pr__pfet_g5v0d10v5_ss_t85.npz"
+
+
+def truncate(data):
+    return data[: len(data) // 2]
+
+
+def junk(data):
+    return np.random.default_rng(7).integers(0, 256, len(data), dtype=np.uint8).tobytes()
+
+
+def size_command(folder, out, garble=None):
+    """Run `sahel size` on a copy of the tables, with one table garbled, returning its status and error text."""
+    copy = out.parent / "tables"
+    shutil.copytree(folder, copy)
+    if garble is not None:
+        table = copy / GARBLED
+        table.write_bytes(garble(table.read_bytes()))
+        print(f"garbled {table.name} by {garble.__name__} to {table.stat().st_size} bytes")
+    error = io.StringIO()
+    with contextlib.redirect_stderr(error):
+        status = cli.main(["size", "--kit", "sky130", "--spec", str(LIMITS), "--search", str(SEARCH),
+                           "--tables", str(copy), "--out", str(out)])
+    print(f"{error.getvalue()}sahel size returned {status}")
+    return status, error.getvalue()
+
+
+def assert_fails_on_the_garbled_table(status, error, out):
     assert status == 1
-    assert not (tmp_path / "point.toml").exists()
+    assert not out.exists()
+    assert GARBLED in error
+    assert "not a lookup table" in error
+
+
+@pytest.mark.parametrize("garble", [truncate, junk])
+def test_garbled_table_fails(kit_tables, tmp_path, garble):
+    out = tmp_path / "point.toml"
+    assert_fails_on_the_garbled_table(*size_command(kit_tables, out, garble), out)
+
+
+def test_intact_tables_get_past_the_table_reading(kit_tables, tmp_path):
+    """The same command on the intact tables sizes the design, so the garbled table alone makes it fail."""
+    out = tmp_path / "point.toml"
+    status, error = size_command(kit_tables, out)
+    assert status == 0 and not error
+    assert point.load(out)["generator"]["table_files"][GARBLED]
+
+
+def read_readable_tables(folder):
+    tables = {}
+    for path in sorted(Path(folder).glob("*.npz")):
+        try:
+            table = lut.Table(path)
+        except lut.TableError:
+            continue
+        tables[(table.device, table.corner, table.temperature)] = table
+    return tables
+
+
+def test_garbled_table_check_fails_on_a_reader_that_skips_it(kit_tables, tmp_path, monkeypatch):
+    """A reader that passes over unreadable tables fails later on a missing corner, which the check refuses."""
+    monkeypatch.setattr(lut, "open_tables", read_readable_tables)
+    out = tmp_path / "point.toml"
+    status, error = size_command(kit_tables, out, truncate)
+    assert status == 1
+    with pytest.raises(AssertionError):
+        assert_fails_on_the_garbled_table(status, error, out)
 
 
 def test_every_row_stretch_needs_rows_named(process, tables, tmp_path):
@@ -352,12 +638,84 @@ def test_array_split_rejects_an_odd_device():
         point.array_split(3)
 
 
-def test_committed_design_points_read_back():
+def rows_missed_against_limits(path, limits):
+    """Judge a design point's required figures against a limits file with the point's margin.
+
+    The required rows are the binding rows of the limits file, or of the
+    file named by --binding-from in the point's command. Each is judged at
+    its worst corner and at every corner of the limits file. Returns one
+    line per figure that misses, or per required row the point lacks.
+    """
+    data = point.load(path)
+    generator = data["generator"]
+    margin = generator["margin"]
+    corners, rows = sizing.load_specification(limits)
+    bounds = {row.name: row for row in rows}
+
+    # Find the rows the point was sized for
+    words = generator["command"].split()
+    binding = ROOT / words[words.index("--binding-from") + 1] if "--binding-from" in words else Path(limits)
+    required = [row.name for row in sizing.load_specification(binding)[1] if not row.stretch]
+    missed = []
+    if generator["required"] != required:
+        missed.append(f"the point requires {generator['required']}, {relative(binding)} binds {required}")
+
+    # Judge each figure against the bound
+    figures = data.get("corner", {})
+    for name in required:
+        row, entry = bounds.get(name), data["row"].get(name)
+        if row is None or entry is None or not entry["required"]:
+            missed.append(f"{name}: not a required row of both the point and {relative(limits)}")
+            continue
+        values = {f"worst corner {entry['corner']}": entry["value"]}
+        values.update({corner.name: figures.get(corner.name, {}).get(row.key) for corner in corners})
+        for where, value in values.items():
+            if value is None:
+                missed.append(f"{name}: no figure at {where}")
+            elif not row.meets(value, margin):
+                missed.append(f"{name}: {value:.6g} {row.unit} at {where} misses {row.sense} {row.bound:g} "
+                              f"with a margin of {margin:g}")
+        print(f"{name:18s} {entry['value']:10.6g} at {entry['corner']:8s} {row.sense} {row.bound:g}, "
+              f"margin {row.margin(entry['value']):+.4f} against {margin:g}")
+    return missed
+
+
+def test_committed_design_points_meet_the_signoff_limits():
     for kit in ("sky130", "sg13g2"):
-        data = point.load(ROOT / "design" / f"cfia_{kit}.toml")
-        print(f"{kit}: {data['generator']['binding']} binds at "
+        path = ROOT / "design" / f"cfia_{kit}.toml"
+        limits = ROOT / "signoff" / f"cfia_{kit}.limits.toml"
+        data = point.load(path)
+        print(f"{kit}: {data['generator']['command']}, {data['generator']['binding']} binds at "
               f"{1e3 * data['generator']['supply_current']:.4f} mA")
         assert data["kit"] == kit
-        for entry in data["row"].values():
-            if entry["required"]:
-                assert entry["met"]
+        assert data["generator"]["specification"] == relative(limits)
+        missed = rows_missed_against_limits(path, limits)
+        print("\n".join(missed))
+        assert not missed
+
+
+def tightened_limits(tmp_path, kit, name, factor):
+    """The kit's limits with one bound moved to where the committed figure sits at the margin, times factor."""
+    data = point.load(ROOT / "design" / f"cfia_{kit}.toml")
+    margin = data["generator"]["margin"]
+    entry = data["row"][name]
+    if entry["sense"] == "max":
+        key, bound = "max", entry["value"] / (1 - margin) * factor
+    else:
+        key, bound = "min", entry["value"] / (1 + margin) * factor
+    print(f"{kit}: {name} {key} = {bound:.6g} against the committed {entry['value']:.6g}")
+    folder = tmp_path / kit
+    folder.mkdir(parents=True)
+    return limits_with(folder, name, key, bound, source=ROOT / "signoff" / f"cfia_{kit}.limits.toml")
+
+
+@pytest.mark.parametrize("kit, name, past, inside", [
+    ("sky130", "input_noise", 0.9999, 1.0001),
+    ("sg13g2", "cmrr", 1.0001, 0.9999),
+])
+def test_committed_point_check_fails_just_past_a_tightened_bound(tmp_path, kit, name, past, inside):
+    path = ROOT / "design" / f"cfia_{kit}.toml"
+    assert not rows_missed_against_limits(path, tightened_limits(tmp_path / "inside", kit, name, inside))
+    missed = rows_missed_against_limits(path, tightened_limits(tmp_path / "past", kit, name, past))
+    print("\n".join(missed))
+    assert missed and all(line.startswith(f"{name}:") for line in missed)

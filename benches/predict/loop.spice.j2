@@ -1,13 +1,18 @@
 * Half-circuit loop gain and closed-loop gain
 *
 * The test amplifier is one half of the core with the design point's devices
-* and the real load. P carries A_in, whose source sits on an ideal tail with a
-* large capacitor, and B_fb, whose source sits at an ideal {{ p.tail | n }} V. N carries
-* the two idle PMOS port devices. The cascode drains GP and GN are joined by
-* the class-AB control as an ideal floating source. FB also carries the gates
-* of one NMOS and one PMOS port device, so it sees the real gate capacitance.
-* An ideal VCVS makes 2 VCM - v(FB) for B_fb's gate and stands for the other
-* half, since FBN = -FBP for a differential signal.
+* and the real load. P carries A_in and B_fb, each on an ideal tail of half
+* the port's tail current with a large capacitor, as the two ports carry equal
+* currents in the balanced core. N carries the two idle PMOS port devices. The
+* cascode drains GP and GN are joined by the class-AB control as an ideal
+* floating source. FB also carries the gates of one NMOS and one PMOS port
+* device, so it sees the real gate capacitance. An ideal VCVS makes
+* 2 VCM - v(FB) for B_fb's gate and stands for the other half, since
+* FBN = -FBP for a differential signal.
+*
+* The common-mode loop's mirror holds the output at VCM at DC. A servo drives
+* its gate through an inductor with a large capacitor to ground, which opens
+* the servo five decades below the first AC point.
 *
 * A Middlebrook voltage probe after the VCVS breaks the loop for AC. The VCVS
 * has no output impedance, so v(FB)/v(BG) is the loop gain T. The second run
@@ -24,18 +29,24 @@
 vdd vdd 0 dc {{ vdd | n }}
 vcm cm 0 dc {{ vcm | n }}
 vgate_fold_p gfp 0 dc {{ p.gate_fold_p | n }}
-vgate_mirror gmr 0 dc {{ p.gate_mirror | n }}
 vgate_cascode_p gcp 0 dc {{ p.gate_cascode_p | n }}
 vgate_cascode_n gcn 0 dc {{ p.gate_cascode_n | n }}
 vgate_fold_n gfn 0 dc {{ p.gate_fold_n | n }}
 
-* Input on A_in, whose tail is an ideal current with a large capacitor
+* Input on A_in, both port devices on ideal tails with a large capacitor
 vin in cm dc 0 ac 0
-itail ta 0 dc {{ p.tail_current | n }}
-ctail ta 0 {{ tail_capacitance | n }}
+itail_a_in ta 0 dc {{ p.tail_current | n }}
+ctail_a_in ta 0 {{ tail_capacitance | n }}
+itail_b_fb tb 0 dc {{ p.tail_current | n }}
+ctail_b_fb tb 0 {{ tail_capacitance | n }}
+
+* Servo of the mirror gate, open for AC
+vgate_mirror gms 0 dc {{ p.gate_mirror | n }}
+eservo gmx gms cm o {{ servo_gain | n }}
+lservo gmx gmr {{ servo_inductance | n }}
+cservo gmr 0 {{ servo_capacitance | n }}
 
 * Fixed terminals, an ideal source each
-vtail_b_fb tb 0 dc {{ p.tail | n }}
 vtail_load_n tl 0 dc {{ p.tail | n }}
 vdrain_load_n dl 0 dc {{ p.fold_p | n }}
 vsource_idle_in si 0 dc {{ p.idle_source | n }}
@@ -67,7 +78,7 @@ vfbm fbm 0 dc {{ vcm | n }}
 * Other half and the loop probe
 einvert fbi cm cm fb 1
 vprobe bg fbi dc 0 ac 1
-.nodeset v(p)={{ p.fold_p | n }} v(n)={{ p.fold_n | n }} v(gp)={{ p.gate_p | n }} v(o)={{ vcm | n }} v(fb)={{ vcm | n }} v(ta)={{ p.tail | n }}
+.nodeset v(p)={{ p.fold_p | n }} v(n)={{ p.fold_n | n }} v(gp)={{ p.gate_p | n }} v(o)={{ vcm | n }} v(fb)={{ vcm | n }} v(ta)={{ p.tail | n }} v(tb)={{ p.tail | n }} v(gmr)={{ p.gate_mirror | n }}
 
 .control
 
@@ -75,7 +86,7 @@ vprobe bg fbi dc 0 ac 1
 op
 let out = v(o)
 echo "sahel: out $&out"
-{% for node in ("p", "n", "gp", "gn", "fb", "ta") %}
+{% for node in ("p", "n", "gp", "gn", "fb", "ta", "tb", "gmr") %}
 let node_{{ node }} = v({{ node }})
 echo "sahel: node_{{ node }} $&node_{{ node }}"
 {% endfor %}
@@ -85,6 +96,10 @@ echo "sahel: node_{{ node }} $&node_{{ node }}"
 {% if device.current %}
 let current_{{ device.name }} = {{ device.current }}
 echo "sahel: current_{{ device.name }} $&current_{{ device.name }}"
+{% endif %}
+{% if device.gm %}
+let gm_{{ device.name }} = {{ device.gm }}
+echo "sahel: gm_{{ device.name }} $&gm_{{ device.name }}"
 {% endif %}
 let saturation_{{ device.name }} = {{ device.saturation }}
 echo "sahel: saturation_{{ device.name }} $&saturation_{{ device.name }}"
@@ -108,7 +123,9 @@ alter vprobe ac = 0
 alter vin ac = 1
 ac lin 1 {{ gain_frequency | n }} {{ gain_frequency | n }}
 let gain = mag(v(o)/v(in))
+let gain_error = 1 - gain/{{ ideal_gain | n }}
 echo "sahel: gain $&gain"
+echo "sahel: gain_error $&gain_error"
 
 echo "{{ end_marker }}"
 .endc

@@ -19,7 +19,7 @@ FIGURES = {
     "gm": ("gm",),
     "port_noise": ("density",),
     "network_noise": ("density",),
-    "loop": ("dc_gain", "ugf", "phase_margin", "gain"),
+    "loop": ("dc_gain", "ugf", "phase_margin", "gain", "gain_error"),
 }
 
 # Operating-point values that a bench prints beside the prediction, unjudged
@@ -28,7 +28,7 @@ SHOWN = {
     "port_noise": (("fold_p", "fold_p"), ("fold_n", "fold_n"), ("tail", "tail")),
     "network_noise": (),
     "loop": (("node_p", "fold_p"), ("node_n", "fold_n"), ("node_gp", "gate_p"), ("node_gn", "gate_n"),
-             ("node_ta", "tail")),
+             ("node_ta", "tail"), ("node_tb", "tail"), ("node_gmr", "gate_mirror")),
 }
 
 UNITS = {"gm": "S", "vgs": "V", "density": "V/rtHz", "ugf": "Hz", "phase_margin": "deg", "id": "A"}
@@ -36,8 +36,13 @@ UNITS = {"gm": "S", "vgs": "V", "density": "V/rtHz", "ugf": "Hz", "phase_margin"
 # Print the closed-loop gain to more digits, as it differs from 2 in the fifth
 DIGITS = {"gain": 6}
 
-# Hold each ratio of prediction to ngspice within 20 %
+# Hold each ratio of prediction to ngspice within 20 %, and the gain error,
+# the relative shortfall of the gain from 1 + R2/R1, within 0.8 to 1.25
 LOW, HIGH = 0.8, 1.2
+BANDS = {"gain_error": (0.8, 1.25)}
+
+# Hold the loop bench's port currents within 5 % of their design current
+PORT_CURRENT = 0.05
 
 # Allow the loop bench's output this far from VCM at its operating point
 OUTPUT_OFFSET = 0.1
@@ -56,6 +61,12 @@ SWEEP_STOP = 1e9
 POINTS_PER_DECADE = 40
 TAIL_CAPACITANCE = 1.0
 
+# Servo the mirror gate at 1000 V/V through 1 GH and 1 F, which resonate at
+# 5 uHz, so the servo sets the operating point and is open from 1 Hz up
+SERVO_GAIN = 1e3
+SERVO_INDUCTANCE = 1e9
+SERVO_CAPACITANCE = 1.0
+
 # Devices of the loop bench: name, role, drain, gate, source, body, and
 # whether the report shows its current
 LOOP_DEVICES = (
@@ -73,6 +84,11 @@ LOOP_DEVICES = (
     ("load_n", "port_n", "dl", "fb", "tl", "0", True),
     ("load_p", "port_p", "dn", "fb", "sl", "vdd", True),
 )
+
+# Port devices whose current the loop bench holds to the design, and whose gm
+# it prints, as their ratio sets the closed-loop gain
+HELD_PORTS = ("a_in", "b_fb", "load_n")
+GM_SHOWN = ("a_in", "b_fb")
 
 
 class CheckError(DesignError):
@@ -103,6 +119,7 @@ class LoopDevice:
     body: str
     current: str
     saturation: str
+    gm: str = ""
 
 
 @dataclass(frozen=True)
@@ -122,8 +139,13 @@ class Row:
         return self.predicted / self.ngspice if self.ngspice else math.inf
 
     @property
+    def band(self):
+        return BANDS.get(self.figure, (LOW, HIGH))
+
+    @property
     def passed(self):
-        return not self.judged or (math.isfinite(self.ratio) and LOW <= self.ratio <= HIGH)
+        low, high = self.band
+        return not self.judged or (math.isfinite(self.ratio) and low <= self.ratio <= high)
 
 
 @dataclass(frozen=True)
@@ -197,7 +219,8 @@ def loop_devices(kit, roles):
         current = f"{array.units}*abs({model_value(kit, unit, array.device, 'id')})" if shown else ""
         saturation = (f"abs({_voltage(drain)} - {_voltage(source)}) - "
                       f"abs({model_value(kit, unit, array.device, 'vdsat')})")
-        devices.append(LoopDevice(name, role, drain, gate, source, body, current, saturation))
+        gm = f"{array.units}*abs({model_value(kit, unit, array.device, 'gm')})" if name in GM_SHOWN else ""
+        devices.append(LoopDevice(name, role, drain, gate, source, body, current, saturation, gm))
     return devices
 
 
@@ -228,9 +251,12 @@ def render(kit, data):
         "network_noise": {},
         "loop": dict(loop_devices=devices, used_roles=sorted({device.role for device in devices}),
                      tail_capacitance=TAIL_CAPACITANCE, sweep_start=SWEEP_START, sweep_stop=SWEEP_STOP,
-                     points_per_decade=POINTS_PER_DECADE, gain_frequency=GAIN_FREQUENCY),
+                     points_per_decade=POINTS_PER_DECADE, gain_frequency=GAIN_FREQUENCY,
+                     servo_gain=SERVO_GAIN, servo_inductance=SERVO_INDUCTANCE, servo_capacitance=SERVO_CAPACITANCE,
+                     ideal_gain=ideal_gain(predictions["loop"])),
     }
     loop_keys = ["out"] + [f"current_{d.name}" for d in devices if d.current]
+    loop_keys += [f"gm_{d.name}" for d in devices if d.gm]
     loop_keys += [f"saturation_{d.name}" for d in devices]
     environment = _environment()
     runs = {}
@@ -296,17 +322,35 @@ def judge(data, figures):
             if shown:
                 design = data["device"][role]["current"] if role == "port_n" else None
                 rows.append(Row(bench, f"current_{name}", design, measured[f"current_{name}"], judged=False))
+        for name in GM_SHOWN:
+            rows.append(Row(bench, f"gm_{name}", None, measured[f"gm_{name}"], judged=False))
 
         vcm = predictions["corner"]["vcm"]
         offset = measured["out"] - vcm
         conditions.append(Condition(bench, "output", measured["out"], abs(offset) <= OUTPUT_OFFSET,
                                     f"output at {measured['out']:.4f} V, {1e3 * offset:+.1f} mV from VCM, "
                                     f"limit {1e3 * OUTPUT_OFFSET:g} mV"))
+        for name in HELD_PORTS:
+            conditions.append(port_current(data, name, measured[f"current_{name}"]))
         for name, *_ in LOOP_DEVICES:
             margin = measured[f"saturation_{name}"]
             conditions.append(Condition(bench, f"saturation_{name}", margin, margin > 0,
                                         f"{name} {1e3 * margin:.0f} mV above VDSAT"))
     return rows, conditions
+
+
+def ideal_gain(loop):
+    """1 + R2/R1 of the loop bench's network, from the resistors that the deck is rendered with."""
+    return 1 + float(loop["r2"]) / float(loop["r1"])
+
+
+def port_current(data, name, current):
+    """The condition that a port device of the loop bench carries its design current within PORT_CURRENT."""
+    design = data["device"]["port_n"]["current"]
+    error = current / design - 1
+    return Condition("loop", f"current_{name}", current, abs(error) <= PORT_CURRENT,
+                     f"{name} carries {1e6 * current:.3f} uA, {100 * error:+.2f} % from the design "
+                     f"{1e6 * design:.3f} uA, limit {100 * PORT_CURRENT:g} %")
 
 
 def check(kit, data, runs, workers=None, progress=print):
@@ -320,6 +364,8 @@ def check(kit, data, runs, workers=None, progress=print):
 def _unit(figure):
     if figure.startswith("current_"):
         return "A"
+    if figure.startswith("gm_"):
+        return "S"
     if figure.startswith("node_") or figure in ("fold_p", "fold_n", "tail"):
         return "V"
     return UNITS.get(figure, "")
@@ -335,11 +381,11 @@ def report_lines(report):
     for row in report.rows:
         unit, digits = _unit(row.figure), DIGITS.get(row.figure, 4)
         ratio = f"{row.ratio:.3f}" if math.isfinite(row.ratio) else "-"
-        state = ("pass" if row.passed else "FAIL") if row.judged else "shown"
+        state = (f"{'pass' if row.passed else 'FAIL'} {row.band[0]:g} to {row.band[1]:g}") if row.judged else "shown"
         lines.append(f"{row.bench:14s} {row.figure:18s} {_quantity(row.predicted, unit, digits):>16s} "
                      f"{_quantity(row.ngspice, unit, digits):>16s} {ratio:>7s} {state}")
     for condition in report.conditions:
-        if condition.name == "output" or not condition.passed:
+        if condition.name == "output" or condition.name.startswith("current_") or not condition.passed:
             lines.append(f"{condition.bench}: {condition.text}, {'pass' if condition.passed else 'FAIL'}")
     saturation = [condition for condition in report.conditions if condition.name.startswith("saturation_")]
     if saturation and all(condition.passed for condition in saturation):
@@ -349,7 +395,7 @@ def report_lines(report):
         lines.append(f"{bench}: run FAILED: {error}")
     judged = [row for row in report.rows if row.judged]
     outside = [row for row in judged if not row.passed]
-    lines.append(f"{len(judged) - len(outside)} of {len(judged)} figures within {LOW:g} to {HIGH:g}, "
+    lines.append(f"{len(judged) - len(outside)} of {len(judged)} figures within their bands, "
                  f"{len(report.errors)} runs failed")
     return lines
 

@@ -48,6 +48,14 @@ def main(argv=None):
     check.add_argument("--design", help="design point (default design/cfia_KIT.toml)")
     check.add_argument("--runs", help="folder of the run folders (default build/check/KIT)")
 
+    bench = commands.add_parser("port", help="run the port benches on the generated netlists")
+    bench.add_argument("--kit", required=True)
+    bench.add_argument("--runs", help="folder of the run folders (default build/port/KIT)")
+    bench.add_argument("--workers", type=int, help="ngspice runs at once (default one a usable core)")
+    bench.add_argument("--samples", type=int, default=40, help="mismatch samples a corner (default 40)")
+    bench.add_argument("--report", action="store_true",
+                       help="report the figures at tt, ss_cold and ff_hot without holding them to the bounds")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "lut":
@@ -58,6 +66,11 @@ def main(argv=None):
             from .check import run_command
 
             return run_command(arguments.kit, arguments.design, arguments.runs)
+        if arguments.command == "port":
+            from .port import run_command as run_port
+
+            return run_port(arguments.kit, arguments.runs, arguments.workers, arguments.samples,
+                            bound=not arguments.report)
         if arguments.command == "netlist":
             from .netlist import write_netlists
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kits
-from .design import ROOT, DesignError, load_quads, relative
+from .design import ROOT, DesignError, load_quads, read_toml, relative
 
 GENERATOR_VENV = ROOT / ".venv-gen"
 
@@ -49,6 +49,77 @@ def quad_cells(quads):
     } for quad in quads]
 
 
+# Ports of the port cells, in order, and their unit groups: prefix, polarity,
+# unit count key (or a count key times a factor) and length key
+PORT_CELLS = {
+    "cfia_port": (("IN", "FB", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS"), (
+        ("TN", "n", "tail_n_units", 1, "tail_length"), ("DN", "n", "tail_n_units", "steering", "tail_length"),
+        ("TP", "p", "tail_p_units", 1, "tail_length"), ("DP", "p", "tail_p_units", "steering", "tail_length"),
+        ("ST", "p", "steer_tail_units", 1, "tail_length"), ("SI", "p", "sense_units", 1, "sense_length"),
+        ("SF", "p", "sense_units", 1, "sense_length"), ("SR", "p", "sense_units", 2, "sense_length"),
+        ("CA", "n", "convert_units", 1, "convert_length"), ("CB", "n", "convert_units", 1, "convert_length"),
+        ("KN", "n", "switch_units", 1, "switch_length"), ("KX", "n", "switch_units", 1, "switch_length"),
+        ("KP", "p", "switch_units", 1, "switch_length"), ("KB", "p", "switch_units", 1, "switch_length"))),
+    "cfia_threshold": (("THR", "PB", "PD", "VDD", "VSS"), (
+        ("RS", "p", "replica_source_units", 1, "tail_length"), ("R1", "n", "replica_units", 1, "replica_length"),
+        ("R2", "n", "drop_units", 1, "drop_length"), ("KT", "n", "switch_units", 1, "switch_length"))),
+}
+
+# Parameters of the port generator, as the design point's [port] table names them
+PORT_PARAMS = ("nmos", "pmos", "unit_w", "fingers", "tail_length", "tail_n_units", "tail_p_units", "steering_ratio",
+               "steer_tail_units", "sense_units", "sense_length", "convert_units", "convert_length", "switch_units",
+               "switch_length", "replica_source_units", "replica_units", "replica_length", "drop_units",
+               "drop_length")
+
+
+def load_port(design_path):
+    """The [port] table of a design point, or None for a point without one."""
+    port = read_toml(design_path).get("port")
+    if port is None:
+        return None
+    missing = [key for key in PORT_PARAMS if key not in port]
+    if missing:
+        raise DesignError(f"{relative(design_path)} [port]: missing {', '.join(missing)}")
+    return {key: port[key] for key in PORT_PARAMS}
+
+
+def port_cells(port):
+    params = {"cell": "cfia_port", "threshold_cell": "cfia_threshold", **port}
+    return [{"generator": name, "params": params} for name in PORT_CELLS]
+
+
+def check_port_cell(subcircuit, port, kit):
+    """Hold a port cell's netlist to the design point: ports, unit counts, devices and sizes."""
+    where = f"{subcircuit.name} netlist"
+    ports, groups = PORT_CELLS[subcircuit.name]
+    if subcircuit.ports != ports:
+        raise DesignError(f"{where}: ports {' '.join(subcircuit.ports)} are not {' '.join(ports)}")
+    scale = 1e-6 if kit.length_unit == "u" else 1.0
+    found = {}
+    for instance in subcircuit.instances:
+        found.setdefault(instance.name.lower().lstrip("x").rsplit("_", 1)[0], []).append(instance)
+    if set(found) != {prefix.lower() for prefix, *_ in groups}:
+        raise DesignError(f"{where}: device groups {', '.join(sorted(found))} are not "
+                          f"{', '.join(sorted(prefix.lower() for prefix, *_ in groups))}")
+    for prefix, polarity, count_key, factor, length_key in groups:
+        factor = port["steering_ratio"] if factor == "steering" else factor
+        units = round(port[count_key] * factor)
+        instances = found[prefix.lower()]
+        device = port["nmos"] if polarity == "n" else port["pmos"]
+        if len(instances) != units:
+            raise DesignError(f"{where}: {len(instances)} units of {prefix}, expected {units}")
+        wanted = {"w": port["unit_w"] * scale, "l": port[length_key] * scale, kit.fingers_parameter: port["fingers"],
+                  "m": 1}
+        for instance in instances:
+            if instance.model != device:
+                raise DesignError(f"{where}: {instance.name} is a {instance.model}, expected {device}")
+            for key, value in wanted.items():
+                size = _number(instance.params.get(key, ""))
+                if size is None or abs(size - value) > 1e-9 * abs(value):
+                    raise DesignError(f"{where}: {instance.name} has {key}={instance.params.get(key)}, "
+                                      f"expected {value:g}")
+
+
 def run_generators(kit, request, work):
     """Run the generators on one request in the generator venv, printing what they print."""
     work = Path(work)
@@ -83,9 +154,12 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         "out": str(netlist_dir),
         "cells": quad_cells(quads),
     }
-    for quad in quads:
-        (netlist_dir / f"{quad.cell}.spice").unlink(missing_ok=True)
-    print(f"sahel netlist: {kit.name}, {len(quads)} cells from {relative(design_path)}", flush=True)
+    port = load_port(design_path)
+    if port is not None:
+        request["cells"] += port_cells(port)
+    for cell in [quad.cell for quad in quads] + (list(PORT_CELLS) if port else []):
+        (netlist_dir / f"{cell}.spice").unlink(missing_ok=True)
+    print(f"sahel netlist: {kit.name}, {len(request['cells'])} cells from {relative(design_path)}", flush=True)
     run_generators(kit, request, work or ROOT / "build" / "generator" / kit.name)
 
     written = []
@@ -94,6 +168,12 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         check_quad(read_netlist(path, quad.cell), quad, kit)
         print(f"sahel netlist: wrote {relative(path)} ({4 * quad.units} units, "
               f"{quad.gate_area:g} um2 of gate a device)", flush=True)
+        written.append(path)
+    for cell in PORT_CELLS if port else ():
+        path = netlist_dir / f"{cell}.spice"
+        subcircuit = read_netlist(path, cell)
+        check_port_cell(subcircuit, port, kit)
+        print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} units)", flush=True)
         written.append(path)
     return written
 

@@ -6,9 +6,10 @@ import re
 import shutil
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
+from itertools import islice
 from pathlib import Path
 
 import numpy as np
@@ -287,8 +288,8 @@ def run_all(kit, runs, root, workers=None, progress=say):
     """Run every deck in its own folder under root, a worker a run, and return the results by run name.
 
     progress(result, done, total) is called as each run finishes. The first
-    run that fails cancels the runs not yet started and is raised once the
-    running ones have ended.
+    run that fails starts no further run and is raised once the running
+    ones have ended.
     """
     runs = list(runs)
     names = [run.name for run in runs]
@@ -297,19 +298,30 @@ def run_all(kit, runs, root, workers=None, progress=say):
         raise RunError(Path(root).absolute() / doubled[0], "two runs share this folder")
     if not runs:
         return {}
-    pool = ProcessPoolExecutor(max_workers=workers_for(workers, len(runs)))
+    count = workers_for(workers, len(runs))
+    pool = ProcessPoolExecutor(max_workers=count)
     results = {}
+    waiting = iter(runs)
     try:
-        futures = {pool.submit(execute, kit, run, root): run for run in runs}
-        for future in as_completed(futures):
-            try:
-                result = future.result()
-            except BrokenProcessPool:
-                raise RunError(Path(root).absolute() / futures[future].name,
-                               "the worker stopped before the run ended") from None
-            results[result.run.name] = result
-            if progress is not None:
-                progress(result, len(results), len(runs))
+        # Submit one run a worker and the next as each ends. The pool queues
+        # submitted runs ahead of its workers, out of reach of cancel_futures,
+        # so submitting them all at once ran every deck after a failure.
+        futures = {pool.submit(execute, kit, run, root): run for run in islice(waiting, count)}
+        while futures:
+            done, _ = wait(futures, return_when=FIRST_COMPLETED)
+            for future in done:
+                run = futures.pop(future)
+                try:
+                    result = future.result()
+                except BrokenProcessPool:
+                    raise RunError(Path(root).absolute() / run.name,
+                                   "the worker stopped before the run ended") from None
+                results[result.run.name] = result
+                if progress is not None:
+                    progress(result, len(results), len(runs))
+                following = next(waiting, None)
+                if following is not None:
+                    futures[pool.submit(execute, kit, following, root)] = following
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     return {name: results[name] for name in names}

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import equations as eq
 from .design import DesignError, read_toml
-from .sizing import GAIN_FREQUENCY, NOISE_FREQUENCY, SizingError
+from .sizing import GAIN_FREQUENCY, NOISE_FREQUENCY, SizingError, replica_current
 
 # Roles of the sized devices: polarity, count in the core, what the current is
 ROLES = {
@@ -86,6 +86,34 @@ def device_rows(result, model, tt):
     return rows
 
 
+def port_cell(result, model):
+    """The unit counts of cfia_port and cfia_threshold.
+
+    The steering tail mirrors the reference diode at the steering current,
+    and the replica runs at the port device's current density, so that
+    THR sits one port VGS above the triode drop.
+    """
+    candidate = result.candidate
+    s = model.search
+    port = s.port
+    steering = s.steering_ratio * candidate.tail
+    steer_tail = port["reference_units"] * steering / s.reference
+    if abs(steer_tail - round(steer_tail)) > 1e-6 or round(steer_tail) < 1:
+        raise SizingError(f"the steering tail of the port comes to {steer_tail:g} units, not a whole number")
+    replica = max(1, round(candidate.port_units * replica_current(s) / (candidate.tail / 2)))
+    return {
+        "nmos": model.process.nmos, "pmos": model.process.pmos, "unit_w": model.devices.unit_width, "fingers": 2,
+        "steering_current": steering, "replica_current": replica_current(s),
+        "tail_length": s.tail_length, "tail_n_units": result.units["tail_n"], "tail_p_units": result.units["tail_p"],
+        "steering_ratio": s.steering_ratio, "reference_units": port["reference_units"],
+        "steer_tail_units": round(steer_tail), "sense_units": port["sense_units"], "sense_length": s.sense_length,
+        "convert_units": port["convert_units"], "convert_length": s.tail_length,
+        "switch_units": port["switch_units"], "switch_length": s.switch_length,
+        "replica_source_units": port["replica_source_units"], "replica_units": replica, "replica_length": candidate.port_l,
+        "drop_units": port["drop_units"], "drop_length": port["drop_length"],
+    }
+
+
 def predictions(result, model, tt):
     """What the schematic comparisons measure at tt, with the tool's figure for each."""
     candidate = result.candidate
@@ -154,6 +182,7 @@ def predictions(result, model, tt):
         "r1": BENCH_RESISTOR, "r2": BENCH_RESISTOR, "c1": c1, "c2": candidate.bypass,
         "dc_gain": loop.dc_gain, "ugf": loop.ugf, "phase_margin": loop.phase_margin,
         "second_pole": loop.second_pole, "gain": abs(gain),
+        "gain_error": 1 - abs(gain) / eq.dda_gain(BENCH_RESISTOR, BENCH_RESISTOR),
     }
     return out
 
@@ -268,6 +297,10 @@ def render(result, model, kit, command, tables_folder, tables_header, spec_path,
     # Predictions for the schematic comparisons
     for name, values in predictions(result, model, tt).items():
         parts.append(_table(f"prediction.{name}", values))
+
+    # Port steering and threshold
+    parts.append(_table("port", port_cell(result, model), "Steering, tails and clamps of one port and the threshold "
+                        "replica of both, as counts of one table unit; lengths in um, currents in A"))
 
     # Port arrays for the layout
     for polarity, role in (("n", "port_n"), ("p", "port_p")):

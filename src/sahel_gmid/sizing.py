@@ -195,6 +195,7 @@ class Search:
     mismatch_sigmas: float
     wiring: float
     area_limit: float
+    port: dict
     source: str
 
 
@@ -218,6 +219,31 @@ def _table(data, key, where):
     if not isinstance(value, dict):
         raise SizingError(f"{where}: missing table [{key}]")
     return value
+
+
+# Unit counts of one port's steering devices and the threshold replica
+PORT_COUNTS = ("reference_units", "sense_units", "convert_units", "switch_units", "replica_source_units",
+               "drop_units")
+PORT_NUMBERS = ("drop_length",)
+
+
+def load_port(data, where):
+    """The [port] table: whole unit counts and positive numbers."""
+    table = _table(data, "port", where)
+    port = {}
+    for key in PORT_COUNTS:
+        value = table.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise SizingError(f"{where} [port]: '{key}' must be a whole number of units, not {value!r}")
+        port[key] = value
+    for key in PORT_NUMBERS:
+        port[key] = _number(table, key, f"{where} [port]")
+        if port[key] <= 0:
+            raise SizingError(f"{where} [port]: '{key}' must be positive, not {port[key]!r}")
+    unknown = set(table) - set(PORT_COUNTS) - set(PORT_NUMBERS)
+    if unknown:
+        raise SizingError(f"{where} [port]: unknown keys {', '.join(sorted(unknown))}")
+    return port
 
 
 def load_search(path, kit_name):
@@ -257,7 +283,7 @@ def load_search(path, kit_name):
         cascode_length=_number(kit, "cascode_length", kit_where), tail_length=_number(kit, "tail_length", kit_where),
         mirror_length=_number(kit, "mirror_length", kit_where), sense_length=_number(kit, "sense_length", kit_where),
         switch_length=_number(kit, "switch_length", kit_where),
-        bias_legs=legs, source=where, **numbers,
+        bias_legs=legs, port=load_port(data, where), source=where, **numbers,
     )
 
 
@@ -359,6 +385,11 @@ def surface_current(surface, units, vgs, vds):
     return units * np.exp(value)
 
 
+def replica_current(search):
+    """The threshold replica's current, its source units at the reference diode's current a unit."""
+    return search.port["replica_source_units"] * search.reference / search.port["reference_units"]
+
+
 def supply_branches(search, currents, vdd, quiescent):
     """Supply current by branch at VDD/2, where only the NMOS pairs conduct.
 
@@ -370,7 +401,7 @@ def supply_branches(search, currents, vdd, quiescent):
     mirror = search.mirror_ratio * sense / 2
     return {
         "bias": search.bias_legs * search.reference,
-        "steering": 3 * search.steering_ratio * tail,
+        "steering": 2 * search.steering_ratio * tail + replica_current(search),
         "fold": 2 * (tail + fold + mirror),
         "output": 2 * output if quiescent is None else 2 * quiescent["n"],
         "common_mode": 2 * sense,
@@ -443,6 +474,14 @@ class Evaluation:
     extra: dict = field(default_factory=dict)
 
 
+def steered(units, ratio):
+    """A tail's unit count rounded up so that its steering diode is whole units at the steering ratio."""
+    step = round(1 / ratio)
+    if abs(step * ratio - 1) > 1e-9:
+        raise SizingError(f"a steering ratio of {ratio} is not one over a whole number")
+    return step * math.ceil(units / step)
+
+
 class Model:
     """The hand equations of the CFIA, fed from the tables at each corner."""
 
@@ -477,8 +516,10 @@ class Model:
             "output_n": d.units_for("n", tt, candidate.output_l, candidate.output, candidate.output_gm_id, vcm, 0.0),
             "output_p": d.units_for("p", tt, candidate.output_l, candidate.output + vcm / s.load_resistance,
                                     candidate.output_gm_id, vcm, 0.0),
-            "tail_n": d.units_for("n", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
-            "tail_p": d.units_for("p", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
+            "tail_n": steered(d.units_for("n", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
+                              s.steering_ratio),
+            "tail_p": steered(d.units_for("p", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
+                              s.steering_ratio),
             "sense_n": d.units_for("n", tt, s.sense_length, candidate.sense / 2, s.sense_gm_id, 1.0, 0.4),
             "mirror_p": d.units_for("p", tt, s.mirror_length, candidate.sense / 2, s.mirror_gm_id, 1.0, 0.0),
         }

@@ -48,3 +48,17 @@ tail_length = 2.0
 mirror_length = 1.0
 sense_length = 1.0
 switch_length = 1.0
+
+# One port's steering devices and the shared threshold replica, in table
+# units. The reference is the bias diode that PB comes from, which the
+# steering tail mirrors at the steering current and the replica source at
+# its own unit count. The replica runs at the port device's current
+# density on a long triode drop.
+[port]
+reference_units = 10
+sense_units = 2
+convert_units = 1
+switch_units = 1
+replica_source_units = 1
+drop_units = 1
+drop_length = 20.0

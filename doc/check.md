@@ -1,6 +1,6 @@
 # Schematic check of the predictions
 
-A design point written by `sahel size` holds, beside the sizes, what the hand equations predict for four small testbenches at tt. These are the `[prediction.*]` tables, taken at process tt, 27 C, VDD = 3.3 V and VCM = VDD/2. `sahel check` builds each testbench from the design point's devices, runs it in ngspice on the schematic and holds each predicted figure to the ngspice figure. A figure passes when the prediction divided by the ngspice figure lies between 0.8 and 1.2, so that a factor of 2 anywhere in the equations shows at once.
+A design point written by `sahel size` holds, beside the sizes, what the hand equations predict for four small testbenches at tt. These are the `[prediction.*]` tables, taken at process tt, 27 C, VDD = 3.3 V and VCM = VDD/2. `sahel check` builds each testbench from the design point's devices, runs it in ngspice on the schematic and holds each predicted figure to the ngspice figure. A figure passes when the prediction divided by the ngspice figure lies between 0.8 and 1.2, so that a factor of 2 anywhere in the equations shows at once. The gain error has a band of its own, 0.8 to 1.25.
 
 ## Running the check
 
@@ -30,7 +30,7 @@ Every device is built from the design point's `[device.ROLE]` table as that many
 | gm | `gm.spice.j2` | gm of one port_n device | drain current and VGS |
 | port_noise | `port_noise.spice.j2` | input-referred noise density of port A | folding nodes and tail node |
 | network_noise | `network_noise.spice.j2` | noise density between FBP and FBN | |
-| loop | `loop.spice.j2` | dc_gain, ugf and phase_margin of the loop gain, and the closed-loop gain | node voltages and port device currents |
+| loop | `loop.spice.j2` | dc_gain, ugf and phase_margin of the loop gain, the closed-loop gain and its gain error | node voltages, port device currents and the gm of A_in and B_fb |
 
 ### gm
 
@@ -51,17 +51,23 @@ The test amplifier is one half of the core with the real load. Its nodes carry t
 | node | what sits on it |
 |---|---|
 | P | drains of A_in and B_fb, fold_p, the mirror_p output and the PMOS cascode's source |
+| TA, TB | the sources of A_in and B_fb, each on an ideal tail of half the port's tail current with a large capacitor |
+| GMR | the mirror_p gate, driven by the output servo |
 | N | drains of the two idle port_p devices, fold_n and the NMOS cascode's source |
 | GP, GN | the cascode drains, joined by an ideal source of gate_p - gate_n, driving output_p and output_n |
 | O | the output devices, the load resistance and capacitance, a Miller capacitor to P and one to N |
 | FB | R2 with C2 from O, R1 with C1 to FBM at VCM, and the gates of one more port_n and port_p device |
 | BG | the gates of B_fb and of the second idle port_p device |
 
-A_in's source sits on an ideal tail current with a large capacitor to ground, and B_fb's source on an ideal source at `tail`. An ideal VCVS makes 2 VCM - v(FB) and stands for the other half, because FBN = -FBP for a differential signal. A Middlebrook voltage probe between that VCVS and BG breaks the loop for AC. The VCVS has no output impedance, so the loop gain is T = v(FB)/v(BG), positive at low frequency.
+A_in and B_fb each sit on an ideal tail current with a large capacitor to ground, so they carry the same current, as the two ports do in the balanced core. An ideal VCVS makes 2 VCM - v(FB) and stands for the other half, because FBN = -FBP for a differential signal. A Middlebrook voltage probe between that VCVS and BG breaks the loop for AC. The VCVS has no output impedance, so the loop gain is T = v(FB)/v(BG), positive at low frequency.
 
-The first AC run sweeps T from 1 Hz to 1 GHz at 40 points a decade. dc_gain is |T| at 1 Hz, ugf is where |T| falls through 1, and phase_margin is 180 degrees plus the unwrapped phase of T there. The second AC run sets the probe to zero, which closes the loop, drives A_in's gate and gives the gain v(O)/v(A_in gate) at 1 kHz.
+With both port devices on current sources, nothing in the differential path sets the DC level of the output. The common-mode loop's mirror does that in the core, and in the testbench a servo of 1000 V/V drives the mirror gate from VCM - v(O). The servo reaches the gate through 1 GH with 1 F to ground, which resonate at 5 uHz, so the servo is open from the first AC point on.
 
-The operating point must hold two conditions. The output must lie within 100 mV of VCM, and every device must have VDS above VDSAT, read on one unit of each array. The currents of the port devices are shown against their design current.
+The testbench used to hold B_fb's source at an ideal voltage, which let the loop set B_fb's current. B_fb then carried 0.05 % (SKY130) and 0.20 % (SG13G2) less than A_in, and the gm ratio of the two, 1.00054 and 1.00168, raised the closed-loop gain above 2 by the general DDA gain (Gm_A/Gm_B)(1 + R2/R1). That term, not the equations, made the gain errors of +0.050 % and +0.168 % that ngspice gave against the tool's -0.0035 % and -0.001 %. The gm ratios come from a run of the old deck with the two gm values printed, and the DDA gain with them gives 2.00101 and 2.00335.
+
+The first AC run sweeps T from 1 Hz to 1 GHz at 40 points a decade. dc_gain is |T| at 1 Hz, ugf is where |T| falls through 1, and phase_margin is 180 degrees plus the unwrapped phase of T there. The second AC run sets the probe to zero, which closes the loop, drives A_in's gate and gives the gain v(O)/v(A_in gate) at 1 kHz. The gain error is 1 - gain/(1 + R2/R1), with R1 and R2 of the deck. The gain agrees with 2 to five digits, so the check holds the gain error, which the tool writes as `gain_error` in `[prediction.loop]`.
+
+The operating point must hold three conditions. The output must lie within 100 mV of VCM, every device must have VDS above VDSAT, read on one unit of each array, and A_in, B_fb and the NMOS gate load on FB must each carry their design current within 5 %. The gate load sits at the design tail voltage with its gate on FB, so its current tests the tables' VGS at the design current.
 
 ## Measured figures
 
@@ -72,18 +78,19 @@ These figures come from the last run of `sahel check --kit sky130` and `sahel ch
 | gm (mS) | 0.9949 | 0.9932 | 1.002 | 0.5148 | 0.5160 | 0.998 |
 | port_noise density (nV/rtHz) | 10.13 | 10.14 | 0.998 | 11.39 | 11.35 | 1.004 |
 | network_noise density (nV/rtHz) | 12.35 | 12.35 | 1.000 | 12.35 | 12.35 | 1.000 |
-| dc_gain | 27610 | 27880 | 0.991 | 128800 | 128200 | 1.005 |
-| ugf (MHz) | 13.42 | 13.30 | 1.009 | 15.46 | 15.30 | 1.011 |
-| phase_margin (deg) | 71.51 | 72.78 | 0.982 | 73.06 | 75.05 | 0.974 |
-| gain | 1.99993 | 2.00101 | 0.999 | 1.99998 | 2.00336 | 0.998 |
+| dc_gain | 27610 | 27880 | 0.990 | 128800 | 128400 | 1.003 |
+| ugf (MHz) | 13.42 | 13.31 | 1.008 | 15.46 | 15.35 | 1.008 |
+| phase_margin (deg) | 71.51 | 72.77 | 0.983 | 73.06 | 75.00 | 0.974 |
+| gain | 1.99993 | 1.99993 | 1.000 | 1.99998 | 1.99998 | 1.000 |
+| gain error (%) | 0.003621 | 0.003582 | 1.011 | 0.000776 | 0.000763 | 1.017 |
 
 The phase margin depends on the port devices' drain-gate transcapacitance. The driven port device's gate reaches the folding node through it, which is a right-half-plane zero near the port's transit frequency. The tool takes it from the tables as CDG, so that a design with slow ports is not predicted a margin that it lacks.
 
-On both kits the loop testbench's output sat within 4 mV of VCM, every device was in saturation with at least 150 mV above VDSAT (the folding devices, at the design headroom), and the port devices carried their design current within 10 %.
+On both kits the loop testbench's output sat at VCM to a tenth of a millivolt, and every device was in saturation with at least 150 mV above VDSAT (the folding devices, at the design headroom). A_in and B_fb carried their design current within 0.1 %. The gate load carried 0.10 % less than its design current on SKY130 and 4.5 % more on SG13G2.
 
 ## Tests
 
-`tests/test_predictions.py` runs the four testbenches once for each kit whose design point exists and holds every compared figure to the same band. It recomputes the closed-loop gain as (1 + R2/R1) T/(1 + T) from the `[passive]` resistors and the measured DC loop gain, and holds it within 1 % of the tool's gain and of the ngspice closed-loop gain. It also feeds the comparison ratios just inside and just outside each end of the band, a missing figure, a deck that ngspice can't run, and a real log of each testbench cut just before its end marker, each of which must be caught.
+`tests/test_predictions.py` runs the four testbenches once for each kit whose design point exists and holds every compared figure to its band. It recomputes the gain error a second way, from R1 and R2 as the rendered deck holds them, the gm of A_in and B_fb and the measured DC loop gain through the general DDA gain, and holds the tool's, the recomputed and the ngspice gain errors to each other within 0.8 to 1.25. The gains of the old testbench, 1.99993 against 2.00101, agree within 1 % but give gain errors of opposite sign, and a test shows that this comparison catches them. The operating-point test holds the three port currents within 5 %, and a current moved by 10 % must fail it. It also feeds the comparison ratios just inside and just outside each end of both bands, a missing figure, a deck that ngspice can't run, and a real log of each testbench cut just before its end marker, each of which must be caught.
 
 ```
 .venv/bin/python -m pytest tests/test_predictions.py -q

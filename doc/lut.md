@@ -126,4 +126,6 @@ The default tables of both kits, with CDG, passed every figure in one run of `sa
 
 The SG13G2 noise is checked once more by a second method. At one point at tt, `.noise` is held to the PSP103 model's own densities at the operating point, sfl for flicker at 1 Hz and sid for the channel's white noise, within 10 % (the test `test_sg13g2_noise_by_a_second_method`, L = 1.5 um, VGS = 1.1 V, VDS = 1.5 V, VSB = 0.4 V, 4 units). The flicker densities agree to the four printed digits. The white density from `.noise` is 2.6 % above sid, because it also holds the noise of the gate, bulk and well resistances.
 
+The direct runs read the model through the same `[spice]` recipes as the tables, so they check only the interpolation and the scaling by units. A wrong recipe for VTH or VDSAT, or a wrong split of the white and flicker noise, would pass them. The SKY130 tables are therefore held to second methods that use no recipe, on one unit of both devices at tt and 27 C, L = 1.5 um, VGS = 1.6 V, VDS = 1.5 V and VSB = 0.4 V. A `.noise` run from 1 Hz to 1 GHz gives the whole circuit's output noise, which names no generator. Its shape alone splits it into a white floor and a flicker law K f^-a, and the table's noise columns must agree within 5 % (the test `test_sky130_noise_split_by_a_second_method`). VTH is extrapolated from the peak of gm in a VGS sweep at VDS = 50 mV and must agree within 3 %. VDSAT is the VDS at which the linear-region gds, extrapolated from the first 60 mV of a VDS sweep, falls to zero, and must agree within 10 % (the test `test_sky130_vth_and_vdsat_by_a_second_method`). The noise columns agree within 0.02 %, VTH within 0.94 % and VDSAT within 0.43 %. Companion tests show that a swapped or doubled noise column, a flicker generator read from the channel's white generator, and swapped VTH and VDSAT recipes each fail.
+
 CI runs these checks on a small grid of each kit, `tests/cases/lut/small_KIT.toml`, in `tests/test_lut_runs.py`.
