@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design review of the CFIA plan, and the cases of its second review, in the project's own terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and its case stands in ``signoff/pending`` until the part and its test exist.
+This table holds every finding of the reviews of the CFIA plan in the project's own terms. They are the first design review, the cases of the second review, the review of the changed plan and the review of the sized design point. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so and names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the first review
 ----------------------------
@@ -26,14 +26,14 @@ Findings of the first review
      - Each port's common mode follows the signal through the NMOS to PMOS handover.
      - thd_1mhz at ss_cold: Gm_A + Gm_B moves from 1.35 to 1 at twice the signal frequency, about 0.8 % THD on its own.
      - high
-     - Steer the tail current between the NMOS and PMOS pairs so that gm_N + gm_P stays within 10 % over VDD/2 +- 0.45 V.
-     - Port gm sweep at every corner, maximum over minimum at most 1.1, and the THD bench at ss_cold. Not yet run, cfia_port is not built (``sahel:bench:port_gm_flatness``). The plain pair of the hand-sizing study gives 1.46 at ss_cold (run pair_ss_cold). See also second-review case 2.
+     - Steer the tail current between the NMOS and PMOS pairs so that gm_N + gm_P stays within 10 % over VDD/2 +- 0.45 V. cfia_port does this with a steering pair and a threshold from cfia_threshold (the port guide, ``doc/port.md``).
+     - The port gm sweep of ``sahel port`` runs at every corner, and ``tests/test_port.py`` holds Gm_A + Gm_B over the window to at most 1.1 on SKY130. The greatest over least is at most 1.019, at ss_hot (run sweep_ss_hot). The plain pair of the hand-sizing study gave 1.46 at ss_cold (run pair_ss_cold). The THD bench at ss_cold is not yet run, since the core is not built (``sahel:bench:thd``). See also second-review case 2 and finding 11.
    * - 3
      - The gain equation read 1.5, with R1 taken as the two-unit string.
      - The gain prediction at tt was off by a factor of 1.33.
      - medium
      - R1 and R2 are the per-side legs to the floating midpoint FBM.
-     - The gain equation takes R1 and R2 as the per-side legs, and ``tests/test_equations.py`` holds the two readings apart. ``tests/test_predictions.py`` recomputes the gain from the design point's resistor values and compares it with the AC gain of the test amplifier at 1 kHz within 1 %. The count of resistor units in the generated netlist comes with the generator (``sahel:generator:sky130``).
+     - The gain equation takes R1 and R2 as the per-side legs, and ``tests/test_equations.py`` holds the two readings apart. ``tests/test_predictions.py`` recomputes the gain from the design point's resistor values and compares it with the AC gain of the test amplifier at 1 kHz within 1 %. It also holds the gain error, not only the gain, with the tool's figure over ngspice's within 0.8 to 1.25 (1.011 on SKY130 and 1.017 on SG13G2). The loop testbench puts B_fb on an ideal tail equal to A_in's, because the old testbench gave B_fb a little less current and so a gain error of the opposite sign (Schematic check of the predictions, section loop, ``doc/check.md``). The count of resistor units in the generated netlist comes with the generator of cfia_fbnet (``sahel:generator:sky130``).
    * - 4
      - The DC level of an averager's sense node is set by junction leakage and gmin, not by its pseudoresistors.
      - OCM - ICM of -0.55 V at ICM = 1.0 V and +0.42 V at 2.0 V with a 4-element output averager and a 2-element input averager, with both ports fully steered.
@@ -45,7 +45,7 @@ Findings of the first review
      - The network gave 16.6 nV/rtHz with low passives and tc1, the folded-cascode sources 11.4 nV/rtHz, 25.3 nV/rtHz in all against 25.
      - high
      - Size at each corner's own passives and temperature, with C1 = C2 near 75 pF or more gate area in the ports and sources, chosen by the sizing tool.
-     - ``sahel size`` evaluates every row at each corner's own passives and temperature, and the design point meets the noise row at ff_hot by the hand equations (``doc/sizing.md``). ``tests/test_predictions.py`` holds the noise of one port with its current sources and of the bypassed network to ngspice at tt. The noise row on the core is not yet run (``sahel:bench:noise``).
+     - ``sahel size`` evaluates every row at each corner's own passives and temperature, and the design point meets the noise row at ff_hot by the hand equations (``doc/sizing.md``). ``tests/test_predictions.py`` holds the noise of one port with its current sources and of the bypassed network to ngspice at tt. The port bench gives 12.95 nV/rtHz for both ports at ff_hot against their share of 15 nV/rtHz in the budget (run noise_ff_hot). The noise row on the core is not yet run (``sahel:bench:noise``).
    * - 6
      - The kit's res_xhigh_po model has no thermal noise in its body.
      - A 100 kOhm unit shows under 2 nV/rtHz instead of 41, so deleting the bypass capacitors would still pass the noise row.
@@ -75,7 +75,7 @@ Findings of the first review
      - An on nfet_g5v0d10v5 at VDS = 0 gives nan or negative thermal noise.
      - medium
      - Every power-down device is a clamp that is off in normal operation. A series switch that carries a bias current, as in second-review case 3, is not at VDS = 0 with no current and stays allowed.
-     - The noise bench fails on nan, with a test on a deliberate on-switch deck. Not yet run (``sahel:bench:noise``). The lookup tables meet the same model fault in deep triode, keep NaN there and refuse a noise lookup near it (``doc/lut.md``).
+     - The noise bench fails on nan, with a test on a deliberate on-switch deck. Not yet run (``sahel:bench:noise``). The clamps of cfia_port and cfia_threshold are off in normal operation, and the port bench, which runs with them in place, misses any figure that is not a number (``tests/test_port.py``). The lookup tables meet the same model fault in deep triode, keep NaN there and refuse a noise lookup near it (``doc/lut.md``).
 
 Cases of the second review
 --------------------------
@@ -102,11 +102,91 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The NMOS to PMOS handover sits inside the common-mode window at ss_cold.
      - With the hand sizes and plain 50 uA pairs at ss_cold, the PMOS pair turns off between 1.5 V and 1.9 V, and the NMOS share moves by 0.35 per volt at VDD/2 and by up to 1.09 per volt at 1.78 V (run pair_ss_cold). Forty mismatch samples of both ports give a least CMRR of 54.7 dB at VDD/2, and 17 of 40 reach 70 dB (runs mismatch_ss_cold_seed1 to 40). The review's description of the split holds at the upper end of the window. At 1.1 V both pairs still conduct with these sizes.
      - high
-     - cfia_port keeps the handover out of VDD/2 +- 0.45 V. Native NMOS pairs carry that window alone in the study, with a gm flat within 3 % at every corner. The CMRR mismatch samples run at ss_cold.
-     - The mismatch samples of ``benches/device/hand_sizing.py``, run outside CI. Still open and listed (``sahel:miss:handover_cmrr_ss_cold``) until cfia_port and the CMRR bench exist (``sahel:bench:cmrr``).
+     - cfia_port hands the whole tail to the NMOS pairs above the threshold THR, so that only the NMOS pairs conduct at VDD/2 at every corner, and its mismatch samples run at ss_cold as well as at tt. The study's candidate, native NMOS pairs that carry the window alone, is not used. The plan's kits table allows only the four MOS devices, and the native device has no twin on SG13G2.
+     - ``tests/test_port.py`` runs 40 mismatch samples of both ports at tt, ss_cold and ff_hot, one deck a sample. At ss_cold every sample reaches 109.8 dB or more at VDD/2 (run mismatch_ss_cold_seed14 is the least), so ``sahel:miss:handover_cmrr_ss_cold`` has left ``signoff/pending``. THR at ss_cold, 1.096 V, lies 0.05 V above the window's low edge of 1.05 V, inside the window, and over VDD/2 +- 0.45 V the least CMRR there is 43.2 dB. That figure is reported, not bound. The CMRR bench of the whole core is not written yet (``sahel:bench:cmrr``).
    * - 3
      - Power-down cannot cut a user-supplied IBIAS with a clamp.
      - With 10 uA fed from VDD into IBIAS, a clamp on the mirror gate, which is the IBIAS pin, sinks the 10 uA to VSS in power-down, ten times the powerdown_current row. The plan's bench turns its own reference off with PD and reads only leakage. Holds for the plan by reading it, not simulated, because cfia_bias is not built.
      - high
      - cfia_bias opens the IBIAS branch with a series switch that carries the reference current in normal operation.
      - The power-down bench keeps a 10 uA limited-compliance source from VDD on IBIAS in power-down and counts it in the row. Not yet run (``sahel:bench:power``).
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The second review changed the plan in three places. A current switch leaves only the NMOS pairs conducting at VDD/2, the common-mode loop senses with complementary pairs and keeps the reference paper's pseudoresistor averagers as a generator option, and a series switch opens the IBIAS branch. One independent review then worked cases through the changed plan with small ngspice runs on sky130A, and the plan was fixed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 6 26 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - The NMOS and PMOS gm plateaus differ by a factor of 2.
+     - A 384/2 NMOS at 50 uA gives 1.00, 0.84 and 0.75 mS at ss_cold, tt and ff85, and the 96/2 PMOS 0.44, 0.36 and 0.33 mS. One port's gm then varies by 1.36 to 2.13 over VDD/2 +- 0.45 V against 1.1, and below the threshold the loop unity-gain frequency falls to 0.44 of its value at VDD/2.
+     - high
+     - Size the PMOS pairs so that their gm at the full tail matches the NMOS pairs' within 5 %. ``sahel size`` keeps this as a rule of its search and draws the PMOS devices at 1024/1 on SKY130 and 1792/1 on SG13G2, beside NMOS devices of 1024/1 and 256/1 (``doc/sizing.md``).
+     - ``tests/test_port.py`` holds the PMOS pairs at the full tail, with THR held at VDD, within 5 % of the NMOS pairs at tt. They give 1.9 % less gm (run match_tt). The gm sweep holds Gm_A + Gm_B within 1.1 at every corner, and the port gm at 0.3 V and VDD - 0.3 V is at least 1.031 of its value at VDD/2 (ff_cold). SG13G2 reports a match of 0.17 % and a flatness of at most 1.004. The loop's unity-gain frequency below the threshold waits for the loop bench (``sahel:bench:loop``).
+   * - 12
+     - The current switch spends each port's current twice.
+     - The 100 uA PMOS tail flows through the switch into the NMOS mirror, and the summing stage supplies another 100 uA to the NMOS tail, which makes 1.52 mA at 3.6 V before the sense pairs and the threshold generator.
+     - high
+     - Each port gets a steering pair at a tenth of its tail current, mirrored 1:10 into the tails, and the summing stage is recomputed with the tail current into each top node. In cfia_port the steering current goes either to the NMOS tail's diode or, through an NMOS 1:1 mirror, to the PMOS tail's diode. ``sahel size`` counts the two steering pairs and the 1 uA replica in its supply estimate.
+     - ``tests/test_port.py`` holds the current of both ports with their steering pairs and threshold at VDD/2 and 3.6 V to at most 230 uA. It is 222.5 uA at ff_hot and 219.3 uA at ff_cold (runs sweep_ff_hot and sweep_ff_cold). The summing stage is not built, and the supply-current row on the core waits for cfia_fold and the power bench (``sahel:generator:sky130``, ``sahel:bench:power``).
+   * - 13
+     - A threshold a fixed 0.25 V below VDD/2 leaves the PMOS share moving at VDD/2 when hot.
+     - dfN/dVCM at VDD/2 is 0.11 to 0.28 per volt with a 384/2 switch, and 0.040 to 0.043 at ff85 and ss85 with a 1536/2 switch. A lower fixed threshold starves the NMOS tail at ss_cold, where 16 % of the tail is lost at VDD/2 - 0.45 V.
+     - medium
+     - Take the threshold from an NMOS replica referred to VSS, cut the replica in power-down, and size the switch as a ratio to the pair. cfia_threshold runs a PMOS source from PB into a diode-connected replica of the port device at its current density, 1 uA, over a long triode NMOS drop with its gate on THR, and clamps THR to VSS on PD.
+     - ``tests/test_port.py`` holds dfN/dVCM at VDD/2 to at most 0.05 per volt at every corner, and the largest is 0.0030 per volt (run sweep_ss_hot). The 40 mismatch samples give a least CMRR at VDD/2 of 112.6 dB at tt, 109.8 dB at ss_cold and 117.2 dB at ff_hot against 70 dB (runs mismatch_tt_seed14, mismatch_ss_cold_seed14 and mismatch_ff_hot_seed14). THR sits between 0.960 V (ff_hot) and 1.096 V (ss_cold). Over VDD/2 +- 0.45 V the least CMRR is 43.2 dB at ss_cold and 56.6 dB at tt, near the window's low edge where the handover begins. Those figures are reported, not bound.
+   * - 14
+     - CI time grows past the limit.
+     - The changes add about 210 ngspice starts (120 mismatch, 60 common-mode sense, 18 release, 10 slope), 5 more minutes on 2 cores on top of the estimate of 65.
+     - medium
+     - The plan put the 40 mismatch samples of a corner in one deck and kept the averager-option, crossing and hand-sizing studies outside CI. The port bench runs one sample a deck instead, because with SKY130's mismatch models ngspice's set-up time grows faster than the number of instances (the port guide, section One sample a deck). The crossings run outside CI with ``sahel port --crossings``.
+     - ``.ci/run`` prints the time of every stage, and ``doc/ci.md`` keeps the measured times. That note does not hold the time of the port bench yet.
+
+Findings of the review of the sized design point
+------------------------------------------------
+
+The sizing tool produced its first design points, and the plan gained three verification methods. The rows are judged on the schematic before layout, the noise bench injects the thermal noise of the SKY130 feedback units, and Tian probes break both loops. One independent review worked the committed SKY130 design point and the changed methods by hand, and the plan was fixed. None of the parts that these findings concern is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 6 26 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The summing stage cannot balance while a PMOS pair carries its tail.
+     - The design point sets each top source at 140 uA and each bottom sink at 41.25 uA for the NMOS state only. At ss_cold and full scale INP sits below the 1.25 V threshold for 28.5 % of each cycle, and the bottom cascode would need -8.75 uA. At ICM = 0.3 V each branch is 200 uA out of balance, against 1.25 uA of common-mode correction.
+     - high
+     - The folding sources follow the steering. Each top source carries the branch plus half of each port's NMOS tail, and each bottom sink the branch plus half of each port's PMOS tail, copied from the steering mirrors, whose gates cfia_port brings out as GN and GP. The sizing checks the folding-node currents and headroom at ICM of 0.3 V, VDD/2 - 0.45 V, VDD/2 and VDD - 0.3 V at every corner. ``sahel size`` still checks them at VDD/2 only.
+     - The open-loop core headroom bench at those four ICMs and the THD bench at ss_cold. Not yet run, since cfia_fold is not built (``sahel:generator:sky130``, ``sahel:bench:thd``). The headroom bench has no row of its own in ``signoff/pending`` and comes with cfia_fold.
+   * - 16
+     - A Tian probe in series with R2 leaves C2 closing the loop.
+     - C2 of 50 pF is 237 Ohm at the predicted 13.4 MHz crossover, so the probe carries 1/420 of the feedback. The bench would read a crossover of 1/(2 pi R2 C2) = 32 kHz and about 90 degrees whatever the compensation, and a deleted Miller capacitor would not fail the phase-margin row.
+     - high
+     - Feedback sense pins OUTP_S and OUTN_S at the head of R2 and C2 together, with the Tian probes between each output and its sense pin.
+     - The loop bench, with the unity-gain frequency at tt within 20 % of the prediction, the phase margin at ff_hot against a second method, and the planted Miller-capacitor fault. Not yet run, since cfia_fbnet and the core are not built (``sahel:bench:loop``, ``sahel:fault:miller_cap_deleted``).
+   * - 17
+     - The design point's common-mode sense is NMOS only.
+     - Four 8/1 NMOS at 1.25 uA conduct only above about 1.15 V ICM at tt, so at ICM = 0.3 V the common-mode loop is open. Its correction range of 1.25 uA a side is below the folding-node drift of the uncascoded tails at 3.6 V.
+     - high
+     - Complementary steered sense pairs in the design point, the common-mode loop evaluated at ICM of 0.3 V, VDD/2 and VDD - 0.3 V, and a control range above the worst folding-node imbalance (``doc/blocks.md``). The committed design points still size NMOS sense pairs only.
+     - The common-mode sense bench at the three ICMs at every corner, and cm_phase_margin at each. Not yet run, since cfia_cmfb is not built (``sahel:generator:sky130``, ``sahel:bench:averagers``, ``sahel:bench:loop``).
+   * - 18
+     - Bench names that extraction does not keep.
+     - A split or injection built on schematic names lands on a new floating node after extraction. That either stops ngspice or drops the network noise (16.65 of 22.3 nV/rtHz at ff_hot), so the deleted bypass capacitors would pass.
+     - medium
+     - FBP, FBN and FBM are labelled in the top cell, the loop break at the sense pins needs no internal name, and every deck checks the DC level of each internal node that it reaches and fails when one is missing. The generators' naming rule makes every node that a bench reaches a port of its sub-cell (``doc/generator.md``).
+     - The noise bench on the schematic and on the extracted netlist, and the planted fault with the bypass capacitors deleted. Not yet run, since the core is neither generated nor laid out whole and its labels do not exist (``sahel:bench:noise``, ``sahel:fault:bypass_caps_deleted``, ``sahel:layout:cfia``).

@@ -9,7 +9,8 @@ from sahel_gmid import kit as kits
 from sahel_gmid import ngspice
 from sahel_gmid.cli import main
 from sahel_gmid.design import ROOT, DesignError, load_quads
-from sahel_gmid.netlist import check_quad, read_netlist, run_generators, write_netlists
+from sahel_gmid.netlist import (PORT_CELLS, check_port_cell, check_quad, load_port, port_cells, read_netlist,
+                                run_generators, write_netlists)
 
 KITS = ("sky130", "sg13g2")
 
@@ -220,3 +221,145 @@ def test_netlist_off_the_design_point_fails(generated, tmp_path, edit, message):
     path = damaged(generated, tmp_path, edit)
     with pytest.raises(DesignError, match=message):
         check_quad(read_netlist(path, "cfia_quad_n"), quad_n, kit)
+
+
+# Port steering and threshold cells
+
+def committed(kit_name, cell):
+    return ROOT / "netlist" / kit_name / f"{cell}.spice"
+
+
+def unit_counts(subcircuit):
+    counts = {}
+    for instance in subcircuit.instances:
+        group = instance.name.lstrip("xX").rsplit("_", 1)[0]
+        counts[group] = counts.get(group, 0) + 1
+    return counts
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_port_netlists_follow_the_design_point(kit_name):
+    kit = kits.load(kit_name)
+    port = load_port(design(kit_name))
+    for cell in PORT_CELLS:
+        subcircuit = read_netlist(committed(kit_name, cell), cell)
+        print(f"{kit_name} {cell}: {len(subcircuit.instances)} units, {unit_counts(subcircuit)}")
+        check_port_cell(subcircuit, port, kit)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_port_netlists_are_current(generated, kit_name):
+    for cell in PORT_CELLS:
+        print(f"comparing netlist/{kit_name}/{cell}.spice with a fresh generation")
+        assert (generated[kit_name] / f"{cell}.spice").read_text() == committed(kit_name, cell).read_text()
+
+
+def port_damaged(tmp_path, cell, edit):
+    """A copy of the committed SKY130 port cell with one edit, which must change the text."""
+    text = committed("sky130", cell).read_text()
+    changed = edit(text)
+    assert changed != text, "the edit found nothing to change"
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(changed)
+    return path
+
+
+def drop_last_unit(group):
+    """Remove the last unit of a group, whose count the edit reads from the netlist."""
+    def edit(text):
+        last = max(int(number) for number in re.findall(rf"^x{group}_(\d+)$", text, flags=re.M))
+        return re.sub(rf"^x{group}_{last}\n(\+ [^\n]*\n){{3}}", "", text, flags=re.M)
+    edit.__name__ = f"drop_last_{group}"
+    return edit
+
+
+def swap_model(instance, model, other):
+    def edit(text):
+        return re.sub(rf"^({instance}\n\+ [^\n]*\n\+ ){model}\n", rf"\g<1>{other}\n", text, count=1, flags=re.M)
+    edit.__name__ = f"swap_{instance}"
+    return edit
+
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+@pytest.mark.parametrize("cell, edit, message", [
+    ("cfia_port", drop_last_unit("TN"), "19 units of TN, expected 20"),
+    ("cfia_port", drop_last_unit("DN"), "1 units of DN, expected 2"),
+    ("cfia_port", drop_last_unit("SR"), "3 units of SR, expected 4"),
+    ("cfia_threshold", drop_last_unit("R1"), "2 units of R1, expected 3"),
+    ("cfia_threshold", drop_last_unit("R2"), "device groups kt, r1, rs are not kt, r1, r2, rs"),
+    ("cfia_port", lambda text: text.replace(" l='4' ", " l='2' ", 1), "xTN_1 has l=2, expected 4"),
+    ("cfia_threshold", lambda text: text.replace(" l='20' ", " l='10' ", 1), "xR2_1 has l=10, expected 20"),
+    ("cfia_port", swap_model("xTN_1", NFET, PFET), f"xTN_1 is a {PFET}, expected {NFET}"),
+    ("cfia_port", swap_model("xTP_1", PFET, NFET), f"xTP_1 is a {NFET}, expected {PFET}"),
+    ("cfia_port", lambda text: text.replace("+ IN FB TAIL_N", "+ FB IN TAIL_N", 1),
+     "ports FB IN TAIL_N TAIL_P GN GP THR PB PD PDB VDD VSS are not IN FB"),
+    ("cfia_port", lambda text: text.replace(" m='1' \n", " m='2' \n", 1), "xTN_1 has m=2, expected 1"),
+    ("cfia_port", lambda text: text.replace("xTN_1\n+ TAIL_N GN VSS VSS", "xTN_1\n+ GP GN VDD VSS", 1),
+     "xTN_1 is on GP GN VDD VSS, expected TAIL_N GN VSS VSS"),
+    ("cfia_threshold", lambda text: text.replace("xR1_1\n+ THR THR R VSS", "xR1_1\n+ THR THR VSS VSS", 1),
+     "xR1_1 is on THR THR VSS VSS, expected THR THR R VSS"),
+    ("cfia_port", lambda text: text.replace("xTN_1\n", "xTN_2\n", 1), "two units named xtn_2"),
+])
+def test_port_netlist_off_the_design_point_fails(tmp_path, cell, edit, message):
+    kit = kits.load("sky130")
+    port = load_port(design("sky130"))
+    subcircuit = read_netlist(port_damaged(tmp_path, cell, edit), cell)
+    with pytest.raises(DesignError, match=message) as error:
+        check_port_cell(subcircuit, port, kit)
+    print(f"{cell}, {len(subcircuit.instances)} units: {error.value}")
+
+
+def point_without(tmp_path, key):
+    """The committed SKY130 design point with one key taken out of its [port] table."""
+    text = design("sky130").read_text()
+    start = text.index("\n[port]\n")
+    end = text.index("\n\n", start + 1)
+    block = "\n".join(line for line in text[start:end].split("\n") if not line.startswith(f"{key} = "))
+    assert block != text[start:end], f"[port] has no {key}"
+    path = tmp_path / "cfia_sky130.toml"
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("key", ["nmos", "steering_ratio", "tail_n_units", "drop_length"])
+def test_port_table_without_a_key_fails(tmp_path, key):
+    with pytest.raises(DesignError, match=rf"\[port\]: missing {key}$") as error:
+        load_port(point_without(tmp_path, key))
+    print(error.value)
+
+
+def port_request(tmp_path, **changes):
+    port = {**load_port(design("sky130")), **changes}
+    kit = kits.load("sky130")
+    return port, {"kit": {"name": kit.name, "length_unit": kit.length_unit,
+                          "fingers_parameter": kit.fingers_parameter},
+                  "design": "test", "command": "test", "out": str(tmp_path / "out"), "cells": port_cells(port)}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"tail_n_units": 25}, "25 tail units do not mirror from whole diode units at 0.1"),
+    ({"tail_p_units": 25}, "25 tail units do not mirror from whole diode units at 0.1"),
+    ({"tail_n_units": 5}, "5 tail units do not mirror from whole diode units at 0.1"),
+])
+def test_generator_refuses_tails_off_whole_diode_units(tmp_path, changes, message):
+    kit = kits.load("sky130")
+    _, bad = port_request(tmp_path, **changes)
+    with pytest.raises(DesignError, match=message) as error:
+        run_generators(kit, bad, tmp_path)
+    print(error.value)
+    assert not (tmp_path / "out" / "cfia_port.spice").exists()
+
+
+def test_generator_mirrors_a_tail_of_whole_diode_units(tmp_path):
+    """Thirty tail units at 0.1, just past the committed twenty, give a diode of three units."""
+    kit = kits.load("sky130")
+    port, good = port_request(tmp_path, tail_n_units=30)
+    run_generators(kit, good, tmp_path)
+    subcircuit = read_netlist(tmp_path / "out" / "cfia_port.spice", "cfia_port")
+    counts = unit_counts(subcircuit)
+    print(f"tail_n_units 30: {counts}")
+    assert (counts["TN"], counts["DN"]) == (30, 3)
+    check_port_cell(subcircuit, port, kit)

@@ -434,17 +434,22 @@ def test_no_cheaper_lattice_point_meets_the_rows(process, tables, result):
     assert_no_cheaper_candidate(model, corners, rows, 0.1, result)
 
 
-def test_lattice_check_fails_on_a_search_that_drops_the_last_front_ends(process, tables, result, monkeypatch):
-    """Slice the front ends [:-FRONTS_TRIED] instead of [:FRONTS_TRIED], which drops those that pass."""
-    fronts = sizing.Sizer.fronts
-    monkeypatch.setattr(sizing.Sizer, "fronts", lambda self, tail, fold, required:
-                        fronts(self, tail, fold, required)[:-sizing.FRONTS_TRIED])
+def assert_planted_search_is_caught(process, tables, result):
+    """Size with the planted search, which must pick a dearer point that the lattice check rejects."""
     planted = run(process, tables)
     print(f"planted search: {1e3 * planted.objective:.4f} mA against {1e3 * result.objective:.4f} mA")
     assert planted.objective > result.objective
     corners, rows = sizing.load_specification(LIMITS)
     with pytest.raises(AssertionError):
         assert_no_cheaper_candidate(make_model(process, tables), corners, rows, 0.1, planted, stop_after=1)
+
+
+def test_lattice_check_fails_on_a_search_that_drops_the_last_front_ends(process, tables, result, monkeypatch):
+    """Slice the front ends [:-FRONTS_TRIED] instead of [:FRONTS_TRIED], which drops those that pass."""
+    fronts = sizing.Sizer.fronts
+    monkeypatch.setattr(sizing.Sizer, "fronts", lambda self, tail, fold, required:
+                        fronts(self, tail, fold, required)[:-sizing.FRONTS_TRIED])
+    assert_planted_search_is_caught(process, tables, result)
 
 
 def test_lattice_check_fails_on_a_noise_estimate_that_drops_a_passing_front_end(process, tables, result,
@@ -458,12 +463,7 @@ def test_lattice_check_fails_on_a_noise_estimate_that_drops_a_passing_front_end(
         return fronts(self, tail, fold, tightened)
 
     monkeypatch.setattr(sizing.Sizer, "fronts", overstated)
-    planted = run(process, tables)
-    print(f"planted search: {1e3 * planted.objective:.4f} mA against {1e3 * result.objective:.4f} mA")
-    assert planted.objective > result.objective
-    corners, rows = sizing.load_specification(LIMITS)
-    with pytest.raises(AssertionError):
-        assert_no_cheaper_candidate(make_model(process, tables), corners, rows, 0.1, planted, stop_after=1)
+    assert_planted_search_is_caught(process, tables, result)
 
 
 def test_supply_bound_just_below_the_design_fails_naming_the_row(process, tables, result, tmp_path):
@@ -719,3 +719,185 @@ def test_committed_point_check_fails_just_past_a_tightened_bound(tmp_path, kit, 
     missed = rows_missed_against_limits(path, tightened_limits(tmp_path / "past", kit, name, past))
     print("\n".join(missed))
     assert missed and all(line.startswith(f"{name}:") for line in missed)
+
+
+# Port steering
+
+@pytest.mark.parametrize("units, whole", [(21, 30), (20, 20), (19, 20), (1, 10), (11, 20)])
+def test_steered_tail_rounds_up_to_whole_diode_units(units, whole):
+    steered = sizing.steered(units, 0.1)
+    print(f"{units} units at 0.1 -> {steered}")
+    assert steered == whole
+
+
+@pytest.mark.parametrize("ratio", [0.3, 0.15])
+def test_steering_ratio_off_one_over_a_whole_number_fails(ratio):
+    with pytest.raises(sizing.SizingError, match=f"steering ratio of {ratio} is not one over a whole number"):
+        sizing.steered(20, ratio)
+
+
+def search_port_edited(tmp_path, edit):
+    text = SEARCH.read_text()
+    changed = edit(text)
+    assert changed != text, "the edit found nothing to change"
+    path = tmp_path / "search.toml"
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("drop_units = 1\n", ""), "'drop_units' must be a whole number of units, not None"),
+    (lambda text: text.replace("reference_units = 10", "reference_units = 0"), "'reference_units' .* not 0"),
+    (lambda text: text.replace("sense_units = 2", "sense_units = 2.5"), "'sense_units' .* not 2.5"),
+    (lambda text: text.replace("switch_units = 1", "switch_units = true"), "'switch_units' .* not True"),
+    (lambda text: text.replace("replica_source_units = 1", "replica_source_units = -1"),
+     "'replica_source_units' .* not -1"),
+    (lambda text: text.replace("drop_length = 20.0", "drop_length = -20.0"), "'drop_length' must be positive"),
+    (lambda text: text.replace("drop_length = 20.0", "drop_length = 0.0"), "'drop_length' must be positive"),
+    (lambda text: text.replace("drop_length = 20.0", 'drop_length = "20"'), "'drop_length' must be a number"),
+    (lambda text: text + "colour_units = 3\n", r"\[port\]: unknown keys colour_units"),
+    (lambda text: text.replace("[port]", "[ports]"), r"missing table \[port\]"),
+])
+def test_garbled_port_table_fails(tmp_path, edit, message):
+    with pytest.raises(sizing.SizingError, match=message) as error:
+        sizing.load_search(search_port_edited(tmp_path, edit), "sky130")
+    print(error.value)
+
+
+def test_port_table_of_one_unit_loads(tmp_path):
+    """The count just above zero loads, so that the zero count alone fails."""
+    path = search_port_edited(tmp_path, lambda text: text.replace("reference_units = 10", "reference_units = 1"))
+    assert sizing.load_search(path, "sky130").port["reference_units"] == 1
+
+
+def test_replica_and_steering_currents_of_the_project_search():
+    search = sizing.load_search(ROOT / "design" / "search.toml", "sky130")
+    port = search.port
+    replica = sizing.replica_current(search)
+    print(f"replica {1e6 * replica:g} uA from {port['replica_source_units']} of {port['reference_units']} "
+          f"units at {1e6 * search.reference:g} uA")
+    assert replica == pytest.approx(search.reference / port["reference_units"] * port["replica_source_units"],
+                                    rel=1e-12)
+    assert replica == pytest.approx(1e-6, rel=1e-12)
+
+    # Steer 10 % of each port's 100 uA tail, and the replica's 1 uA, at VDD/2
+    branches = sizing.supply_branches(search, (100e-6, 20e-6, 30e-6, 5e-6), 3.3, None)
+    print(f"steering branch at a 100 uA tail: {1e6 * branches['steering']:g} uA")
+    assert branches["steering"] == pytest.approx(20e-6 + 1e-6, rel=1e-12)
+
+
+def tt_corner():
+    corners, _ = sizing.load_specification(LIMITS)
+    return next(corner for corner in corners if corner.process == "tt")
+
+
+def with_noise_scaled(device, factor):
+    """A copy of a device's operating point with its noise densities times factor."""
+    scaled = dict(device)
+    for key in ("noise_thermal", "noise_flicker", "noise_total"):
+        scaled[key] = factor * scaled[key]
+    return scaled
+
+
+def evaluate_with_port_noise(process, tables, result, pmos=1.0, nmos=1.0):
+    """The chosen candidate at tt, the PMOS and NMOS port devices' noise scaled on a fresh model.
+
+    The idle PMOS is taken at its own bias with its noise, which the
+    model leaves out, so that its noise is there to be left out of the
+    figure rather than missing from it.
+    """
+    port_device = sizing.Model.port_device
+    pmos_port_device = sizing.Model.pmos_port_device
+    idle_port_device = sizing.Model.idle_port_device
+
+    def scaled_port(self, *args):
+        device, source = port_device(self, *args)
+        return with_noise_scaled(device, nmos), source
+
+    def scaled_pmos(self, *args):
+        return with_noise_scaled(pmos_port_device(self, *args), pmos)
+
+    def scaled_idle(self, corner, l, units, fold_node):
+        device = idle_port_device(self, corner, l, units, fold_node)
+        vsg = self.search.idle_port_vsg
+        source = corner.vcm + vsg
+        noisy = self.devices.at_vgs("p", corner, l, units, vsg, source - fold_node, corner.vdd - source, noise=True)
+        assert all(noisy[key] == value for key, value in device.items())
+        return with_noise_scaled(noisy, pmos)
+
+    tt = tt_corner()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing.Model, "port_device", scaled_port)
+        patch.setattr(sizing.Model, "pmos_port_device", scaled_pmos)
+        patch.setattr(sizing.Model, "idle_port_device", scaled_idle)
+        return make_model(process, tables).evaluate(result.candidate, tt, tt, result.units)
+
+
+def assert_noise_follows_the_conducting_pairs(process, tables, result):
+    """PMOS port noise times 100 leaves the VDD/2 figure alone, NMOS port noise times 4 raises it."""
+    tt = tt_corner()
+    plain = make_model(process, tables).evaluate(result.candidate, tt, tt, result.units)
+    same = evaluate_with_port_noise(process, tables, result)
+    loud_p = evaluate_with_port_noise(process, tables, result, pmos=100.0)
+    loud_n = evaluate_with_port_noise(process, tables, result, nmos=4.0)
+    figure = "vn_100khz_nv"
+    print(f"vn at tt: {plain.figures[figure]:.6f} nV/rtHz as modelled, {same.figures[figure]:.6f} with the idle "
+          f"PMOS noise in, {loud_p.figures[figure]:.6f} with PMOS port noise x100, "
+          f"{loud_n.figures[figure]:.6f} with NMOS port noise x4")
+    print(f"PMOS-pair datasheet figure: {plain.extra['vn_100khz_pmos_nv']:.6f} -> "
+          f"{loud_p.extra['vn_100khz_pmos_nv']:.6f} nV/rtHz with PMOS port noise x100")
+
+    # Check that the scaled PMOS devices reached the evaluation
+    assert loud_p.devices["port_p_full"]["noise_total"] == pytest.approx(
+        100 * plain.devices["port_p_full"]["noise_total"], rel=1e-12)
+    assert loud_p.devices["port_off"]["noise_total"] == pytest.approx(
+        100 * same.devices["port_off"]["noise_total"], rel=1e-12)
+    assert same.devices["port_off"]["noise_total"] > 0
+    assert loud_p.extra["vn_100khz_pmos_nv"] > 2 * plain.extra["vn_100khz_pmos_nv"]
+
+    # Hold the VDD/2 figure to the NMOS pairs alone
+    assert same.figures[figure] == pytest.approx(plain.figures[figure], rel=1e-9)
+    assert loud_p.figures[figure] == pytest.approx(plain.figures[figure], rel=1e-9)
+    assert loud_n.noise["port"] == pytest.approx(2 * plain.noise["port"], rel=1e-9)
+    raised = math.sqrt(plain.figures[figure] ** 2 + 3 * (1e9 * plain.noise["port"]) ** 2)
+    assert loud_n.figures[figure] > plain.figures[figure]
+    assert loud_n.figures[figure] == pytest.approx(raised, rel=1e-9)
+
+
+def test_port_noise_follows_the_pairs_that_conduct_at_vdd_over_2(process, tables, result):
+    assert_noise_follows_the_conducting_pairs(process, tables, result)
+
+
+@pytest.mark.parametrize("role", ["port_p_full", "port_off"])
+def test_port_noise_check_fails_on_an_assembly_that_adds_pmos_noise(process, tables, result, monkeypatch, role):
+    """Add a PMOS port device's noise to the figure at VDD/2, as if the PMOS pairs conducted there."""
+    evaluate = sizing.Model.evaluate
+
+    def evaluate_adding_pmos_noise(self, candidate, corner, tt, units=None):
+        evaluation = evaluate(self, candidate, corner, tt, units)
+        density = 2 * evaluation.devices[role].get("noise_total", 0.0)
+        evaluation.noise["pmos_port"] = eq.referred_noise(evaluation.extra["half"], [(density, "fold_n", None)],
+                                                          sizing.NOISE_FREQUENCY)
+        evaluation.figures["vn_100khz_nv"] = 1e9 * eq.rss(*evaluation.noise.values())
+        return evaluation
+
+    monkeypatch.setattr(sizing.Model, "evaluate", evaluate_adding_pmos_noise)
+    with pytest.raises(AssertionError):
+        assert_noise_follows_the_conducting_pairs(process, tables, result)
+
+
+def test_steering_tail_of_a_fraction_of_a_unit_fails(process, tables, result):
+    model = make_model(process, tables)
+    s = model.search
+    steering = s.steering_ratio * result.candidate.tail
+    cell = point.port_cell(result, model)
+    print(f"tail {1e6 * result.candidate.tail:g} uA: steering tail of {cell['steer_tail_units']} units "
+          f"at {1e6 * s.reference:g} uA in {s.port['reference_units']} reference units")
+    assert cell["steer_tail_units"] * s.reference == pytest.approx(s.port["reference_units"] * steering, rel=1e-9)
+
+    # Move the reference so that the steering tail comes to 2.5 units, then to half a unit
+    for units in (2.5, 0.5):
+        model.search = replace(s, reference=s.port["reference_units"] * steering / units)
+        with pytest.raises(sizing.SizingError, match=f"comes to {units:g} units, not a whole number") as error:
+            point.port_cell(result, model)
+        print(f"reference {1e6 * model.search.reference:g} uA: {error.value}")

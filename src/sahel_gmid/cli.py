@@ -55,6 +55,8 @@ def main(argv=None):
     bench.add_argument("--samples", type=int, default=40, help="mismatch samples a corner (default 40)")
     bench.add_argument("--report", action="store_true",
                        help="report the figures at tt, ss_cold and ff_hot without holding them to the bounds")
+    bench.add_argument("--crossings", action="store_true",
+                       help="run the whole bench at the plan's crossings instead of the locked corners")
 
     arguments = parser.parse_args(argv)
     try:
@@ -70,7 +72,7 @@ def main(argv=None):
             from .port import run_command as run_port
 
             return run_port(arguments.kit, arguments.runs, arguments.workers, arguments.samples,
-                            bound=not arguments.report)
+                            bound=not arguments.report, crossings=arguments.crossings)
         if arguments.command == "netlist":
             from .netlist import write_netlists
 

@@ -50,19 +50,29 @@ def quad_cells(quads):
 
 
 # Ports of the port cells, in order, and their unit groups: prefix, polarity,
-# unit count key (or a count key times a factor) and length key
+# unit count key and its factor, length key, and drain, gate and source. The
+# body of every unit is the rail of its polarity.
 PORT_CELLS = {
     "cfia_port": (("IN", "FB", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS"), (
-        ("TN", "n", "tail_n_units", 1, "tail_length"), ("DN", "n", "tail_n_units", "steering", "tail_length"),
-        ("TP", "p", "tail_p_units", 1, "tail_length"), ("DP", "p", "tail_p_units", "steering", "tail_length"),
-        ("ST", "p", "steer_tail_units", 1, "tail_length"), ("SI", "p", "sense_units", 1, "sense_length"),
-        ("SF", "p", "sense_units", 1, "sense_length"), ("SR", "p", "sense_units", 2, "sense_length"),
-        ("CA", "n", "convert_units", 1, "convert_length"), ("CB", "n", "convert_units", 1, "convert_length"),
-        ("KN", "n", "switch_units", 1, "switch_length"), ("KX", "n", "switch_units", 1, "switch_length"),
-        ("KP", "p", "switch_units", 1, "switch_length"), ("KB", "p", "switch_units", 1, "switch_length"))),
+        ("TN", "n", "tail_n_units", 1, "tail_length", "TAIL_N", "GN", "VSS"),
+        ("DN", "n", "tail_n_units", "steering", "tail_length", "GN", "GN", "VSS"),
+        ("TP", "p", "tail_p_units", 1, "tail_length", "TAIL_P", "GP", "VDD"),
+        ("DP", "p", "tail_p_units", "steering", "tail_length", "GP", "GP", "VDD"),
+        ("ST", "p", "steer_tail_units", 1, "tail_length", "SS", "PB", "VDD"),
+        ("SI", "p", "sense_units", 1, "sense_length", "XP", "IN", "SS"),
+        ("SF", "p", "sense_units", 1, "sense_length", "XP", "FB", "SS"),
+        ("SR", "p", "sense_units", 2, "sense_length", "GN", "THR", "SS"),
+        ("CA", "n", "convert_units", 1, "convert_length", "XP", "XP", "VSS"),
+        ("CB", "n", "convert_units", 1, "convert_length", "GP", "XP", "VSS"),
+        ("KN", "n", "switch_units", 1, "switch_length", "GN", "PD", "VSS"),
+        ("KX", "n", "switch_units", 1, "switch_length", "XP", "PD", "VSS"),
+        ("KP", "p", "switch_units", 1, "switch_length", "GP", "PDB", "VDD"),
+        ("KB", "p", "switch_units", 1, "switch_length", "PB", "PDB", "VDD"))),
     "cfia_threshold": (("THR", "PB", "PD", "VDD", "VSS"), (
-        ("RS", "p", "replica_source_units", 1, "tail_length"), ("R1", "n", "replica_units", 1, "replica_length"),
-        ("R2", "n", "drop_units", 1, "drop_length"), ("KT", "n", "switch_units", 1, "switch_length"))),
+        ("RS", "p", "replica_source_units", 1, "tail_length", "THR", "PB", "VDD"),
+        ("R1", "n", "replica_units", 1, "replica_length", "THR", "THR", "R"),
+        ("R2", "n", "drop_units", 1, "drop_length", "R", "THR", "VSS"),
+        ("KT", "n", "switch_units", 1, "switch_length", "THR", "PD", "VSS"))),
 }
 
 # Parameters of the port generator, as the design point's [port] table names them
@@ -73,10 +83,10 @@ PORT_PARAMS = ("nmos", "pmos", "unit_w", "fingers", "tail_length", "tail_n_units
 
 
 def load_port(design_path):
-    """The [port] table of a design point, or None for a point without one."""
+    """The [port] table of a design point."""
     port = read_toml(design_path).get("port")
-    if port is None:
-        return None
+    if not isinstance(port, dict):
+        raise DesignError(f"{relative(design_path)}: missing table [port]; run `sahel size` again")
     missing = [key for key in PORT_PARAMS if key not in port]
     if missing:
         raise DesignError(f"{relative(design_path)} [port]: missing {', '.join(missing)}")
@@ -96,12 +106,16 @@ def check_port_cell(subcircuit, port, kit):
         raise DesignError(f"{where}: ports {' '.join(subcircuit.ports)} are not {' '.join(ports)}")
     scale = 1e-6 if kit.length_unit == "u" else 1.0
     found = {}
+    names = [instance.name.lower() for instance in subcircuit.instances]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise DesignError(f"{where}: two units named {doubled[0]}")
     for instance in subcircuit.instances:
         found.setdefault(instance.name.lower().lstrip("x").rsplit("_", 1)[0], []).append(instance)
     if set(found) != {prefix.lower() for prefix, *_ in groups}:
         raise DesignError(f"{where}: device groups {', '.join(sorted(found))} are not "
                           f"{', '.join(sorted(prefix.lower() for prefix, *_ in groups))}")
-    for prefix, polarity, count_key, factor, length_key in groups:
+    for prefix, polarity, count_key, factor, length_key, *terminals in groups:
         factor = port["steering_ratio"] if factor == "steering" else factor
         units = round(port[count_key] * factor)
         instances = found[prefix.lower()]
@@ -110,9 +124,12 @@ def check_port_cell(subcircuit, port, kit):
             raise DesignError(f"{where}: {len(instances)} units of {prefix}, expected {units}")
         wanted = {"w": port["unit_w"] * scale, "l": port[length_key] * scale, kit.fingers_parameter: port["fingers"],
                   "m": 1}
+        nodes = tuple(terminals) + ("VSS" if polarity == "n" else "VDD",)
         for instance in instances:
             if instance.model != device:
                 raise DesignError(f"{where}: {instance.name} is a {instance.model}, expected {device}")
+            if tuple(node.upper() for node in instance.nodes) != nodes:
+                raise DesignError(f"{where}: {instance.name} is on {' '.join(instance.nodes)}, expected {' '.join(nodes)}")
             for key, value in wanted.items():
                 size = _number(instance.params.get(key, ""))
                 if size is None or abs(size - value) > 1e-9 * abs(value):
@@ -155,9 +172,8 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         "cells": quad_cells(quads),
     }
     port = load_port(design_path)
-    if port is not None:
-        request["cells"] += port_cells(port)
-    for cell in [quad.cell for quad in quads] + (list(PORT_CELLS) if port else []):
+    request["cells"] += port_cells(port)
+    for cell in [quad.cell for quad in quads] + list(PORT_CELLS):
         (netlist_dir / f"{cell}.spice").unlink(missing_ok=True)
     print(f"sahel netlist: {kit.name}, {len(request['cells'])} cells from {relative(design_path)}", flush=True)
     run_generators(kit, request, work or ROOT / "build" / "generator" / kit.name)
@@ -169,7 +185,7 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         print(f"sahel netlist: wrote {relative(path)} ({4 * quad.units} units, "
               f"{quad.gate_area:g} um2 of gate a device)", flush=True)
         written.append(path)
-    for cell in PORT_CELLS if port else ():
+    for cell in PORT_CELLS:
         path = netlist_dir / f"{cell}.spice"
         subcircuit = read_netlist(path, cell)
         check_port_cell(subcircuit, port, kit)

@@ -9,7 +9,7 @@ import numpy as np
 from . import kit as kits
 from . import ngspice, point
 from .design import ROOT, DesignError, relative
-from .sizing import load_specification
+from .sizing import Corner, load_specification
 
 TEMPLATE = ROOT / "benches" / "port" / "port.spice"
 
@@ -19,6 +19,14 @@ MISMATCH_CORNERS = ("tt", "ss_cold", "ff_hot")
 NOISE_CORNER = "ff_hot"
 MATCH_CORNER = "tt"
 REPORTED_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Crossings of the plan outside the locked corners: process, supply and temperature
+CROSSINGS = {
+    "ss_cold_3v6": ("ss", 3.6, -40.0), "ff_hot_3v0": ("ff", 3.0, 85.0), "tt_3v6": ("tt", 3.6, 27.0),
+    **{f"{process}_{heat}_{supply}": (process, float(supply[0] + "." + supply[2]), temperature)
+       for process in ("sf", "fs") for heat, temperature in (("cold", -40.0), ("hot", 85.0))
+       for supply in ("3v0", "3v6")},
+}
 
 # Bounds of the port from the plan, by figure: (sense, bound)
 BOUNDS = {
@@ -53,14 +61,6 @@ class PortError(DesignError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-
-
-@dataclass(frozen=True)
 class Design:
     """What the port benches take from a design point and its netlists."""
 
@@ -86,7 +86,7 @@ class Design:
 def corners(kit_name):
     """The corners of the kit's locked limits, by name."""
     found, _ = load_specification(ROOT / "signoff" / f"cfia_{kit_name}.limits.toml")
-    return {corner.name: Corner(corner.name, corner.process, corner.vdd, corner.temperature) for corner in found}
+    return {corner.name: corner for corner in found}
 
 
 def load_design(kit_name, design_path=None, netlists=None):
@@ -420,6 +420,7 @@ def judge(design, kit_corners, results):
 
     Beside the rows, a dict of what each run reported, for the report.
     """
+    supply = max(corner.vdd for corner in kit_corners.values())
     rows, details, samples = [], {}, {}
     for name, result in results.items():
         kind, corner = name.split("_", 1)
@@ -433,7 +434,7 @@ def judge(design, kit_corners, results):
             figures.update(threshold=threshold(table, vdd), current=middle, current_edge=edge)
             details[name] = figures
             rows += [Row(figure, corner, figures[figure]) for figure in ("handover_slope", "flatness", "edge_gm")]
-            if abs(vdd - max(c.vdd for c in kit_corners.values())) < 1e-9:
+            if abs(vdd - supply) < 1e-9:
                 rows.append(Row("current", corner, middle))
         elif kind == "noise":
             details[name] = {"noise": result.figures["density"]}
@@ -475,16 +476,28 @@ def row_line(row):
     return f"{row.figure:16s} {row.corner:8s} {text} {unit:8s} {limit:22s} {'pass' if row.met else 'MISSED'}"
 
 
-def run_command(kit_name, runs=None, workers=None, samples=SAMPLES, bound=True, progress=print):
-    """Run `sahel port`: every bench, a line a figure and corner, exit 1 on a missed bound when bound."""
+def crossing_corners():
+    return {name: Corner(name, process, vdd, temperature, None, None)
+            for name, (process, vdd, temperature) in CROSSINGS.items()}
+
+
+def run_command(kit_name, runs=None, workers=None, samples=SAMPLES, bound=True, crossings=False, progress=print):
+    """Run `sahel port`: every bench, a line a figure and corner, exit 1 on a missed bound when bound.
+
+    With crossings, the whole bench runs at each crossing of the plan instead of the locked corners.
+    """
     design = load_design(kit_name)
-    kit_corners = corners(design.kit.name)
-    root = Path(runs or ROOT / "build" / "port" / design.kit.name)
-    if bound:
-        sweeps, mismatches, noises = CORNERS, MISMATCH_CORNERS, (NOISE_CORNER,)
+    kit_corners = crossing_corners() if crossings else corners(design.kit.name)
+    root = Path(runs or ROOT / "build" / "port" / (design.kit.name + ("_crossings" if crossings else "")))
+    if crossings:
+        sweeps = mismatches = noises = tuple(kit_corners)
+        match = None
+    elif bound:
+        sweeps, mismatches, noises, match = CORNERS, MISMATCH_CORNERS, (NOISE_CORNER,), MATCH_CORNER
     else:
-        sweeps, mismatches, noises = REPORTED_CORNERS, REPORTED_CORNERS, REPORTED_CORNERS
-    todo = plan(design, kit_corners, sweeps, mismatches, noises, MATCH_CORNER, samples)
+        sweeps = mismatches = noises = REPORTED_CORNERS
+        match = MATCH_CORNER
+    todo = plan(design, kit_corners, sweeps, mismatches, noises, match, samples)
     progress(f"sahel port: {design.kit.name}, {len(todo)} runs in {relative(root)}")
     results = ngspice.run_all(design.kit, todo, root, workers,
                               lambda result, done, total: progress(
@@ -498,5 +511,5 @@ def run_command(kit_name, runs=None, workers=None, samples=SAMPLES, bound=True, 
         progress(f"sahel port: {row_line(row)}")
         missed += not row.met
     verdict = "bound" if bound else "reported, not bound"
-    progress(f"sahel port: {len(BOUNDS) - missed} of {len(BOUNDS)} figures met, {verdict}")
+    progress(f"sahel port: {len(worst_rows(rows)) - missed} of {len(worst_rows(rows))} figures met, {verdict}")
     return 1 if bound and missed else 0

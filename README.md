@@ -9,6 +9,8 @@ The design that proves the tool is a fully differential indirect current-feedbac
 | part | state |
 |---|---|
 | cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays, sized by `sahel size` and netlisted by an Hdl21 generator on both kits. The SKY130 arrays have a Magic layout that passes DRC, LVS and extraction in `signoff` |
+| cfia_port, cfia_threshold | the tails, steering pair, mirrors and power-down clamps of each input port, and the steering threshold of both, sized by `sahel size` and netlisted on both kits. Schematic only |
+| port bench | `sahel port`, the gm sweep, PMOS match, noise and mismatch benches of both ports with their cells, described in the port guide, `doc/port.md`. `tests/test_port.py` holds the SKY130 figures to the plan's bounds, and the SG13G2 figures are reported |
 | generators | `sahel netlist`, Hdl21 generators run in a venv of their own, described in `doc/generator.md` |
 | run layer | `sahel_gmid.ngspice`, the one module that runs every ngspice deck of the tool, each in a folder of its own with one thread and a fixed seed, described in `doc/runs.md` |
 | guard-ring rule | `rules/guard_ring.py`, a KLayout check that each array sits inside a closed tap ring of the right type |
@@ -68,6 +70,7 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel s
 | rules/ | the project's own KLayout checks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/device/ | the hand-sizing study and its ngspice decks |
+| benches/port/ | the deck template of the port bench |
 | bench/ | the lookup-table speed benchmark |
-| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the generators (`generator.md`), the ngspice run layer (`runs.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the port guide (`port.md`), the generators (`generator.md`), the ngspice run layer (`runs.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

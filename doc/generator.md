@@ -1,13 +1,15 @@
 # Generators
 
-Every cell of the CFIA core is written by an Hdl21 generator from the design point. A generator is a plain Python function over a parameter dataclass, one module a cell kind under `generators/`. The generators run in a venv of their own, and the `sahel` package calls them there and reads back the netlists they write. Today the port arrays cfia_quad_n and cfia_quad_p are generated on both kits. The other cells of the core follow, and `signoff/pending` lists them.
+Every cell of the CFIA core is written by an Hdl21 generator from the design point. A generator is a plain Python function over a parameter dataclass, one module a cell kind under `generators/`. The generators run in a venv of their own, and the `sahel` package calls them there and reads back the netlists they write. Today the port arrays cfia_quad_n and cfia_quad_p and the port cells cfia_port and cfia_threshold are generated on both kits. The other cells of the core follow, and `signoff/pending` lists them.
 
 | cell | generator | SKY130 | SG13G2 |
 |---|---|---|---|
 | cfia_quad_n | `generators/cfia_quad.py` | sky130_fd_pr__nfet_g5v0d10v5, schematic and layout | sg13_hv_nmos, schematic only |
 | cfia_quad_p | `generators/cfia_quad.py` | sky130_fd_pr__pfet_g5v0d10v5, schematic and layout | sg13_hv_pmos, schematic only |
+| cfia_port | `generators/cfia_port.py` | sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, schematic only | sg13_hv_nmos and sg13_hv_pmos, schematic only |
+| cfia_threshold | `generators/cfia_port.py` | sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, schematic only | sg13_hv_nmos and sg13_hv_pmos, schematic only |
 
-The SG13G2 layout is the next release.
+The port guide, `doc/port.md`, describes cfia_port and cfia_threshold. The layouts of the port cells and the SG13G2 layouts are not drawn yet.
 
 ## Writing the netlists
 
@@ -27,6 +29,8 @@ sahel netlist --kit sg13g2
 
 `sahel netlist` reads the design point and writes a request to `build/generator/K/request.json`. The request holds the kit's size unit and finger parameter, the design point's name, the command and each cell's parameters. The command then runs `python -m generators` on the request in `.venv-gen`. It reads each netlist back and holds it to the design point. It checks the subcircuit's ports in order, one instance a unit with the unit's name, nodes and device, and each unit's W, L, finger count and a multiplier of 1. A netlist that does not parse, a missing one and any difference fail the command with the file and the instance named.
 
+The port cells are held to the `[port]` table of the design point in the same way. `sahel netlist` checks the ports of cfia_port and cfia_threshold in order and sorts the units into device groups by the prefix of their names, such as TN for the NMOS tail and SR for the reference steering device. Each group must hold the unit count that the table gives it. A steering diode holds its tail's count at the steering ratio, and the reference steering device twice the count of the IN and FB devices. Each unit must sit on its group's drain, gate and source, with its body on the rail of its polarity, and carry the group's device, W, L and finger count with a multiplier of 1. A unit name that appears twice, a missing or extra group and a design point whose `[port]` table lacks a key fail the command. The generator itself refuses a tail whose steering diode would not be a whole number of units.
+
 The netlists are committed. CI writes them again on every run and fails when they differ from the committed files. Each netlist begins with a header that names its generator with the Hdl21 versions, the command and the design point. Edit the generator or the design point, never the netlist.
 
 ## The generator venv
@@ -43,7 +47,7 @@ You can point `sahel netlist` at another interpreter with `SAHEL_GENERATOR_PYTHO
 
 ## Devices
 
-The generator finds each device of the kit description in its package by the device's SPICE name. Both packages serve every device that the arrays use, so no device goes through a Jinja2 template, and the Jinja2 template of the arrays is retired.
+The generator finds each device of the kit description in its package by the device's SPICE name. Both packages serve every device that the generated cells use, so no device goes through a Jinja2 template, and the Jinja2 template of the arrays is retired.
 
 Two behaviours of the packages are worth knowing.
 
@@ -70,12 +74,15 @@ Each cell of your own repeats its units as separate instances. No instance of a 
 | member current | A_IN of each generated array against the same units written by hand, at 20 uA a member in ngspice at tt, within 0.1 % |
 | failures | an unknown kit (`nokit`), a point of another kit, a missing generator venv, a generator that writes nothing, a device or parameter that the generator refuses |
 | damaged netlists | a lost `.ENDS`, a wrong cell name, unbalanced quotes, an unparsed line, a stray continuation, a lost unit, a doubled width, a wrong unit of length, a wrong finger count, a multiplier of 2, swapped ports and a unit on the wrong tail each fail |
+| port cells | both kits' cfia_port and cfia_threshold written again are the committed files, and the committed files follow the design point |
+| damaged port cells | a lost unit of a tail, a diode, the reference steering device or the replica, a lost group, a wrong length, a swapped device, swapped ports, a multiplier of 2, a unit on the wrong nodes and a unit name used twice each fail |
+| steering diodes | a tail of 25 or 5 units at a ratio of 0.1 is refused, and a tail of 30 units gets a diode of 3 |
 
 `signoff run signoff/cfia_sky130.toml` compares the SKY130 Magic layouts with the generated netlists. DRC, LVS and extraction pass on both arrays.
 
 ## Port devices on both kits
 
-cfia_port on SG13G2 starts from these figures. The device bench of the hand-sizing study ran each kit's port devices at the size of the SKY130 arrays, W/L = 1024/1 as 16 units of 64 um with 16 fingers, at VDS = 1.0 V with source and body at ground. The run layer ran it with these commands (Hand sizing of the port arrays, section Port devices at the array sizes).
+These figures compare the port devices of both kits. The device bench of the hand-sizing study ran each kit's port devices at the size of the SKY130 arrays, W/L = 1024/1 as 16 units of 64 um with 16 fingers, at VDS = 1.0 V with source and body at ground. The run layer ran it with these commands (Hand sizing of the port arrays, section Port devices at the array sizes).
 
 ```
 .venv/bin/python benches/device/hand_sizing.py --arrays --kit sky130 --workers 4

@@ -74,7 +74,7 @@ Stage 3 sweeps a plain complementary pair with 50 uA mirror tails over the commo
 | pair_ff85 | 0.60 | 0.02 | 0.18 at 2.25 V | 1.02 |
 | pair_ss_cold | 0.67 | 0.35 | 1.09 at 1.78 V | 1.46 |
 
-At ss_cold the PMOS pair turns off between 1.5 V and 1.9 V, so the handover sits inside the port's common-mode swing. The plain pair misses the flatness of 1.1 that the plan asks of cfia_port, which steers its tails for that reason. It is not built yet.
+At ss_cold the PMOS pair turns off between 1.5 V and 1.9 V, so the handover sits inside the port's common-mode swing. The plain pair misses the flatness of 1.1 that the plan asks of cfia_port, which steers its tails for that reason (the port guide, `doc/port.md`).
 
 ## Mismatch and CMRR at ss_cold
 
@@ -89,7 +89,7 @@ When fN moves with the common mode, the difference of the NMOS and PMOS pair off
 | least CMRR in VDD/2 +- 0.45 V (seed 8) | 45.0 dB |
 | samples that reach 70 dB at VDD/2 | 17 of 40 |
 
-The Pelgrom estimate uses the VT coefficients that the study reads from the kit model text, 8.2 mV um for the NMOS and 12.0 mV um for the PMOS. It agrees with the sampled slope within 12 %. The plain complementary port fails the cmrr row at ss_cold by about 15 dB, so the row sahel:miss:handover_cmrr_ss_cold stays in `signoff/pending` until cfia_port keeps the handover out of the common-mode window.
+The Pelgrom estimate uses the VT coefficients that the study reads from the kit model text, 8.2 mV um for the NMOS and 12.0 mV um for the PMOS. It agrees with the sampled slope within 12 %. The plain complementary port fails the cmrr row at ss_cold by about 15 dB. cfia_port moves the handover below VDD/2, and its samples at ss_cold reach 109.8 dB or more at VDD/2 (the port guide, `doc/port.md`).
 
 ## Native NMOS as the candidate fix
 
@@ -101,7 +101,7 @@ The kit's native device sky130_fd_pr__nfet_05v0_nvt, at the NMOS size of 128/2, 
 | pair_ff85 | 0.43 | 3.22 | 1.020 |
 | pair_ss_cold | 0.48 | 2.70 | 1.029 |
 
-At ff85 and 50 uA a native device gives 7.26 nV/rtHz at 100 kHz, so native pairs alone would give both ports about 14.5 nV/rtHz. A port of native NMOS pairs with PMOS pairs that take over only below about 0.5 V would move the handover out of the window at all three corners. The study reads a VT coefficient of 6.0 mV um for the native device, but the kit's native model takes it from the parameter of sky130_fd_pr__nfet_01v8_nat, so treat that figure with care. cfia_port is the place for this change, and cfia_quad_n keeps the nfet_g5v0d10v5 of its issue until then.
+At ff85 and 50 uA a native device gives 7.26 nV/rtHz at 100 kHz, so native pairs alone would give both ports about 14.5 nV/rtHz. A port of native NMOS pairs with PMOS pairs that take over only below about 0.5 V would move the handover out of the window at all three corners. The study reads a VT coefficient of 6.0 mV um for the native device, but the kit's native model takes it from the parameter of sky130_fd_pr__nfet_01v8_nat, so treat that figure with care. cfia_port took another way. It keeps the nfet_g5v0d10v5 pairs and steers the tail to them above a threshold below the window, because the plan allows only the four MOS devices that both kits have (the port guide, `doc/port.md`).
 
 ## Port devices at the array sizes
 

@@ -35,7 +35,7 @@ When no candidate meets a required row, the command fails and names the row with
 
 ## The design point
 
-`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel netlist` and `sahel layout` read the port arrays from it.
+`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel netlist` reads the port arrays and the port cells from it, and `sahel layout` the port arrays.
 
 | table | contents |
 |---|---|
@@ -46,10 +46,19 @@ When no candidate meets a required row, the command fails and names the row with
 | `[row.NAME]` | the row's worst corner, its figure there, its bound and margin, whether it is required and met |
 | `[corner.NAME]` | every figure at that corner, with the noise of each source, the noise where the PMOS pairs carry the tails, the supply current of each branch in A, the unity-gain frequency, the slew rate and the least headroom |
 | `[prediction.*]` | the four schematic comparisons at tt that `sahel check` runs (see `doc/check.md`) |
+| `[port]` | unit counts and lengths of one port's tails, steering devices, conversion mirror and clamps and of the threshold replica, with the steering and replica currents |
 | `[quad_n]`, `[quad_p]` | the port arrays, split into 4, 16 or 36 common-centroid units a device |
 | `[layout]` | array spacing, kept from the previous file |
 
 A table unit is two fingers of 4 um, the unit of the lookup tables. Every device is a whole number of them.
+
+### The port cells
+
+`sahel netlist` writes cfia_port and cfia_threshold from the `[port]` table (the port guide, `doc/port.md`). The counts of the steering devices, the conversion mirror, the clamps, the replica source and the triode drop come from the `[port]` table of `design/search.toml`, and `sahel size` works out the rest. It rounds each tail up to a multiple of ten units, so that the steering diode that the tail mirrors 1:10 is a whole number of units. It sizes the steering tail from the reference diode to carry a tenth of the tail current, and gives the replica as many port units as put it at the port device's current density.
+
+The tails are 4 um long, as `tail_length` in the `[kit.*]` tables of `design/search.toml` sets. In the first attempt they were 2 um long. Their drain-source voltage at 3.6 V then lay well above their diodes', the tails carried more than their design current, and the port bench missed its current bound at ff_hot (the port guide, section Design attempts).
+
+The supply estimate counts the steering branch as the two steering pairs, each a tenth of its port's tail, and the replica's 1 uA. That is 21 uA on SKY130 and 9 uA on SG13G2. The estimate used to count three steering currents, and with the change the worst-corner supply current fell from 0.436 mA to 0.427 mA on SKY130 and from 0.279 mA to 0.276 mA on SG13G2. The binding rows stayed the same.
 
 ## Hand equations
 
@@ -63,7 +72,7 @@ A table unit is two fingers of 4 um, the unit of the lookup tables. Every device
 | input noise at 100 kHz | each device's drain noise from the tables, thermal and flicker, referred to the input through the half circuit and doubled for both halves, and 4kT Re(Z) of the feedback network at each feedback node |
 | THD at 1 MHz and 5 MHz | the output stage's open-loop third and fifth harmonics from its table currents over the full swing, each divided by the loop gain at its own frequency, plus the port gm modulation over the common-mode swing divided by the loop gain at the fundamental |
 | slew rate | the lesser of the first stage's current into both Miller capacitors and the output devices' full-drive current into the load |
-| supply current | bias legs, steering pairs and replica, folding branches, output stages, sense pairs and the load at the output common mode |
+| supply current | bias legs, the two steering pairs and the replica, folding branches, output stages, sense pairs and the load at the output common mode |
 | power-down current | each branch's leakage through the lesser of its two off devices at VGS = 0 and the full supply, and the IBIAS switch |
 | offset and CMRR | Pelgrom coefficients of the kit description for the port pairs and the folding sources; the CMRR takes the plan's handover slope of 0.05 per volt times 3 sigma of the NMOS and PMOS pair offset difference |
 
@@ -95,7 +104,7 @@ These figures come from `make size` on the default tables of both kits and are t
 | phase_margin | min 55 deg | 60.9 at ff_hot | 63.8 at ff_hot |
 | cm_phase_margin | min 55 deg | 89.0 at ff_hot | 88.2 at ff_hot |
 | cmrr | min 70 dB | 77.3, the same at every corner | 77.4, the same at every corner |
-| supply_current | max 1.5 mA | 0.436 at ff_cold | 0.279 at ff_cold |
+| supply_current | max 1.5 mA | 0.427 at ff_cold | 0.276 at ff_cold |
 | powerdown_current | max 1 uA | 1.1e-04 at ff_hot | 3.9e-04 at ff_hot |
 | thd_5mhz, stretch | max 1 % | missed, slew-limited | missed, slew-limited |
 | offset_3sigma, stretch | max 3 mV | 2.15 at ff_hot | 2.83 at ff_hot |
@@ -118,8 +127,8 @@ The output stages and the sense pairs sit at the least current of the search, be
 ## What the equations leave out
 
 - The class-AB control is an ideal floating bias between the two output gates. Its own devices and their capacitance are not modelled, beyond a wiring allowance of 20 fF on each internal node.
-- The steering pairs, the threshold replica and the bias block are counted in the supply current but not sized. Their design is the work of cfia_port and cfia_bias, whose benches will hold them.
-- The CMRR figure assumes the handover slope that cfia_port must reach. The kit's mismatch models and the port benches decide the row. The estimate takes 3 sigma as the least of 40 samples.
+- The steering pairs and the threshold replica get their unit counts in `[port]`, but the equations see them only in the supply current. The port bench holds them (the port guide, `doc/port.md`). The bias block is counted in the supply current and not sized, which is the work of cfia_bias.
+- The CMRR figure assumes the handover slope of 0.05 per volt that the plan allows cfia_port. The port bench measures the ports' own slope with the kit's mismatch models, and the CMRR bench of the core decides the row. The estimate takes 3 sigma as the least of 40 samples.
 - Only the odd harmonics are counted, since the even ones cancel in the fully differential core to first order.
 - The tables hold no source charge, so a device's source junction is taken equal to its drain junction.
 - The power-down figure is an estimate of subthreshold leakage at VGS = 0. Junction leakage and the gate leakage of the clamps are not in it.
