@@ -10,25 +10,29 @@ It installs the Debian packages that it uses when they are missing, checks that 
 
 ## Stage times
 
-The run below was made on the tool machine from a clean clone of commit 578c223, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds then ran two workers. The Debian packages were already installed, so the install stage only checked them.
+The run below was made on the tool machine from a clean clone of commit a6ec8e5, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds and the port bench then ran two workers. The Debian packages were already installed, so the install stage only checked them.
 
 | stage | 2 cores (s) |
 |---|---|
 | install packages | 0 |
 | check tools | 0 |
-| venv | 7 |
-| build tables, netlists, layouts | 52 |
-| tests | 104 |
+| venv | 9 |
+| build tables, netlists, layouts | 64 |
+| tests | 807 |
 | pending list | 0 |
 | signoff cfia_sky130 | 36 |
-| signoff cfia_sg13g2 | 1 |
-| total | 200 |
+| signoff cfia_sg13g2 | 0 |
+| total | 916 |
 
-The table stage builds the small grid of both kits, 16 batches, and makes the generator venv from PyPI before it writes the netlists of both kits. Made alone on eight cores, the generator venv took 13 s. The tests build the same small grids again into `build/tests/lut`, hold them to direct ngspice runs, and run the one-batch SG13G2 grid for the run and parser tests. They also size a synthetic design on synthetic tables, hold the kit passives to ngspice, run the four schematic comparisons of `sahel check` on both committed design points, run the run-layer tests and one device bench of the hand-sizing study on each kit, and write both kits' arrays through the generators. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is far inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
+The tests passed 586 of 586. The SKY130 port bench of `tests/test_port.py` takes most of the test stage. It runs 127 ngspice decks, five gm sweeps, the PMOS match, the noise point and 40 mismatch samples at each of three corners, one deck a sample at about 7 s each (the port guide, `doc/port.md`, section One sample a deck). The rest of the tests took about 100 s, as before.
+
+The table stage builds the small grid of both kits, 16 batches, and makes the generator venv from PyPI before it writes the netlists of both kits. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is well inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
 
 ## What CI does not run
 
 CI does not build the default lookup-table grids, which take about a minute a kit on eight cores (`doc/performance.md`), and it does not run `sahel lut --check` on them. Those runs and their figures are in `doc/lut.md`. `bench/lut_speed.py` is not run either. Without the default tables, CI does not run `sahel size`. It checks the committed design points instead, through the netlists rebuilt from them and the schematic comparisons.
+
+The SG13G2 port report and the crossings of the port bench (`sahel port --kit sg13g2 --report` and `sahel port --kit sky130 --crossings`) are not part of CI. Their figures are in the port guide.
 
 The hand-sizing study in `benches/device` is not part of CI. Its last run took 79 s with four workers, and its figures are quoted in Hand sizing of the port arrays, section Running the study and after. Its runs, figure functions and one device bench of each kit are tested in `tests/test_hand_sizing.py`, and the run layer in `tests/test_ngspice.py`, both of which CI runs.
 
