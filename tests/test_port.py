@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sahel_gmid import ngspice, port
-from sahel_gmid.design import ROOT
+from sahel_gmid.design import ROOT, DesignError
 
 BUILD = ROOT / "build" / "tests" / "port"
 PENDING = ROOT / "signoff" / "pending"
@@ -282,3 +282,20 @@ def test_a_sample_offset_follows_its_pairs():
     offset = port.sample_offsets(vcm, curves)
     print(f"offset {1e3 * offset[0]:.4f} mV against {-1e3 * 1e-6 / 1e-3:.4f} mV")
     assert offset[0] == pytest.approx(-1e-6 / 1e-3)
+
+
+def test_a_design_point_without_a_port_key_fails(tmp_path):
+    text = (ROOT / "design" / "cfia_sky130.toml").read_text()
+    path = tmp_path / "cfia_sky130.toml"
+    path.write_text(text.replace("\nreplica_units = ", "\nreplica_count = "))
+    with pytest.raises(DesignError, match="missing replica_units") as error:
+        port.load_design("sky130", path)
+    print(error.value)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    for cell in port.CELLS[:-1]:
+        (tmp_path / f"{cell}.spice").write_text((ROOT / "netlist" / "sky130" / f"{cell}.spice").read_text())
+    with pytest.raises(port.PortError, match="cfia_threshold") as error:
+        port.load_design("sky130", netlists=tmp_path)
+    print(error.value)

@@ -9,6 +9,7 @@ import numpy as np
 from . import kit as kits
 from . import ngspice, point
 from .design import ROOT, DesignError, relative
+from .netlist import load_port
 from .sizing import Corner, load_specification
 
 TEMPLATE = ROOT / "benches" / "port" / "port.spice"
@@ -55,6 +56,9 @@ NOISE_FREQUENCY = 100e3
 # The four devices of each quad and the ports they belong to
 MEMBERS = ("a_in", "a_fb", "b_in", "b_fb")
 
+# Generated cells that every port deck includes
+CELLS = ("cfia_quad_n", "cfia_quad_p", "cfia_port", "cfia_threshold")
+
 
 class PortError(DesignError):
     """A port bench that can't be built or read."""
@@ -79,8 +83,7 @@ class Design:
     tail_length: float
 
     def includes(self):
-        return "\n".join(f".include {(self.netlists / f'{cell}.spice').resolve()}"
-                         for cell in ("cfia_quad_n", "cfia_quad_p", "cfia_port", "cfia_threshold"))
+        return "\n".join(f".include {(self.netlists / f'{cell}.spice').resolve()}" for cell in CELLS)
 
 
 def corners(kit_name):
@@ -95,18 +98,16 @@ def load_design(kit_name, design_path=None, netlists=None):
     data = point.load(path)
     if data.get("kit") != kit.name:
         raise PortError(f"{relative(path)} is a design point of kit {data.get('kit')}, not {kit.name}")
-    port = data.get("port")
-    if not isinstance(port, dict):
-        raise PortError(f"{relative(path)} has no [port] table; run `sahel size` again")
+    port = load_port(path)
     netlists = Path(netlists or ROOT / "netlist" / kit.name)
-    for cell in ("cfia_quad_n", "cfia_quad_p", "cfia_port", "cfia_threshold"):
+    for cell in CELLS:
         if not (netlists / f"{cell}.spice").is_file():
             raise PortError(f"no netlist {relative(netlists / cell)}.spice; run `sahel netlist --kit {kit.name}`")
     loop = data["prediction"]["loop"]
     vdd = data["prediction"]["corner"]["vdd"]
-    return Design(kit, port["nmos"], port["pmos"], netlists, data["quad_n"]["units"], data["quad_p"]["units"], vdd - loop["fold_p"],
-                  loop["fold_n"], data["current"]["reference"], port["reference_units"], port["unit_w"],
-                  port["fingers"], port["tail_length"])
+    return Design(kit, port["nmos"], port["pmos"], netlists, data["quad_n"]["units"], data["quad_p"]["units"],
+                  vdd - loop["fold_p"], loop["fold_n"], data["current"]["reference"],
+                  data["port"]["reference_units"], port["unit_w"], port["fingers"], port["tail_length"])
 
 
 # Decks
