@@ -154,7 +154,7 @@ The second review changed the plan in three places. A current switch leaves only
 Findings of the review of the sized design point
 ------------------------------------------------
 
-The sizing tool produced its first design points, and the plan gained three verification methods. The rows are judged on the schematic before layout, the noise bench injects the thermal noise of the SKY130 feedback units, and Tian probes break both loops. One independent review worked the committed SKY130 design point and the changed methods by hand, and the plan was fixed. None of the parts that these findings concern is built yet.
+The sizing tool produced its first design points, and the plan gained three verification methods. The rows are judged on the schematic before layout, the noise bench injects the thermal noise of the SKY130 feedback units, and Tian probes break both loops. One independent review worked the committed SKY130 design point and the changed methods by hand, and the plan was fixed. The open-loop core that finding 15 concerns is built. The parts of findings 16 to 18 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ The sizing tool produced its first design points, and the plan gained three veri
      - The summing stage cannot balance while a PMOS pair carries its tail.
      - The design point sets each top source at 140 uA and each bottom sink at 41.25 uA for the NMOS state only. At ss_cold and full scale INP sits below the 1.25 V threshold for 28.5 % of each cycle, and the bottom cascode would need -8.75 uA. At ICM = 0.3 V each branch is 200 uA out of balance, against 1.25 uA of common-mode correction.
      - high
-     - The folding sources follow the steering. Each top source carries the branch plus half of each port's NMOS tail, and each bottom sink the branch plus half of each port's PMOS tail, copied from the steering mirrors, whose gates cfia_port brings out as GN and GP. The sizing checks the folding-node currents and headroom at ICM of 0.3 V, VDD/2 - 0.45 V, VDD/2 and VDD - 0.3 V at every corner. ``sahel size`` still checks them at VDD/2 only.
-     - The open-loop core headroom bench at those four ICMs and the THD bench at ss_cold. Not yet run, since cfia_fold is not built (``sahel:generator:sky130``, ``sahel:bench:thd``). The headroom bench has no row of its own in ``signoff/pending`` and comes with cfia_fold.
+     - The folding sources follow the steering. Each top source carries the branch plus half of each port's NMOS tail, and each bottom sink the branch plus half of each port's PMOS tail, copied from the steering mirrors, whose gates cfia_port brings out as GN and GP. The sizing checks the folding-node currents and headroom at ICM of 0.3 V, VDD/2 - 0.45 V, VDD/2 and VDD - 0.3 V at every corner. cfia_fold follows this fix, and ``sahel size`` holds every candidate to these checks.
+     - The operating-point bench of cfia_ol, ``sahel core``, at those four ICMs at every corner, held on SKY130 in CI by ``tests/test_core.py::test_each_bound_holds_at_every_corner`` (the core guide, ``doc/core.md``, section Figures on SKY130), and run on SG13G2 at tt, ss_cold and ff_hot outside CI (section Figures on SG13G2). ``tests/test_sizing.py::test_fixed_sink_fails_at_the_low_rail_and_the_steered_sink_passes`` shows the earlier fixed sink failing the sizing's check at ICM = 0.3 V. The THD bench of the whole core at ss_cold is not written yet (``sahel:bench:thd``).
    * - 16
      - A Tian probe in series with R2 leaves C2 closing the loop.
      - C2 of 50 pF is 237 Ohm at the predicted 13.4 MHz crossover, so the probe carries 1/420 of the feedback. The bench would read a crossover of 1/(2 pi R2 C2) = 32 kHz and about 90 degrees whatever the compensation, and a deleted Miller capacitor would not fail the phase-margin row.
@@ -189,4 +189,4 @@ The sizing tool produced its first design points, and the plan gained three veri
      - A split or injection built on schematic names lands on a new floating node after extraction. That either stops ngspice or drops the network noise (16.65 of 22.3 nV/rtHz at ff_hot), so the deleted bypass capacitors would pass.
      - medium
      - FBP, FBN and FBM are labelled in the top cell, the loop break at the sense pins needs no internal name, and every deck checks the DC level of each internal node that it reaches and fails when one is missing. The generators' naming rule makes every node that a bench reaches a port of its sub-cell (``doc/generator.md``).
-     - The noise bench on the schematic and on the extracted netlist, and the planted fault with the bypass capacitors deleted. Not yet run, since the core is neither generated nor laid out whole and its labels do not exist (``sahel:bench:noise``, ``sahel:fault:bypass_caps_deleted``, ``sahel:layout:cfia``).
+     - The noise bench on the schematic and on the extracted netlist, and the planted fault with the bypass capacitors deleted. Not yet run, since the core is not laid out whole and its labels do not exist (``sahel:bench:noise``, ``sahel:fault:bypass_caps_deleted``, ``sahel:layout:cfia``). The open-loop core benches already echo the DC level of every internal net that they reach, the run layer fails a run that sets a node that the circuit lacks, and ``tests/test_core.py::test_a_missing_node_fails`` shows a deck that reaches a missing net failing.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from . import cfia_port, cfia_quad
+from . import cfia_core, cfia_port, cfia_quad
 from .devices import GeneratorError, KitParams, package
 
 # Generator of each cell kind, with its parameter class and header
@@ -17,6 +17,10 @@ GENERATORS = {
     "cfia_quad": (cfia_quad.QuadParams, cfia_quad.cfia_quad, cfia_quad.describe),
     "cfia_port": (cfia_port.PortParams, cfia_port.cfia_port, cfia_port.describe_port),
     "cfia_threshold": (cfia_port.PortParams, cfia_port.cfia_threshold, cfia_port.describe_threshold),
+    "cfia_bias": (cfia_core.CoreParams, cfia_core.cfia_bias, cfia_core.describe_bias),
+    "cfia_fold": (cfia_core.CoreParams, cfia_core.cfia_fold, cfia_core.describe_fold),
+    "cfia_out": (cfia_core.CoreParams, cfia_core.cfia_out, cfia_core.describe_out),
+    "cfia_ol": (cfia_core.CoreParams, cfia_core.cfia_ol, cfia_core.describe_ol),
 }
 
 # The netlister's own banner, replaced by the header

@@ -4,23 +4,11 @@ from dataclasses import dataclass
 
 import hdl21 as h
 
-from .devices import mos
+from .core_units import Group
+from .devices import add_units
 
 PORT_PORTS = ("IN", "FB", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS")
 THRESHOLD_PORTS = ("THR", "PB", "PD", "VDD", "VSS")
-
-
-@dataclass(frozen=True)
-class Group:
-    """Units of one device of a cell: name, polarity, length, unit count and terminals."""
-
-    name: str
-    polarity: str
-    l: float
-    units: int
-    drain: str
-    gate: str
-    source: str
 
 
 @dataclass(frozen=True)
@@ -98,15 +86,7 @@ def _cell(kit, params, name, ports, groups):
     for net in sorted(nets - set(ports)):
         module.add(h.Signal(name=net))
 
-    # Write one instance a unit
-    for group in groups:
-        device = params.nmos if group.polarity == "n" else params.pmos
-        body = "VSS" if group.polarity == "n" else "VDD"
-        for unit in range(1, group.units + 1):
-            instance = mos(kit, device, params.unit_w, group.l, params.fingers)
-            module.add(name=f"{group.name}_{unit}", val=instance(
-                d=getattr(module, group.drain), g=getattr(module, group.gate),
-                s=getattr(module, group.source), b=getattr(module, body)))
+    add_units(kit, module, params, groups)
     return module
 
 

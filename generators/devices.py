@@ -63,3 +63,27 @@ def mos(kit, device, w, l, fingers):
     except Exception as error:
         raise GeneratorError(f"kit {kit.name}: {device} does not take {sorted(values)}: {error}") from None
     return module(params)
+
+
+def mim(kit, device, w, l):
+    """One MIM capacitor piece of a kit device, W and L in um."""
+    module = package_device(kit, device)
+    multiplier = "mf" if "mf" in module.paramtype.__params__ else "m"
+    values = {"w": size(kit, w), "l": size(kit, l), multiplier: 1}
+    try:
+        params = module.paramtype(**values)
+    except Exception as error:
+        raise GeneratorError(f"kit {kit.name}: {device} does not take {sorted(values)}: {error}") from None
+    return module(params)
+
+
+def add_units(kit, module, params, groups):
+    """Write one instance a unit of each group into a module, its body on the rail of its polarity."""
+    for group in groups:
+        device = params.nmos if group.polarity == "n" else params.pmos
+        body = "VSS" if group.polarity == "n" else "VDD"
+        for unit in range(1, group.units + 1):
+            instance = mos(kit, device, params.unit_w, group.l, params.fingers)
+            module.add(name=f"{group.name}_{unit}", val=instance(
+                d=getattr(module, group.drain), g=getattr(module, group.gate),
+                s=getattr(module, group.source), b=getattr(module, body)))

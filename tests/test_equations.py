@@ -108,25 +108,46 @@ def half():
         fold_p=device(3e-4, 3e-6, cdd=1e-13), fold_n=device(2e-4, 2e-6, cdd=1e-13),
         cascode_p=device(2e-4, 3e-6, gmb=4e-5, cgs=5e-14), cascode_n=device(3e-4, 2e-6, gmb=5e-5, cgs=4e-14),
         output_n=device(6e-4, 1.5e-5, cgs=1e-14, cgd=3e-15), output_p=device(4e-4, 1.2e-5, cgs=2e-14, cgd=3e-15),
+        class_ab_p=device(2e-4, 4e-6, gmb=3e-5, cgs=2e-14, cgd=4e-15, cdd=1e-14),
+        class_ab_n=device(3e-4, 5e-6, gmb=4e-5, cgs=1e-14, cgd=3e-15, cdd=8e-15),
         mirror=device(1e-5, 1e-8), miller=1.5e-12, load_r=100e3, load_c=5e-12,
         r1=100e3, c1=86e-12, r2=100e3, c2=100e-12, cp=14e-12, gm_drive=1e-3, wiring=20e-15)
 
 
-def test_half_circuit_dc_gain_against_its_hand_formula(half):
-    print("half circuit: DC loop gain from the cascoded output resistance and the second stage")
-    node_p = half.port.gds + half.fold_p.gds + half.mirror.gds
-    node_n = half.port_off.gds + half.fold_n.gds
-    up = node_p + half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds
-    down = node_n + half.cascode_n.gm + half.cascode_n.gmb + half.cascode_n.gds
+def gate_responses(half, into_up, into_down):
+    """The output's response, up to one common factor, to a current drawn out of GP and out of GN at DC.
 
-    # Looking into each cascode drain, and the share of the folding-node current it passes
-    into_up = half.cascode_p.gds * node_p / up
-    into_down = half.cascode_n.gds * node_n / down
+    The floating devices pass (a + g) v(GP) - (b + g) v(GN) from GP to GN,
+    a and b being gm + gmb of AP and AN and g their summed gds, and each
+    gate node sees the conductance looking into its cascode's drain.
+    """
+    a = half.class_ab_p.gm + half.class_ab_p.gmb
+    b = half.class_ab_n.gm + half.class_ab_n.gmb
+    g = half.class_ab_p.gds + half.class_ab_n.gds
+    determinant = into_up * into_down + into_up * (b + g) + into_down * (a + g)
+    from_p = (half.output_p.gm * (into_down + b + g) + half.output_n.gm * (a + g)) / determinant
+    from_n = (half.output_p.gm * (b + g) + half.output_n.gm * (into_up + a + g)) / determinant
+    return from_p, from_n
+
+
+def cascode_drains(half, node_p, node_n):
+    """The conductance looking into each cascode's drain, from its folding node's admittance."""
+    through_p = half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds
+    through_n = half.cascode_n.gm + half.cascode_n.gmb + half.cascode_n.gds
+    return half.cascode_p.gds * node_p / (node_p + through_p), half.cascode_n.gds * node_n / (node_n + through_n)
+
+
+def test_half_circuit_dc_gain_against_its_hand_formula(half):
+    print("half circuit: DC loop gain from the cascoded output resistance, the class-AB control and the output")
+    node_p = half.port.gds + half.fold_p.gds + half.mirror.gds
+    up = node_p + half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds
+
+    # Take the share of the folding-node current that the top cascode passes to GP
     share = (half.cascode_p.gm + half.cascode_p.gmb + half.cascode_p.gds) / up
-    first = half.gm_drive * share / (into_up + into_down)
+    into_up, into_down = cascode_drains(half, node_p, half.port_off.gds + half.fold_n.gds)
+    from_p, _ = gate_responses(half, into_up, into_down)
     load = half.output_n.gds + half.output_p.gds + 1 / half.load_r + 1 / (half.r1 + half.r2)
-    second = (half.output_n.gm + half.output_p.gm) / load
-    expected = first * second * half.r1 / (half.r1 + half.r2)
+    expected = half.gm_drive * share * from_p / load * half.r1 / (half.r1 + half.r2)
     assert abs(half.loop_gain(1e-3)[0]) == pytest.approx(expected, rel=1e-6)
     assert half.loop_gain(1e-3)[0].real > 0
 
@@ -193,13 +214,22 @@ def check_fold_p_referral(half):
             eq.referred_noise(half, [(density, "fold_p", None)], NOISE_FREQUENCY)
 
 
+def gate_ratio(half, node_p, node_n):
+    """The output's response to a current out of GN over that out of GP, the gate capacitances left out."""
+    from_p, from_n = gate_responses(half, *cascode_drains(half, node_p, node_n))
+    return from_n / from_p
+
+
 def check_fold_n_referral(half):
-    """fold_n refers by share_n/share_p, each share being through/(through + node) of its cascode."""
+    """fold_n refers by share_n/share_p, each share being through/(through + node) of its cascode.
+
+    The floating devices pass a current out of GN on to GP, nearly all of it.
+    """
     for frequency, tolerance in TOLERANCES:
         node_p, node_n, through_p, through_n = folding_nodes(half, frequency)
         share_p = through_p / (through_p + node_p)
         share_n = through_n / (through_n + node_n)
-        hand = abs(share_n / share_p)
+        hand = abs(share_n / share_p * gate_ratio(half, node_p, node_n))
         code = referral(half, "fold_n", None, frequency)
         print(f"fold_n at {frequency:g} Hz: share_n {abs(share_n):.6f}, share_p {abs(share_p):.6f}, "
               f"hand {hand:.6f}, code {code:.6f}")
@@ -212,9 +242,9 @@ def check_cascode_referral(half):
         node_p, node_n, through_p, through_n = folding_nodes(half, frequency)
         share_p = through_p / (through_p + node_p)
         hands = {"cascode_p": abs(node_p / through_p),
-                 "cascode_n": abs(node_n / (through_n + node_n) / share_p)}
-        codes = {"cascode_p": referral(half, "fold_p", "gate", frequency),
-                 "cascode_n": referral(half, "fold_n", "gate", frequency)}
+                 "cascode_n": abs(node_n / (through_n + node_n) / share_p * gate_ratio(half, node_p, node_n))}
+        codes = {"cascode_p": referral(half, "fold_p", "gate_p", frequency),
+                 "cascode_n": referral(half, "fold_n", "gate_n", frequency)}
         for name, hand in hands.items():
             print(f"{name} at {frequency:g} Hz: hand {hand:.6f}, code {codes[name]:.6f}")
             assert codes[name] == pytest.approx(hand, rel=tolerance)
@@ -330,3 +360,65 @@ def test_port_feedforward_is_a_right_half_plane_zero(half):
     print(f"feedforward: zero at {half.gm_drive / (2 * math.pi * cdg) / 1e6:.1f} MHz")
     assert np.allclose(ratio, expected, rtol=1e-9)
     assert eq.differential_loop(slow).phase_margin < eq.differential_loop(half).phase_margin
+
+
+# Class-AB control
+
+def floating_admittance(half, node_p, node_n):
+    """a + g and b + g of the floating devices, and the determinant of the two gate nodes at DC."""
+    into_up, into_down = cascode_drains(half, node_p, node_n)
+    a = half.class_ab_p.gm + half.class_ab_p.gmb + half.class_ab_p.gds + half.class_ab_n.gds
+    b = half.class_ab_n.gm + half.class_ab_n.gmb + half.class_ab_p.gds + half.class_ab_n.gds
+    return into_up, into_down, into_up * into_down + into_up * b + into_down * a
+
+
+def gate_split(half, frequency=LOW):
+    """v(GP) - v(GN) for a unit current from GP to GN."""
+    return (half.current_transfer(frequency, "gate_p", "gate_n", target="gate_p")[0]
+            - half.current_transfer(frequency, "gate_p", "gate_n", target="gate_n")[0])
+
+
+def without_floating_devices(half):
+    return replace(half, class_ab_p=device(0.0, 0.0), class_ab_n=device(0.0, 0.0))
+
+
+def test_the_half_circuit_has_both_output_gates():
+    print(f"half-circuit nodes: {eq.NODES}")
+    assert "gate" not in eq.NODES and {"gate_p", "gate_n"} <= set(eq.NODES)
+
+
+def test_floating_devices_link_the_gates_by_their_hand_formula(half):
+    """A current from GP to GN splits the gates by (y_p + y_n)/D, where the floating devices set D.
+
+    An ideal floating source would hold the gates together, and without the
+    floating devices only the cascodes' drains would hold them.
+    """
+    node_p = half.port.gds + half.fold_p.gds + half.mirror.gds
+    node_n = half.port_off.gds + half.fold_n.gds
+    into_up, into_down, determinant = floating_admittance(half, node_p, node_n)
+    hand = -(into_up + into_down) / determinant
+    code = gate_split(half)
+    bare = gate_split(without_floating_devices(half))
+    print(f"gate split: hand {abs(hand):.6g} Ohm, code {abs(code):.6g} Ohm, without the floating devices "
+          f"{abs(bare):.4g} Ohm")
+    assert code.real == pytest.approx(hand, rel=1e-6)
+    assert abs(bare) > 1e3 * abs(code)
+
+
+def test_floating_device_noise_refers_by_the_gate_responses(half):
+    """Noise from GP to GN reaches the output by the difference of the gates' responses, far below fold_p's."""
+    node_p, node_n, through_p, _ = folding_nodes(half, LOW)
+    share_p = through_p / (through_p + node_p)
+    from_p, from_n = gate_responses(half, *cascode_drains(half, node_p, node_n))
+    hand = abs((from_p - from_n) / (share_p * from_p))
+    code = referral(half, "gate_p", "gate_n", LOW)
+    stronger = replace(half, class_ab_p=replace(half.class_ab_p, gm=2 * half.class_ab_p.gm, gmb=2 * half.class_ab_p.gmb,
+                                                gds=2 * half.class_ab_p.gds),
+                       class_ab_n=replace(half.class_ab_n, gm=2 * half.class_ab_n.gm, gmb=2 * half.class_ab_n.gmb,
+                                          gds=2 * half.class_ab_n.gds))
+    doubled = referral(stronger, "gate_p", "gate_n", LOW)
+    print(f"class-AB noise referral: hand {hand:.6g}, code {code:.6g}, floating devices twice as strong {doubled:.6g}")
+    assert code == pytest.approx(hand, rel=1e-6)
+    assert 0 < code < 1e-2
+    assert doubled == pytest.approx(code / 2, rel=0.01)
+

@@ -1,4 +1,4 @@
-"""Generated netlists of the port arrays."""
+"""Generated netlists of the port arrays, ports and core."""
 
 import json
 import re
@@ -9,8 +9,8 @@ from sahel_gmid import kit as kits
 from sahel_gmid import ngspice
 from sahel_gmid.cli import main
 from sahel_gmid.design import ROOT, DesignError, load_quads
-from sahel_gmid.netlist import (PORT_CELLS, check_port_cell, check_quad, load_port, port_cells, read_netlist,
-                                run_generators, write_netlists)
+from sahel_gmid.netlist import (CORE_CELLS, PORT_CELLS, check_core_cell, check_port_cell, check_quad, load_core,
+                                load_port, port_cells, read_netlist, run_generators, write_netlists)
 
 KITS = ("sky130", "sg13g2")
 
@@ -363,3 +363,70 @@ def test_generator_mirrors_a_tail_of_whole_diode_units(tmp_path):
     print(f"tail_n_units 30: {counts}")
     assert (counts["TN"], counts["DN"]) == (30, 3)
     check_port_cell(subcircuit, port, kit)
+
+
+# Core cells
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_core_netlists_follow_the_design_point(kit_name):
+    kit = kits.load(kit_name)
+    core = load_core(design(kit_name))
+    for cell in CORE_CELLS:
+        subcircuit = read_netlist(committed(kit_name, cell), cell)
+        print(f"{kit_name} {cell}: {len(subcircuit.instances)} instances, {unit_counts(subcircuit)}")
+        check_core_cell(subcircuit, core, kit)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_core_netlists_are_current(generated, kit_name):
+    for cell in CORE_CELLS:
+        print(f"comparing netlist/{kit_name}/{cell}.spice with a fresh generation")
+        assert (generated[kit_name] / f"{cell}.spice").read_text() == committed(kit_name, cell).read_text()
+
+
+def swap_capacitor_side(text):
+    return re.sub(r"^(xC[A-Z]+_1\n\+ [^\n]*\n\+ sky130_fd_pr__cap_mim_m3_1\n\+ w=')([0-9.]+)'",
+                  lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}'", text, count=1, flags=re.M)
+
+
+@pytest.mark.parametrize("cell, edit, message", [
+    ("cfia_bias", drop_last_unit("DB"), "instances, expected .*; missing xdb_10"),
+    ("cfia_fold", drop_last_unit("FNP"), "instances, expected .*; missing xfnp_"),
+    ("cfia_out", drop_last_unit("OPP"), "instances, expected .*; missing xopp_"),
+    ("cfia_out", swap_model("xOPP_1", PFET, NFET), f"xOPP_1 is OUTP GPP VDD VDD {NFET}, expected"),
+    ("cfia_out", lambda text: text.replace("xAPP_1\n+ GNP VABP GPP VDD", "xAPP_1\n+ GPP VABP GNP VDD", 1),
+     "xAPP_1 is GPP VABP GNP VDD .*, expected GNP VABP GPP VDD"),
+    ("cfia_out", lambda text: text.replace(" l='1' ", " l='2' ", 1), "xOPP_1 has l=2, expected 1"),
+    ("cfia_out", swap_capacitor_side, "has w=.*, expected"),
+    ("cfia_bias", lambda text: text.replace("+ IBIAS PB", "+ PB IBIAS", 1), "ports PB IBIAS .* are not IBIAS PB"),
+    ("cfia_fold", lambda text: text.replace("xFNP_1\n", "xFNP_2\n", 1), "two instances share a name"),
+    ("cfia_ol", lambda text: text.replace("xFOLD\n+ A_GN B_GN", "xFOLD\n+ B_GN A_GN", 1),
+     "xFOLD is B_GN A_GN .* cfia_fold, expected A_GN B_GN"),
+    ("cfia_ol", lambda text: text.replace("+ cfia_out\n", "+ cfia_fold\n", 1), "xOUT is .* cfia_fold, expected"),
+])
+def test_core_netlist_off_the_design_point_fails(tmp_path, cell, edit, message):
+    kit = kits.load("sky130")
+    core = load_core(design("sky130"))
+    subcircuit = read_netlist(port_damaged(tmp_path, cell, edit), cell)
+    with pytest.raises(DesignError, match=message) as error:
+        check_core_cell(subcircuit, core, kit)
+    print(f"{cell}, {len(subcircuit.instances)} instances: {error.value}")
+
+
+def core_point_without(tmp_path, key):
+    """The committed SKY130 design point with one key taken out of its [core] table."""
+    text = design("sky130").read_text()
+    start = text.index("\n[core]\n")
+    end = text.index("\n\n", start + 1)
+    block = "\n".join(line for line in text[start:end].split("\n") if not line.startswith(f"{key} = "))
+    assert block != text[start:end], f"[core] has no {key}"
+    path = tmp_path / "cfia_sky130.toml"
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("key", ["fold_n_units", "miller_side", "class_ab_p_units", "cascode_n_drop_units"])
+def test_core_table_without_a_key_fails(tmp_path, key):
+    with pytest.raises(DesignError, match=rf"\[core\]: missing {key}$") as error:
+        load_core(core_point_without(tmp_path, key))
+    print(error.value)

@@ -51,7 +51,7 @@ def test_a_divider_runs_in_its_own_folder(kit, tmp_path):
     print(f"{result.folder}: ratio {result.figures['ratio']:g} in {result.seconds:.2f} s")
     assert result.folder == tmp_path / "divider"
     assert sorted(path.name for path in result.folder.iterdir()) == [".spiceinit", "divider.spice", "divider.txt",
-                                                                     ngspice.LOG]
+                                                                     ngspice.ERRORS, ngspice.LOG]
     assert result.figures == {"ratio": pytest.approx(0.75)}
     assert np.allclose(result.tables["divider.txt"], [[0.25 * k, 0.1875 * k] for k in range(5)])
     assert result.seconds > 0
@@ -190,6 +190,33 @@ def write_folder(folder, log=GOOD_LOG, table=GOOD_TABLE):
     if table is not None:
         (folder / "sweep.txt").write_text(table)
     return folder
+
+
+def test_notes_on_stderr_stay_out_of_the_log(kit, tmp_path):
+    """A convergence note that ngspice writes to stderr must not split an echoed figure."""
+    text = ("* gmin stepping\nvdd a 0 1\nd1 a b dmodel\nr1 b 0 1\n.model dmodel d is=1e-30\n"
+            ".control\noption gminsteps=1 noopiter\nop\n"
+            + "".join(f'let f{k} = v(b)\necho "sahel: f{k} $&f{k}"\n' for k in range(40))
+            + f'echo "{ngspice.END_MARKER}"\n.endc\n.end\n')
+    run = ngspice.Run("notes", "notes.spice", text, figures=tuple(f"f{k}" for k in range(40)))
+    result = ngspice.execute(kit, run, tmp_path)
+    notes = (result.folder / ngspice.ERRORS).read_text()
+    print(f"stderr: {notes.strip()[:120]!r}")
+    assert len(result.figures) == 40
+
+
+def test_an_error_on_stderr_fails(tmp_path):
+    folder = write_folder(tmp_path / "point")
+    (folder / ngspice.ERRORS).write_text("Note: Starting dynamic gmin stepping\nError: no such vector vgfound\n")
+    with pytest.raises(ngspice.RunError, match="Error: no such vector vgfound"):
+        ngspice.read(folder, READ, 0)
+
+
+def test_a_nodeset_on_a_missing_node_fails(tmp_path):
+    folder = write_folder(tmp_path / "point")
+    (folder / ngspice.ERRORS).write_text("Warning : Nodeset on non-existent node - xdut.gpq, ignored\n")
+    with pytest.raises(ngspice.RunError, match="non-existent node - xdut.gpq"):
+        ngspice.read(folder, READ, 0)
 
 
 def test_a_good_folder_reads(tmp_path):

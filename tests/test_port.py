@@ -7,28 +7,15 @@ import numpy as np
 import pytest
 
 from sahel_gmid import ngspice, port
+from benches import run_benches
+from pending import miss_marks
 from sahel_gmid.design import ROOT, DesignError
 
 BUILD = ROOT / "build" / "tests" / "port"
-PENDING = ROOT / "signoff" / "pending"
 
 # Hold the hand figures within these fractions of the benches' own
 FRACTION_LIMIT = 0.2
 SLOPE_LIMIT = 0.25
-
-
-def pending_rows():
-    if not PENDING.is_file():
-        raise FileNotFoundError(PENDING)
-    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
-
-
-def bound_marks(figure):
-    """A strict expected failure while the figure's miss row stands in signoff/pending."""
-    row = f"sahel:miss:port_{figure}"
-    if row in pending_rows():
-        return [pytest.mark.xfail(strict=True, reason=f"{row} in signoff/pending")]
-    return []
 
 
 @pytest.fixture(scope="module")
@@ -45,10 +32,7 @@ def corners():
 def bench(design, corners):
     """Every run of the SKY130 port bench, once."""
     runs = port.plan(design, corners)
-    print(f"running {len(runs)} port benches into {BUILD / 'sky130'}")
-    results = ngspice.run_all(design.kit, runs, BUILD / "sky130", None,
-                              lambda result, done, total: print(f"{result.run.name} ran in {result.seconds:.1f} s "
-                                                                f"({done} of {total})", flush=True))
+    results = run_benches(design.kit, runs, BUILD / "sky130")
     rows, details = port.judge(design, corners, results)
     for row in rows:
         print(port.row_line(row))
@@ -57,7 +41,7 @@ def bench(design, corners):
 
 # Bounds
 
-@pytest.mark.parametrize("figure", [pytest.param(figure, marks=bound_marks(figure)) for figure in port.BOUNDS])
+@pytest.mark.parametrize("figure", [pytest.param(figure, marks=miss_marks(f"port_{figure}")) for figure in port.BOUNDS])
 def test_each_bound_holds_at_every_corner(bench, figure):
     _, _, rows, _ = bench
     judged = [row for row in rows if row.figure == figure]

@@ -104,14 +104,14 @@ def test_the_gain_error_from_the_resistors(checked):
     text = runs["loop"].text
     r1, r2 = deck_resistor(text, "r1"), deck_resistor(text, "r2")
     ideal = 1 + r2 / r1
-    gain = equations.dda_gain(r1, r2, loop["gm_a_in"], loop["gm_b_fb"], loop["dc_gain"])
+    gain = equations.dda_gain(r1, r2, 1 + loop["gm_excess"], 1.0, loop["dc_gain"])
     errors = {
         "tool": data["prediction"]["loop"]["gain_error"],
         "resistors": 1 - gain / ideal,
         "ngspice": loop["gain_error"],
     }
     print(f"{kit.name}: R1 = {r1:.0f} Ohm, R2 = {r2:.0f} Ohm, T = {loop['dc_gain']:.5g}, "
-          f"gm_a_in/gm_b_fb = {loop['gm_a_in'] / loop['gm_b_fb']:.6f}; gain errors "
+          f"gm_a_in/gm_b_fb - 1 = {loop['gm_excess']:.4g}; gain errors "
           + ", ".join(f"{name} {100 * value:.5f} %" for name, value in errors.items()))
     assert not gain_errors_outside(errors)
 

@@ -23,11 +23,12 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # Synthetic devices: an EKV-like current with corner and temperature shifts,
-# wide enough in VGS, VDS and VSB for every bias the sizing asks for
+# wide enough in L, VGS, VDS and VSB for every bias the sizing asks for,
+# the triode drops of the cascode gates at 8 um among them
 AXES = {
-    "l": [0.5, 1.0, 2.0, 4.0],
+    "l": [0.5, 1.0, 2.0, 4.0, 8.0, 32.0],
     "vgs": [round(0.1 * step, 9) for step in range(37)],
-    "vds": [round(0.1 + 0.25 * step, 9) for step in range(15)],
+    "vds": sorted({0.02, 0.05, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5} | {round(0.1 + 0.25 * step, 9) for step in range(15)}),
     "vsb": [round(0.25 * step, 9) for step in range(9)],
 }
 NOISE_AXES = {
@@ -307,7 +308,7 @@ def test_missing_specification_fails(tmp_path):
     lambda text: text.replace("port_units = [16, 32]", "port_units = [16, 30]"),
     lambda text: text.replace("tail = [20e-6, 40e-6, 80e-6]", "tail = [40e-6, 20e-6]"),
     lambda text: text.replace("miller = [1e-12, 2e-12, 4e-12]", "miller = [1e-12, -2e-12]"),
-    lambda text: text.replace("headroom = 0.15\n", ""),
+    lambda text: text.replace("headroom = 0.05\n", ""),
     lambda text: text.replace("[kit.sky130]", "[kit.nokit]"),
     lambda text: text.replace("bias_legs = 6", "bias_legs = 6.5"),
 ])
@@ -363,13 +364,12 @@ def lattice(search):
 
 def supply_current(model, candidate, corner, tt, units):
     """A candidate's supply current at one corner in A, from the branches that its evaluation adds."""
-    quiescent, _, _ = model.output_stage(corner, tt, candidate.output, candidate.output_l, units["output_n"],
-                                         units["output_p"])
-    return sum(sizing.supply_branches(model.search, candidate.currents, corner.vdd, quiescent).values())
+    return sum(model.supply(candidate, corner, units).values())
 
 
 def meets_everywhere(model, candidate, corners, required, margin, currents=None):
-    """Whether the model's evaluation meets every required row with the margin at every corner."""
+    """Whether the model's evaluation meets every required row with the margin and every headroom state at every
+    corner."""
     tt = next(corner for corner in corners if corner.process == "tt")
     units = model.sizes(candidate, tt)
     for corner in corners:
@@ -377,6 +377,8 @@ def meets_everywhere(model, candidate, corners, required, margin, currents=None)
         if currents is not None:
             assert 1e-3 * evaluation.figures["idd_ma"] == pytest.approx(currents[corner.name], rel=1e-9)
         if not all(row.meets(evaluation.figures[row.key], margin) for row in required):
+            return False
+        if not sizing.states_hold(evaluation.extra["states"], model.search.headroom):
             return False
     return True
 
@@ -901,3 +903,202 @@ def test_steering_tail_of_a_fraction_of_a_unit_fails(process, tables, result):
         with pytest.raises(sizing.SizingError, match=f"comes to {units:g} units, not a whole number") as error:
             point.port_cell(result, model)
         print(f"reference {1e6 * model.search.reference:g} uA: {error.value}")
+
+
+# Headroom states
+
+def headroom_state(name, headroom, branch_p=40e-6, branch_n=40e-6):
+    return sizing.State(name, 1.0, 1.0, currents={"branch_p": branch_p, "branch_n": branch_n}, headroom=headroom)
+
+
+def states_of(*entries):
+    return {entry.name: entry for entry in entries}
+
+
+def test_project_search_holds_50_mv_of_headroom():
+    for kit in ("sky130", "sg13g2"):
+        assert sizing.load_search(ROOT / "design" / "search.toml", kit).headroom == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("least, holds", [(0.0501, True), (0.05, True), (0.0499, False), (-0.2, False)])
+def test_headroom_just_past_the_limit_fails(least, holds):
+    states = states_of(headroom_state("middle", {"fold_n": 0.3, "cascode_n": 0.2}),
+                       headroom_state("low", {"fold_n": least, "cascode_n": 0.2}))
+    print(f"fold_n at {1e3 * least:g} mV at low: {'holds' if sizing.states_hold(states, 0.05) else 'fails'}")
+    assert sizing.states_hold(states, 0.05) is holds
+
+
+@pytest.mark.parametrize("branch, holds", [(48e-6, True), (32e-6, True), (48.01e-6, False), (31.99e-6, False)])
+def test_branch_just_past_20_percent_fails(branch, holds):
+    states = states_of(headroom_state("middle", {"fold_n": 0.3}), headroom_state("low", {"fold_n": 0.3},
+                                                                                    branch_n=branch))
+    change = sizing.branch_change(states)
+    print(f"cascode_n at {1e6 * branch:g} uA against 40 uA: {100 * change[0]:+.3f} % at {change[2]}")
+    assert sizing.states_hold(states, 0.05) is holds
+
+
+@pytest.mark.parametrize("order", [("low", "middle", "high"), ("high", "middle", "low")])
+def test_least_headroom_names_the_worst_device_and_state_in_either_order(order):
+    values = {"low": {"fold_n": 0.08, "output_p": 0.4}, "middle": {"fold_n": 0.3, "output_p": 0.3},
+              "high": {"fold_n": 0.3, "output_p": 0.06}}
+    states = states_of(*(headroom_state(name, values[name]) for name in order))
+    least = sizing.least_headroom(states)
+    print(f"states in the order {order}: least {least}")
+    assert least == (0.06, "output_p", "high")
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_least_headroom_takes_the_first_of_equals(order):
+    states = states_of(*(headroom_state(name, {"fold_n": 0.07}) for name in order))
+    assert sizing.least_headroom(states) == (0.07, "fold_n", order[0])
+
+
+def test_states_without_a_device_fail():
+    with pytest.raises(sizing.SizingError):
+        sizing.least_headroom(states_of(headroom_state("middle", {})))
+
+
+@pytest.mark.parametrize("order", [("low", "middle"), ("middle", "low")])
+def test_branch_change_names_the_worst_state_in_either_order(order):
+    currents = {"low": 30e-6, "middle": 40e-6}
+    states = states_of(*(headroom_state(name, {"fold_n": 0.3}, branch_n=currents[name]) for name in order))
+    assert sizing.branch_change(states) == (pytest.approx(-0.25), "cascode_n", "low")
+
+
+# The old design point's branch, 40 uA, and its 1.25 uA common-mode mirror
+OLD_SINK = 41.25e-6
+
+
+def old_stage(process, tables, result, fold_n):
+    """The synthetic design at the old point's currents, the sink of fold_n units, and its fixed-sink twin."""
+    model = make_model(process, tables)
+    candidate = replace(result.candidate, tail=100e-6, fold=40e-6, sense=2.5e-6)
+    units = dict(model.sizes(candidate, tt_corner()), fold_p=2, fold_n=fold_n)
+    assert candidate.fold + model.search.mirror_ratio * candidate.sense / 2 == pytest.approx(OLD_SINK)
+    return model, candidate, units, sizing.Summing(candidate.fold, OLD_SINK, sink_steered=False)
+
+
+def test_fixed_sink_fails_at_the_low_rail_and_the_steered_sink_passes(process, tables, result):
+    """A bottom sink fixed at 41.25 uA leaves the NMOS cascode 58.75 uA short where the PMOS pairs conduct."""
+    model, candidate, units, fixed = old_stage(process, tables, result, 3)
+    corners, _ = sizing.load_specification(LIMITS)
+    headroom = model.search.headroom
+    for corner in corners:
+        steered = model.states(candidate, corner, units)
+        stuck = model.states(candidate, corner, units, fixed)
+        for name, states in (("steered", steered), ("fixed", stuck)):
+            least, change = sizing.least_headroom(states), sizing.branch_change(states)
+            print(f"{corner.name} {name} sink: least headroom {1e3 * least[0]:.1f} mV ({least[1]} at {least[2]}), "
+                  f"branch {100 * change[0]:+.1f} % ({change[1]} at {change[2]}), bottom sink at 0.3 V "
+                  f"{1e6 * states['low'].currents['bottom']:.2f} uA")
+        assert sizing.states_hold(steered, headroom)
+        assert steered["low"].currents["bottom"] == pytest.approx(OLD_SINK + candidate.tail, rel=1e-3)
+        assert not sizing.states_hold(stuck, headroom)
+        assert sizing.least_headroom(stuck)[1:] == ("cascode_n", "low")
+        assert sizing.branch_change(stuck)[1:] == ("cascode_n", "low")
+        assert stuck["low"].currents["branch_n"] < 0
+        assert sizing.states_hold({"middle": stuck["middle"]}, headroom)
+
+
+def test_a_sink_too_small_for_the_whole_tail_fails_at_the_low_rail(process, tables, result):
+    """The tendency of the SKY130 core bench: the steered sink needs the units for its branch and both tails."""
+    model, candidate, units, _ = old_stage(process, tables, result, 1)
+    corners, _ = sizing.load_specification(LIMITS)
+    failed = []
+    for corner in corners:
+        least = sizing.least_headroom(model.states(candidate, corner, units))
+        print(f"{corner.name}: a sink of one unit keeps {1e3 * least[0]:.1f} mV ({least[1]} at {least[2]})")
+        if least[0] < model.search.headroom:
+            failed.append(least[1:])
+    assert failed and all(where == ("fold_n", "low") for where in failed)
+
+
+def test_sized_point_holds_every_state_at_every_corner(result):
+    for name, evaluation in result.evaluations.items():
+        least = evaluation.extra["headroom_least"]
+        print(f"{name}: least headroom {1e3 * least[0]:.1f} mV ({least[1]} at {least[2]})")
+        assert sizing.states_hold(evaluation.extra["states"], 0.05)
+        assert set(evaluation.extra["states"]) == {"low", "window", "middle", "high"}
+
+
+def test_steering_hands_the_tail_over_at_the_threshold(process, tables, result):
+    """Half of each tail on each pair at THR, the PMOS pairs 0.3 V inside VSS and the NMOS pairs at VDD/2."""
+    model = make_model(process, tables)
+    tt = tt_corner()
+    threshold, slope = model.threshold(tt, result.candidate, result.units)
+    share = {icm: model.share_n(tt, result.candidate, result.units, icm) for icm in (0.3, threshold, tt.vcm)}
+    print(f"THR {threshold:.3f} V, steering gm/ID {slope:.1f} /V, NMOS share {share}")
+    assert share[threshold] == pytest.approx(0.5, abs=1e-9)
+    assert share[0.3] < sizing.CONDUCTING_SHARE < 1 - sizing.CONDUCTING_SHARE < share[tt.vcm]
+
+
+# Class-AB control
+
+def test_output_quiescent_closes_the_loops_of_the_stacks(result):
+    """Each output device and its floating device stand against their stack, and pass the branch and the load."""
+    for name, evaluation in result.evaluations.items():
+        corner = evaluation.corner
+        devices, nodes = evaluation.devices, evaluation.nodes
+        quiescent = evaluation.extra["quiescent"]
+        loops = {"p": devices["output_p"]["vgs"] + devices["class_ab_p"]["vgs"] - (corner.vdd - nodes["vabp"]),
+                 "n": devices["output_n"]["vgs"] + devices["class_ab_n"]["vgs"] - nodes["vabn"]}
+        floating = devices["class_ab_p"]["id"] + devices["class_ab_n"]["id"]
+        print(f"{name}: quiescent {1e6 * quiescent['p']:.2f} and {1e6 * quiescent['n']:.2f} uA, loops off by "
+              f"{1e3 * loops['p']:+.2f} and {1e3 * loops['n']:+.2f} mV, floating devices "
+              f"{1e6 * devices['class_ab_p']['id']:.2f} + {1e6 * devices['class_ab_n']['id']:.2f} uA")
+        assert abs(loops["p"]) < 3e-3 and abs(loops["n"]) < 3e-3
+        assert floating == pytest.approx(evaluation.extra["branch"], rel=1e-3)
+        assert quiescent["p"] - quiescent["n"] == pytest.approx(corner.vcm / 1e5, rel=1e-6)
+        assert devices["output_n"]["id"] == pytest.approx(quiescent["n"], rel=1e-6)
+
+
+def test_output_quiescent_rises_with_the_leg_of_the_stacks(process, tables, result):
+    """Twice the leg through the stacks raises the quiescent current by more than half.
+
+    The floating devices still pass the same branch, so the output devices
+    take more than the stacks' own rise.
+    """
+    tt = tt_corner()
+    currents = {}
+    for legs in (10, 20):
+        model = make_model(process, tables)
+        model.search = replace(model.search, core=dict(model.search.core, leg_units=legs))
+        currents[legs] = model.evaluate(result.candidate, tt, tt, result.units).extra["quiescent"]["n"]
+    print(f"output NMOS at tt: {1e6 * currents[10]:.3f} uA on a 10-unit leg, {1e6 * currents[20]:.3f} uA on 20")
+    assert currents[20] > 1.5 * currents[10]
+
+
+def test_class_ab_noise_reaches_the_input(result):
+    for name, evaluation in result.evaluations.items():
+        noise = evaluation.noise["class_ab"]
+        print(f"{name}: class-AB control {1e9 * noise:.4g} nV/rtHz of {evaluation.figures['vn_100khz_nv']:.4g}")
+        assert 0 < noise < 1e-9 * evaluation.figures["vn_100khz_nv"]
+
+
+def test_open_loop_distortion_is_written_at_every_corner_in_percent(process, tables, result, tmp_path):
+    model = make_model(process, tables)
+    header = next(iter(lut.open_tables(tables).values())).header
+    text = point.render(result, model, "sky130", "sahel size --kit sky130", "tables", header,
+                        "tests/cases/sizing/limits.toml", "tests/cases/sizing/search.toml", 0.1)
+    path = tmp_path / "cfia.toml"
+    point.write(path, text)
+    data = point.load(path)
+    for name, evaluation in result.evaluations.items():
+        table = data["corner"][name]
+        print(f"{name}: open-loop THD {table['thd_1mhz_open_loop_pct']:.4g} %, quiescent "
+              f"{1e6 * table['quiescent_p']:.3g} and {1e6 * table['quiescent_n']:.3g} uA, least headroom "
+              f"{1e3 * table['headroom']:.1f} mV ({table['headroom_device']} at {table['headroom_state']})")
+        assert table["thd_1mhz_open_loop_pct"] == pytest.approx(evaluation.extra["thd_1mhz_open_loop_pct"], rel=1e-5)
+        assert 0 < table["thd_1mhz_open_loop_pct"] < 100
+        assert table["quiescent_n"] == pytest.approx(evaluation.extra["quiescent"]["n"], rel=1e-5)
+        for key in ("dc_loop_gain", "ugf", "second_pole", "headroom_low", "headroom_window", "headroom_middle",
+                    "headroom_high", "branch_change"):
+            assert key in table
+
+
+@pytest.mark.parametrize("units, tail_units, expected", [(5, 50, (5, 1, 5)), (19, 20, (20, 2, 1)), (22, 10, (25, 5, 1))])
+def test_folding_device_mirrors_half_of_each_tail_in_whole_units(units, tail_units, expected):
+    count, diode, copy = sizing.folded(units, tail_units)
+    print(f"{units} units against a tail of {tail_units}: {count} units on a diode of {diode}, copies of {copy}")
+    assert (count, diode, copy) == expected
+    assert count * copy / diode == pytest.approx(tail_units / 2)

@@ -2,9 +2,12 @@
 *
 * One {{ roles.port_n.name }} device carries {{ p.current | n }} A with VDS = {{ p.vds | n }} V and
 * VSB = {{ p.vsb | n }} V. The drain and source are held by ideal sources, and a
-* high-gain VCVS drives the gate from the error between the drain current and
-* its target, so the current is exact to a part in 1e4. An inductor closes that
-* loop at DC and opens it for AC, where a capacitor drives the gate.
+* high-gain source drives the gate from the error between the drain current and
+* its target, so the current is exact to a part in 1e4. The drive saturates at
+* VDD either side of the source. An unlimited drive once settled with the SG13G2
+* gate at some 18 kV, where the model passes only a quarter of the target. An
+* inductor closes that loop at DC and opens it for AC, where a capacitor drives
+* the gate.
 {% import "devices.spice.j2" as devices %}
 
 .lib {{ library }} {{ section }}
@@ -19,7 +22,7 @@ xdut d g s 0 {{ roles.port_n.name }}
 * Drive the gate from the current error
 vtarget target 0 dc {{ (p.current * sense) | n }}
 hsense 0 sensed vdrain {{ sense | n }}
-egate drive s target sensed {{ gate_gain | n }}
+bgate drive s v = {{ vdd | n }}*tanh({{ (gate_gain / vdd) | n }}*(v(target) - v(sensed)))
 lbreak drive g {{ break_inductance | n }}
 cinject g inject {{ inject_capacitance | n }}
 vinject inject 0 dc 0 ac 1

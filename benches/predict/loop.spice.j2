@@ -4,11 +4,13 @@
 * and the real load. P carries A_in and B_fb, each on an ideal tail of half
 * the port's tail current with a large capacitor, as the two ports carry equal
 * currents in the balanced core. N carries the two idle PMOS port devices. The
-* cascode drains GP and GN are joined by the class-AB control as an ideal
-* floating source. FB also carries the gates of one NMOS and one PMOS port
-* device, so it sees the real gate capacitance. An ideal VCVS makes
-* 2 VCM - v(FB) for B_fb's gate and stands for the other half, since
-* FBN = -FBP for a differential signal.
+* class-AB control joins the cascode drains GP and GN with the floating PMOS AP
+* and NMOS AN, whose gates sit on VABP and VABN from the stacks BP and BQ and
+* BN and BM, each stack on an ideal source of one bias leg. The output
+* quiescent current thus follows from the stacks. FB also carries the gates of
+* one NMOS and one PMOS port device, so it sees the real gate capacitance. An
+* ideal VCVS makes 2 VCM - v(FB) for B_fb's gate and stands for the other
+* half, since FBN = -FBP for a differential signal.
 *
 * The common-mode loop's mirror holds the output at VCM at DC. A servo drives
 * its gate through an inductor with a large capacitor to ground, which opens
@@ -59,8 +61,9 @@ vdrain_load_p dn 0 dc {{ p.fold_n | n }}
 x{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.body }} {{ roles[device.role].name }}
 {% endfor %}
 
-* Class-AB control, GP above GN
-vclass gp gn dc {{ (p.gate_p - p.gate_n) | n }}
+* Legs of the class-AB stacks
+ileg_p vabp 0 dc {{ p.leg_current | n }}
+ileg_n vdd vabn dc {{ p.leg_current | n }}
 
 * Load and compensation
 rload o 0 {{ p.load_resistance | n }}
@@ -78,7 +81,7 @@ vfbm fbm 0 dc {{ vcm | n }}
 * Other half and the loop probe
 einvert fbi cm cm fb 1
 vprobe bg fbi dc 0 ac 1
-.nodeset v(p)={{ p.fold_p | n }} v(n)={{ p.fold_n | n }} v(gp)={{ p.gate_p | n }} v(o)={{ vcm | n }} v(fb)={{ vcm | n }} v(ta)={{ p.tail | n }} v(tb)={{ p.tail | n }} v(gmr)={{ p.gate_mirror | n }}
+.nodeset v(p)={{ p.fold_p | n }} v(n)={{ p.fold_n | n }} v(gp)={{ p.gate_p | n }} v(gn)={{ p.gate_n | n }} v(vabp)={{ p.gate_class_ab_p | n }} v(vabn)={{ p.gate_class_ab_n | n }} v(o)={{ vcm | n }} v(fb)={{ vcm | n }} v(ta)={{ p.tail | n }} v(tb)={{ p.tail | n }} v(gmr)={{ p.gate_mirror | n }}
 
 .control
 
@@ -86,9 +89,15 @@ vprobe bg fbi dc 0 ac 1
 op
 let out = v(o)
 echo "sahel: out $&out"
-{% for node in ("p", "n", "gp", "gn", "fb", "ta", "tb", "gmr") %}
+{% for node in ("p", "n", "gp", "gn", "vabp", "vabn", "fb", "ta", "tb", "gmr") %}
 let node_{{ node }} = v({{ node }})
 echo "sahel: node_{{ node }} $&node_{{ node }}"
+{% endfor %}
+
+* Read the output quiescent currents
+{% for name, expression in quiescent.items() %}
+let {{ name }} = {{ expression }}
+echo "sahel: {{ name }} $&{{ name }}"
 {% endfor %}
 
 * Read the port currents and the saturation margins
@@ -104,6 +113,10 @@ echo "sahel: gm_{{ device.name }} $&gm_{{ device.name }}"
 let saturation_{{ device.name }} = {{ device.saturation }}
 echo "sahel: saturation_{{ device.name }} $&saturation_{{ device.name }}"
 {% endfor %}
+
+* Print the ports' gm ratio less one, which lies below the printed digits of each gm
+let gm_excess = gm_a_in/gm_b_fb - 1
+echo "sahel: gm_excess $&gm_excess"
 
 * Measure the loop gain with the probe
 ac dec {{ points_per_decade }} {{ sweep_start | n }} {{ sweep_stop | n }}

@@ -19,7 +19,7 @@ FIGURES = {
     "gm": ("gm",),
     "port_noise": ("density",),
     "network_noise": ("density",),
-    "loop": ("dc_gain", "ugf", "phase_margin", "gain", "gain_error"),
+    "loop": ("dc_gain", "ugf", "phase_margin", "gain", "gain_error", "quiescent_p", "quiescent_n"),
 }
 
 # Operating-point values that a bench prints beside the prediction, unjudged
@@ -28,10 +28,12 @@ SHOWN = {
     "port_noise": (("fold_p", "fold_p"), ("fold_n", "fold_n"), ("tail", "tail")),
     "network_noise": (),
     "loop": (("node_p", "fold_p"), ("node_n", "fold_n"), ("node_gp", "gate_p"), ("node_gn", "gate_n"),
+             ("node_vabp", "gate_class_ab_p"), ("node_vabn", "gate_class_ab_n"),
              ("node_ta", "tail"), ("node_tb", "tail"), ("node_gmr", "gate_mirror")),
 }
 
-UNITS = {"gm": "S", "vgs": "V", "density": "V/rtHz", "ugf": "Hz", "phase_margin": "deg", "id": "A"}
+UNITS = {"gm": "S", "vgs": "V", "density": "V/rtHz", "ugf": "Hz", "phase_margin": "deg", "id": "A", "quiescent_p": "A",
+         "quiescent_n": "A"}
 
 # Print the closed-loop gain to more digits, as it differs from 2 in the fifth
 DIGITS = {"gain": 6}
@@ -81,6 +83,12 @@ LOOP_DEVICES = (
     ("cascode_n", "cascode_n", "gn", "gcn", "n", "0", False),
     ("output_p", "output_p", "o", "gp", "vdd", "vdd", False),
     ("output_n", "output_n", "o", "gn", "0", "0", False),
+    ("class_ab_p", "class_ab_p", "gn", "vabp", "gp", "vdd", True),
+    ("class_ab_n", "class_ab_n", "gp", "vabn", "gn", "0", True),
+    ("stack_output_p", "stack_output_p", "wp", "wp", "vdd", "vdd", False),
+    ("stack_class_ab_p", "stack_class_ab_p", "vabp", "vabp", "wp", "vdd", False),
+    ("stack_output_n", "stack_output_n", "wn", "wn", "0", "0", False),
+    ("stack_class_ab_n", "stack_class_ab_n", "vabn", "vabn", "wn", "0", False),
     ("load_n", "port_n", "dl", "fb", "tl", "0", True),
     ("load_p", "port_p", "dn", "fb", "sl", "vdd", True),
 )
@@ -184,7 +192,9 @@ def default_runs(kit_name):
 def arrays(kit, data):
     """Every role of the design point as an array of the table's units."""
     out = {}
-    for role in point.ROLES:
+    for role in {**point.ROLES, **point.CONTROL_ROLES}:
+        if role not in data["device"]:
+            raise CheckError(f"the design point has no [device.{role}]; run `sahel size` again")
         row = data["device"][role]
         units = int(row["units"])
         if units < 1 or row["fingers"] % units:
@@ -224,6 +234,12 @@ def loop_devices(kit, roles):
     return devices
 
 
+def quiescent_currents(kit, roles):
+    """The ngspice expression of each output device's current, by the figure that holds it."""
+    return {f"quiescent_{side}": f"{roles[role].units}*abs({model_value(kit, f'x{role}.x0', roles[role].device, 'id')})"
+            for side, role in (("p", "output_p"), ("n", "output_n"))}
+
+
 def _environment():
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -253,11 +269,12 @@ def render(kit, data):
                      tail_capacitance=TAIL_CAPACITANCE, sweep_start=SWEEP_START, sweep_stop=SWEEP_STOP,
                      points_per_decade=POINTS_PER_DECADE, gain_frequency=GAIN_FREQUENCY,
                      servo_gain=SERVO_GAIN, servo_inductance=SERVO_INDUCTANCE, servo_capacitance=SERVO_CAPACITANCE,
-                     ideal_gain=ideal_gain(predictions["loop"])),
+                     ideal_gain=ideal_gain(predictions["loop"]), quiescent=quiescent_currents(kit, roles)),
     }
     loop_keys = ["out"] + [f"current_{d.name}" for d in devices if d.current]
     loop_keys += [f"gm_{d.name}" for d in devices if d.gm]
     loop_keys += [f"saturation_{d.name}" for d in devices]
+    loop_keys.append("gm_excess")
     environment = _environment()
     runs = {}
     for bench in BENCHES:
@@ -317,10 +334,10 @@ def judge(data, figures):
         if bench != "loop":
             continue
 
-        # Show each port current against its design current, none for the idle PMOS
+        # Show each port and floating device's current against its design current, none for the idle PMOS
         for name, role, *_, shown in LOOP_DEVICES:
             if shown:
-                design = data["device"][role]["current"] if role == "port_n" else None
+                design = data["device"][role]["current"] if role in ("port_n", "class_ab_p", "class_ab_n") else None
                 rows.append(Row(bench, f"current_{name}", design, measured[f"current_{name}"], judged=False))
         for name in GM_SHOWN:
             rows.append(Row(bench, f"gm_{name}", None, measured[f"gm_{name}"], judged=False))

@@ -58,6 +58,14 @@ def main(argv=None):
     bench.add_argument("--crossings", action="store_true",
                        help="run the whole bench at the plan's crossings instead of the locked corners")
 
+    core = commands.add_parser("core", help="run the open-loop core benches on the generated netlists")
+    core.add_argument("--kit", required=True)
+    core.add_argument("--runs", help="folder of the run folders (default build/core/KIT)")
+    core.add_argument("--workers", type=int, help="ngspice runs at once (default one a usable core)")
+    core.add_argument("--op", action="store_true", help="run only the operating points")
+    core.add_argument("--crossings", action="store_true",
+                      help="run the operating points at the plan's crossings instead of the locked corners")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "lut":
@@ -73,6 +81,11 @@ def main(argv=None):
 
             return run_port(arguments.kit, arguments.runs, arguments.workers, arguments.samples,
                             bound=not arguments.report, crossings=arguments.crossings)
+        if arguments.command == "core":
+            from .core import run_command as run_core
+
+            return run_core(arguments.kit, arguments.runs, arguments.workers, op_only=arguments.op,
+                            crossings=arguments.crossings)
         if arguments.command == "netlist":
             from .netlist import write_netlists
 

@@ -12,7 +12,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 # Nodes of the half circuit, in matrix order
-NODES = ("fold_p", "fold_n", "gate", "out", "fb")
+NODES = ("fold_p", "fold_n", "gate_p", "gate_n", "out", "fb")
 
 
 class EquationError(DesignError):
@@ -105,9 +105,12 @@ class Mos:
 class HalfCircuit:
     """One half of the core: port devices, folded cascode, class-AB output and feedback network.
 
-    The class-AB control links the two output gates with a floating bias,
-    so they move together and the half circuit has one gate node. The
-    cascode-Miller capacitors run from the output to both folding nodes.
+    The top cascode drives the output PMOS gate GP and the bottom cascode
+    the output NMOS gate GN. The class-AB control joins them through the
+    floating PMOS AP, source on GP and drain on GN, and the floating NMOS
+    AN, drain on GP and source on GN, whose gates and bodies sit at AC
+    ground. The cascode-Miller capacitors run from the output to both
+    folding nodes.
     """
 
     port: Mos           # the two conducting port devices on the PMOS-side folding node
@@ -118,6 +121,8 @@ class HalfCircuit:
     cascode_n: Mos
     output_n: Mos
     output_p: Mos
+    class_ab_p: Mos     # floating PMOS AP from GP to GN
+    class_ab_n: Mos     # floating NMOS AN from GP to GN
     mirror: Mos         # common-mode loop's mirror output into the folding node
     miller: float       # each cascode-Miller capacitor
     load_r: float
@@ -172,7 +177,7 @@ class HalfCircuit:
             branch(c, gate, drain, device.cgd)
 
         # Add the wiring allowance and the folding nodes
-        for node in ("fold_p", "fold_n", "gate"):
+        for node in ("fold_p", "fold_n", "gate_p", "gate_n"):
             branch(c, node, None, self.wiring)
         branch(g, "fold_p", None, self.port.gds + self.fold_p.gds + self.mirror.gds)
         branch(c, "fold_p", None, self.port.cdd + self.fold_p.cdd + self.mirror.cdd + self.cascode_p.junction)
@@ -180,13 +185,21 @@ class HalfCircuit:
         branch(c, "fold_n", None, self.port_off.cdd + self.fold_n.cdd + self.cascode_n.junction)
 
         # Add the cascodes, gates and bodies at AC ground
-        mos(self.cascode_p, "gate", None, "fold_p")
-        mos(self.cascode_n, "gate", None, "fold_n")
-        branch(c, "gate", None, self.cascode_p.cdd - self.cascode_p.cgd + self.cascode_n.cdd - self.cascode_n.cgd)
+        mos(self.cascode_p, "gate_p", None, "fold_p")
+        mos(self.cascode_n, "gate_n", None, "fold_n")
+        branch(c, "gate_p", None, self.cascode_p.cdd - self.cascode_p.cgd)
+        branch(c, "gate_n", None, self.cascode_n.cdd - self.cascode_n.cgd)
+
+        # Add the floating devices, gates and bodies at AC ground
+        mos(self.class_ab_p, "gate_n", None, "gate_p")
+        mos(self.class_ab_n, "gate_p", None, "gate_n")
+        for device, drain, source in ((self.class_ab_p, "gate_n", "gate_p"), (self.class_ab_n, "gate_p", "gate_n")):
+            branch(c, drain, None, device.cdd - device.cgd)
+            branch(c, source, None, device.junction)
 
         # Add the class-AB output devices, sources at the rails
-        for device in (self.output_n, self.output_p):
-            mos(device, "out", "gate", None)
+        for device, gate in ((self.output_n, "gate_n"), (self.output_p, "gate_p")):
+            mos(device, "out", gate, None)
             branch(c, "out", None, device.cdd - device.cgd)
 
         # Add the Miller capacitors, the load and the network

@@ -1,11 +1,12 @@
 """Netlists through the Hdl21 generators."""
 
+import importlib.util
 import json
 import os
 import re
 import shlex
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import kit as kits
@@ -137,6 +138,100 @@ def check_port_cell(subcircuit, port, kit):
                                       f"expected {value:g}")
 
 
+def core_units():
+    """The generators' unit groups of the core cells, read from their file without Hdl21."""
+    path = ROOT / "generators" / "core_units.py"
+    spec = importlib.util.spec_from_file_location("sahel_core_units", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Cell names of the core and the cells it instantiates
+CORE_NAMES = {"bias_cell": "cfia_bias", "fold_cell": "cfia_fold", "out_cell": "cfia_out", "ol_cell": "cfia_ol",
+              "quad_n_cell": "cfia_quad_n", "quad_p_cell": "cfia_quad_p", "port_cell": "cfia_port",
+              "threshold_cell": "cfia_threshold"}
+CORE_CELLS = ("cfia_bias", "cfia_fold", "cfia_out", "cfia_ol")
+
+
+def load_core(design_path):
+    """The core cells' parameters from a design point's [core] table."""
+    core = read_toml(design_path).get("core")
+    if not isinstance(core, dict):
+        raise DesignError(f"{relative(design_path)}: missing table [core]; run `sahel size` again")
+    names = [field.name for field in fields(core_units().CoreParams) if field.name not in CORE_NAMES]
+    missing = [key for key in names if key not in core]
+    if missing:
+        raise DesignError(f"{relative(design_path)} [core]: missing {', '.join(missing)}")
+    return {**CORE_NAMES, **{key: core[key] for key in names}}
+
+
+def core_cells(core):
+    return [{"generator": name, "params": core} for name in CORE_CELLS]
+
+
+def check_core_cell(subcircuit, core, kit):
+    """Hold a core cell's netlist to the design point: ports, units, nodes, devices, sizes and capacitors."""
+    units = core_units()
+    params = units.CoreParams(**core)
+    where = f"{subcircuit.name} netlist"
+    if subcircuit.name == core["ol_cell"]:
+        return check_open_loop(subcircuit, params, units)
+    ports, groups, capacitors = {
+        core["bias_cell"]: (units.BIAS_PORTS, params.bias_groups(), ()),
+        core["fold_cell"]: (units.FOLD_PORTS, params.fold_groups(), ()),
+        core["out_cell"]: (units.OUT_PORTS, params.out_groups(), params.miller_capacitors()),
+    }[subcircuit.name]
+    if subcircuit.ports != ports:
+        raise DesignError(f"{where}: ports {' '.join(subcircuit.ports)} are not {' '.join(ports)}")
+    scale = 1e-6 if kit.length_unit == "u" else 1.0
+    expected = {}
+    for group in groups:
+        device = core["nmos"] if group.polarity == "n" else core["pmos"]
+        body = "VSS" if group.polarity == "n" else "VDD"
+        sizes = {"w": core["unit_w"] * scale, "l": group.l * scale, kit.fingers_parameter: core["fingers"], "m": 1}
+        for unit in range(1, group.units + 1):
+            expected[f"x{group.name}_{unit}".lower()] = ((group.drain, group.gate, group.source, body), device, sizes)
+    for capacitor in capacitors:
+        side = capacitor.side * scale
+        for piece in range(1, capacitor.pieces + 1):
+            expected[f"x{capacitor.name}_{piece}".lower()] = ((capacitor.top, capacitor.bottom), core["capacitor"],
+                                                             {"w": side, "l": side})
+    found = {instance.name.lower(): instance for instance in subcircuit.instances}
+    if len(found) != len(subcircuit.instances):
+        raise DesignError(f"{where}: two instances share a name")
+    if sorted(found) != sorted(expected):
+        extra = sorted(set(found) - set(expected))
+        lacking = sorted(set(expected) - set(found))
+        raise DesignError(f"{where}: {len(found)} instances, expected {len(expected)}"
+                          + (f"; unexpected {extra[0]}" if extra else "") + (f"; missing {lacking[0]}" if lacking else ""))
+    for name, (nodes, device, sizes) in expected.items():
+        instance = found[name]
+        if tuple(node.upper() for node in instance.nodes) != nodes or instance.model != device:
+            raise DesignError(f"{where}: {instance.name} is {' '.join(instance.nodes)} {instance.model}, "
+                              f"expected {' '.join(nodes)} {device}")
+        for key, value in sizes.items():
+            size = _number(instance.params.get(key, ""))
+            if size is None or abs(size - value) > 1e-6 * abs(value):
+                raise DesignError(f"{where}: {instance.name} has {key}={instance.params.get(key)}, expected {value:g}")
+
+
+def check_open_loop(subcircuit, params, units):
+    """Hold cfia_ol to its sub-cells and the net on each of their ports."""
+    where = f"{subcircuit.name} netlist"
+    if subcircuit.ports != units.OL_PORTS:
+        raise DesignError(f"{where}: ports {' '.join(subcircuit.ports)} are not {' '.join(units.OL_PORTS)}")
+    expected = {f"x{name}".lower(): (cell, tuple(ports.values())) for name, cell, ports in units.ol_connections(params)}
+    found = {instance.name.lower(): instance for instance in subcircuit.instances}
+    if sorted(found) != sorted(expected) or len(found) != len(subcircuit.instances):
+        raise DesignError(f"{where}: instances {', '.join(sorted(found))} are not {', '.join(sorted(expected))}")
+    for name, (cell, nodes) in expected.items():
+        instance = found[name]
+        if instance.model != cell or tuple(node.upper() for node in instance.nodes) != nodes:
+            raise DesignError(f"{where}: {instance.name} is {' '.join(instance.nodes)} {instance.model}, "
+                              f"expected {' '.join(nodes)} {cell}")
+
+
 def run_generators(kit, request, work):
     """Run the generators on one request in the generator venv, printing what they print."""
     work = Path(work)
@@ -172,8 +267,9 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         "cells": quad_cells(quads),
     }
     port = load_port(design_path)
-    request["cells"] += port_cells(port)
-    for cell in [quad.cell for quad in quads] + list(PORT_CELLS):
+    core = load_core(design_path)
+    request["cells"] += port_cells(port) + core_cells(core)
+    for cell in [quad.cell for quad in quads] + list(PORT_CELLS) + list(CORE_CELLS):
         (netlist_dir / f"{cell}.spice").unlink(missing_ok=True)
     print(f"sahel netlist: {kit.name}, {len(request['cells'])} cells from {relative(design_path)}", flush=True)
     run_generators(kit, request, work or ROOT / "build" / "generator" / kit.name)
@@ -190,6 +286,12 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         subcircuit = read_netlist(path, cell)
         check_port_cell(subcircuit, port, kit)
         print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} units)", flush=True)
+        written.append(path)
+    for cell in CORE_CELLS:
+        path = netlist_dir / f"{cell}.spice"
+        subcircuit = read_netlist(path, cell)
+        check_core_cell(subcircuit, core, kit)
+        print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} instances)", flush=True)
         written.append(path)
     return written
 

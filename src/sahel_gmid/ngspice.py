@@ -18,6 +18,7 @@ from .design import ROOT, DesignError
 
 END_MARKER = "sahel: end of run"
 LOG = "ngspice.log"
+ERRORS = "ngspice.err"
 INIT = ".spiceinit"
 DEFAULT_SEED = 1
 
@@ -27,6 +28,14 @@ DECK_SEEDS = re.compile(r"^[ \t]*(?:\.?options?\b[^\n]*?\bseed[ \t]*=[ \t]*|set[
 DECK_THREADS = re.compile(r"^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*(\S+)", re.IGNORECASE | re.MULTILINE)
 DECK_OPTION_SEED = re.compile(r"^[ \t]*\.options?\b[^\n]*?\bseed[ \t]*=", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"\s*(error|fatal)\b", re.IGNORECASE)
+
+# ngspice only warns of a nodeset or initial condition on a node that the
+# circuit lacks, and a deck that names a lost node measures nothing there
+MISSING_NODE = re.compile(r"\bnon-existent node\b", re.IGNORECASE)
+
+
+def _failed(line):
+    return ERROR_LINE.match(line) or MISSING_NODE.search(line)
 
 
 class RunError(DesignError):
@@ -150,9 +159,11 @@ def spawn(kit, run, folder):
     binary = shutil.which("ngspice", path=values.get("PATH", ""))
     if binary is None:
         raise RunError(folder, "ngspice is not on PATH")
-    with open(Path(folder) / LOG, "w") as log:
+    # Keep stderr apart, because ngspice writes its notes there unbuffered and
+    # they would land inside the buffered lines of the log
+    with open(Path(folder) / LOG, "w") as log, open(Path(folder) / ERRORS, "w") as errors:
         return subprocess.run([binary, "-b", run.deck], cwd=folder, env=values, stdin=subprocess.DEVNULL,
-                              stdout=log, stderr=subprocess.STDOUT).returncode
+                              stdout=log, stderr=errors).returncode
 
 
 def execute(kit, run, root):
@@ -199,10 +210,15 @@ def read_log(folder, status):
     path = folder / LOG
     if not path.is_file():
         raise RunError(folder, f"{LOG} is missing")
+    errors = folder / ERRORS
+    if errors.is_file():
+        for line in errors.read_text(errors="replace").splitlines():
+            if _failed(line):
+                raise RunError(folder, line.strip())
     figures = {}
     ended = False
     for line in path.read_text(errors="replace").splitlines():
-        if ERROR_LINE.match(line):
+        if _failed(line):
             raise RunError(folder, line.strip())
         if not line.startswith("sahel:"):
             continue
@@ -255,12 +271,13 @@ def _number(word):
 
 
 def _first_error(folder):
-    path = Path(folder) / LOG
-    if not path.is_file():
-        return ""
-    for line in path.read_text(errors="replace").splitlines():
-        if ERROR_LINE.match(line) or "could not" in line.lower():
-            return f" ({line.strip()})"
+    for name in (ERRORS, LOG):
+        path = Path(folder) / name
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            if _failed(line) or "could not" in line.lower():
+                return f" ({line.strip()})"
     return ""
 
 

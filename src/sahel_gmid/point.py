@@ -9,7 +9,7 @@ import numpy as np
 
 from . import equations as eq
 from .design import DesignError, read_toml
-from .sizing import GAIN_FREQUENCY, NOISE_FREQUENCY, SizingError, replica_current
+from .sizing import GAIN_FREQUENCY, NOISE_FREQUENCY, SizingError, folded, leg_current, replica_current
 
 # Roles of the sized devices: polarity, count in the core, what the current is
 ROLES = {
@@ -25,6 +25,16 @@ ROLES = {
     "output_n": ("n", 2, "each class-AB pull-down at tt"),
     "sense_n": ("n", 4, "each common-mode sense device"),
     "mirror_p": ("p", 2, "each common-mode mirror output"),
+}
+
+# Roles of the class-AB control at its hand sizes, written beside the sized devices
+CONTROL_ROLES = {
+    "class_ab_p": ("p", 2, "each floating PMOS AP of the class-AB control at tt"),
+    "class_ab_n": ("n", 2, "each floating NMOS AN of the class-AB control at tt"),
+    "stack_output_p": ("p", 1, "the output PMOS replica BP of the VABP stack"),
+    "stack_class_ab_p": ("p", 1, "the AP twin BQ of the VABP stack"),
+    "stack_output_n": ("n", 1, "the output NMOS replica BN of the VABN stack"),
+    "stack_class_ab_n": ("n", 1, "the AN twin BM of the VABN stack"),
 }
 
 # Largest finger count of one array unit in the port arrays
@@ -57,6 +67,8 @@ def device_rows(result, model, tt):
     evaluation = result.evaluations[tt.name]
     devices = evaluation.devices
     s = model.search
+    core = s.core
+    leg = leg_current(s)
     width = model.devices.unit_width
     mirror = s.mirror_ratio * candidate.sense / 2
     sizes = {
@@ -71,12 +83,20 @@ def device_rows(result, model, tt):
         "output_p": (candidate.output_l, units["output_p"], candidate.output + tt.vcm / s.load_resistance,
                      devices["output_p"]),
         "output_n": (candidate.output_l, units["output_n"], candidate.output, devices["output_n"]),
+        "class_ab_p": (core["class_ab_length"], core["class_ab_p_units"], devices["class_ab_p"]["id"],
+                       devices["class_ab_p"]),
+        "class_ab_n": (core["class_ab_length"], core["class_ab_n_units"], devices["class_ab_n"]["id"],
+                       devices["class_ab_n"]),
+        "stack_output_p": (candidate.output_l, core["stack_p_units"], leg, devices["stack_output_p"]),
+        "stack_class_ab_p": (core["class_ab_length"], core["stack_class_ab_units"], leg, devices["stack_class_ab_p"]),
+        "stack_output_n": (candidate.output_l, core["stack_n_units"], leg, devices["stack_output_n"]),
+        "stack_class_ab_n": (core["class_ab_length"], core["stack_class_ab_units"], leg, devices["stack_class_ab_n"]),
         "sense_n": (s.sense_length, units["sense_n"], candidate.sense / 2, devices["sense"]),
         "mirror_p": (s.mirror_length, units["mirror_p"], mirror, devices["mirror"]),
     }
     rows = {}
     for role, (l, count, current, point) in sizes.items():
-        polarity, instances, about = ROLES[role]
+        polarity, instances, about = {**ROLES, **CONTROL_ROLES}[role]
         name = model.process.nmos if polarity == "n" else model.process.pmos
         row = {"device": name, "l": l, "w": count * width, "units": count, "fingers": 2 * count,
                "current": current, "count": instances}
@@ -112,6 +132,57 @@ def port_cell(result, model):
         "replica_source_units": port["replica_source_units"], "replica_units": replica, "replica_length": candidate.port_l,
         "drop_units": port["drop_units"], "drop_length": port["drop_length"],
     }
+
+
+def _capacitor_pieces(capacitor, farads):
+    """Equal square pieces of a capacitor, as few as the kit's largest side allows, and their side in um."""
+    pieces = 1
+    if capacitor.max_side:
+        pieces = max(1, math.ceil(farads / capacitor.value(capacitor.max_side, capacitor.max_side)))
+    return pieces, capacitor.side_for(farads / pieces)
+
+
+def core_cell(result, model):
+    """The unit counts of cfia_bias, cfia_fold and cfia_out, and the hand sizes among them.
+
+    Each folding device mirrors its summing diode, which carries a bias leg
+    and the steering copies, so the bias leg gives the branch current at
+    VDD/2. The sinks' leg gives all but the common-mode share of the bottom
+    branch and rounds down, so that the control current into CMC is
+    clearly positive at every corner.
+    """
+    candidate = result.candidate
+    s = model.search
+    units = result.units
+    core = s.core
+    unit_current = s.reference / s.port["reference_units"]
+    bottom = candidate.fold + s.mirror_ratio * candidate.sense / 2
+    fold_p, fold_p_diode, copy_n = folded(units["fold_p"], units["tail_n"])
+    fold_n, fold_n_diode, copy_p = folded(units["fold_n"], units["tail_p"])
+    if (fold_p, fold_n) != (units["fold_p"], units["fold_n"]):
+        raise SizingError(f"the folding devices of {units['fold_p']} and {units['fold_n']} units do not mirror "
+                          "the steering copies")
+    capacitor = model.process.capacitor
+    pieces, side = _capacitor_pieces(capacitor, candidate.miller)
+    values = {
+        "hand": [key for key in core if key != "run"], "hand_run": core["run"],
+        "nmos": model.process.nmos, "pmos": model.process.pmos, "capacitor": capacitor.device,
+        "unit_w": model.devices.unit_width, "fingers": 2, "leg_length": s.tail_length,
+        "switch_length": s.switch_length, "switch_units": s.port["switch_units"],
+        "reference_units": s.port["reference_units"],
+        "fold_p_bias_units": max(1, round(candidate.fold * fold_p_diode / fold_p / unit_current)),
+        "fold_n_bias_units": max(1, math.floor((1 - core["common_mode_share"]) * bottom * fold_n_diode / fold_n
+                                               / unit_current + 1e-9)),
+        "cascode_length": s.cascode_length,
+        "fold_p_length": candidate.fold_p_l, "fold_p_units": fold_p, "fold_p_diode_units": fold_p_diode,
+        "fold_n_length": candidate.fold_n_l, "fold_n_units": fold_n, "fold_n_diode_units": fold_n_diode,
+        "copy_n_units": copy_n, "copy_p_units": copy_p,
+        "cascode_p_units": units["cascode_p"], "cascode_n_units": units["cascode_n"],
+        "output_length": candidate.output_l, "output_p_units": units["output_p"],
+        "output_n_units": units["output_n"], "miller_pieces": pieces, "miller_side": side,
+    }
+    values.update({key: value for key, value in core.items() if key != "run"})
+    return values
 
 
 def predictions(result, model, tt):
@@ -176,6 +247,8 @@ def predictions(result, model, tt):
         "gate_fold_p": vdd - fold_p["vgs"], "gate_cascode_p": nodes["fold_p"] - devices["cascode_p"]["vgs"],
         "gate_cascode_n": nodes["fold_n"] + devices["cascode_n"]["vgs"], "gate_fold_n": fold_n["vgs"],
         "gate_mirror": vdd - mirror["vgs"], "gate_p": nodes["gate_p"], "gate_n": nodes["gate_n"],
+        "gate_class_ab_p": nodes["vabp"], "gate_class_ab_n": nodes["vabn"], "leg_current": leg_current(s),
+        "quiescent_p": evaluation.extra["quiescent"]["p"], "quiescent_n": evaluation.extra["quiescent"]["n"],
         "tail": nodes["tail"], "tail_current": candidate.tail / 2, "idle_source": vcm + s.idle_port_vsg,
         "fold_p": nodes["fold_p"], "fold_n": nodes["fold_n"],
         "miller": candidate.miller, "load_resistance": s.load_resistance, "load_capacitance": s.load_capacitance,
@@ -264,11 +337,7 @@ def render(result, model, kit, command, tables_folder, tables_header, spec_path,
         "miller_count": 4,
     }
     for name, farads in (("c1", c1), ("c2", candidate.bypass), ("miller", candidate.miller)):
-        pieces = 1
-        if capacitor.max_side:
-            pieces = max(1, math.ceil(farads / capacitor.value(capacitor.max_side, capacitor.max_side)))
-        passive[f"{name}_pieces"] = pieces
-        passive[f"{name}_side"] = capacitor.side_for(farads / pieces)
+        passive[f"{name}_pieces"], passive[f"{name}_side"] = _capacitor_pieces(capacitor, farads)
     parts.append(_table("passive", passive, "Feedback network and compensation: R1 and R2 are the per-side legs, "
                         "ohms at typical, farads nominal, each capacitor split into pieces of a square side in um"))
 
@@ -287,12 +356,24 @@ def render(result, model, kit, command, tables_folder, tables_header, spec_path,
         figures = dict(evaluation.figures)
         figures.update({f"noise_{key}_nv": 1e9 * value for key, value in evaluation.noise.items()})
         loop = evaluation.extra["loop"]
+        headroom, device, state = evaluation.extra["headroom_least"]
+        change, cascode, where = evaluation.extra["branch_change"]
+        quiescent = evaluation.extra["quiescent"]
         figures.update(ugf=loop.ugf, dc_loop_gain=loop.dc_gain, second_pole=loop.second_pole,
-                       slew=evaluation.extra["slew"], headroom=evaluation.extra["headroom_least"],
+                       slew=evaluation.extra["slew"], headroom=headroom, headroom_device=device,
+                       headroom_state=state, branch_change=change, branch_cascode=cascode, branch_state=where,
+                       quiescent_p=quiescent["p"], quiescent_n=quiescent["n"],
+                       thd_1mhz_open_loop_pct=evaluation.extra["thd_1mhz_open_loop_pct"],
                        port_match=evaluation.extra["port_match"],
                        vn_100khz_pmos_nv=evaluation.extra["vn_100khz_pmos_nv"])
+        figures.update({f"headroom_{key}": min(entry.headroom.values())
+                        for key, entry in evaluation.extra["states"].items()})
         figures.update({f"supply_{key}": value for key, value in evaluation.branches.items()})
-        parts.append(_table(f"corner.{name}", figures))
+        parts.append(_table(f"corner.{name}", figures, "Every figure at the corner. headroom is the least VDS - VDSAT "
+                            "in V of any stacked device in any state, named by headroom_device and headroom_state; "
+                            "quiescent currents are in A at VDD/2, the pull-up's with the load's; "
+                            "thd_1mhz_open_loop_pct is the output stage alone into 100 kOhm, 5 pF and its Miller "
+                            "capacitors"))
 
     # Predictions for the schematic comparisons
     for name, values in predictions(result, model, tt).items():
@@ -301,6 +382,10 @@ def render(result, model, kit, command, tables_folder, tables_header, spec_path,
     # Port steering and threshold
     parts.append(_table("port", port_cell(result, model), "Steering, tails and clamps of one port and the threshold "
                         "replica of both, as counts of one table unit; lengths in um, currents in A"))
+
+    # Bias, summing and output stages
+    parts.append(_table("core", core_cell(result, model), "Bias, summing and output stages as counts of one table "
+                        "unit, lengths and sides in um; the keys named in hand are hand sizes, set by hand_run"))
 
     # Port arrays for the layout
     for polarity, role in (("n", "port_n"), ("p", "port_p")):

@@ -30,6 +30,29 @@ GAIN_FREQUENCY = 1e3
 THD_FREQUENCIES = {"thd_1mhz_pct": 1e6, "thd_5mhz_pct": 5e6}
 TARGET_GAIN = 2.0
 
+# Hold the input common mode 0.3 V inside each rail, at VDD/2 and at the low
+# edge of the port window, VDD/2 - 0.45 V, in the headroom states
+RAIL_EDGE = 0.3
+WINDOW = 0.45
+
+# Hold each cascode's branch current within this share of its VDD/2 value
+BRANCH_SPREAD = 0.2
+
+# Solve each operating point to 0.1 uV, in at most 60 steps, and sample the
+# class-AB control's GN against GP every 20 mV for the waveforms
+ROOT_TOLERANCE = 1e-7
+ROOT_STEPS = 60
+FOLLOWER_STEP = 0.02
+
+# Hold the exponent of the steering's logistic inside the float range
+LOGISTIC_LIMIT = 60.0
+
+# Count a pair as conducting above this share of its port's tail
+CONDUCTING_SHARE = 0.01
+
+# The class-AB control takes one leg from VDD for each of its stacks, VABP and VABN
+STACKS = 2
+
 
 class SizingError(DesignError):
     """No design point meets the specification, or the inputs can't be read."""
@@ -196,6 +219,7 @@ class Search:
     wiring: float
     area_limit: float
     port: dict
+    core: dict
     source: str
 
 
@@ -246,6 +270,54 @@ def load_port(data, where):
     return port
 
 
+CORE_COUNTS = ("leg_units", "cascode_p_replica_units", "cascode_n_replica_units", "cascode_p_drop_units",
+               "cascode_n_drop_units", "class_ab_p_units",
+               "class_ab_n_units", "stack_p_units", "stack_n_units", "stack_class_ab_units")
+CORE_NUMBERS = ("cascode_p_drop_length", "cascode_n_drop_length", "class_ab_length", "common_mode_share")
+
+
+def load_core(kit, where):
+    """A kit's [kit.KIT.core] table of hand sizes, with the run that set them."""
+    table = _table(kit, "core", where)
+    where = f"{where} [core]"
+    core = {}
+    for key in CORE_COUNTS:
+        value = table.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise SizingError(f"{where}: '{key}' must be a whole number of units, not {value!r}")
+        core[key] = value
+    for key in CORE_NUMBERS:
+        core[key] = _number(table, key, where)
+        if core[key] <= 0:
+            raise SizingError(f"{where}: '{key}' must be positive, not {core[key]!r}")
+    if core["common_mode_share"] >= 0.5:
+        raise SizingError(f"{where}: 'common_mode_share' must be below 0.5, not {core['common_mode_share']!r}")
+    run = table.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise SizingError(f"{where}: 'run' must name the run that set the hand sizes")
+    core["run"] = run
+    unknown = set(table) - set(CORE_COUNTS) - set(CORE_NUMBERS) - {"run"}
+    if unknown:
+        raise SizingError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    return core
+
+
+def folded(units, tail_units):
+    """A folding device's unit count, its summing diode and the steering copy of each port.
+
+    Each folding device mirrors its summing diode at units/diode, and a copy
+    of copy units from the port's steering diode must give it half the
+    port's tail, so units * copy / diode = tail_units / 2. The count rounds
+    up to the least that a diode of one to eight units allows.
+    """
+    for count in range(units, 2 * units + 1):
+        for diode in range(1, 9):
+            copy = tail_units * diode / (2 * count)
+            if abs(copy - round(copy)) < 1e-9 and round(copy) >= 1:
+                return count, diode, int(round(copy))
+    raise SizingError(f"no folding device of {units} to {2 * units} units mirrors half of {tail_units} tail units")
+
+
 def load_search(path, kit_name):
     """Read the search space, with the lengths and unit counts of one kit."""
     data = read_toml(path)
@@ -283,7 +355,7 @@ def load_search(path, kit_name):
         cascode_length=_number(kit, "cascode_length", kit_where), tail_length=_number(kit, "tail_length", kit_where),
         mirror_length=_number(kit, "mirror_length", kit_where), sense_length=_number(kit, "sense_length", kit_where),
         switch_length=_number(kit, "switch_length", kit_where),
-        bias_legs=legs, port=load_port(data, where), source=where, **numbers,
+        bias_legs=legs, port=load_port(data, where), core=load_core(kit, kit_where), source=where, **numbers,
     )
 
 
@@ -314,10 +386,10 @@ class Devices:
     def unit_width(self):
         return next(iter(self.tables.values())).unit_width
 
-    def _unit_point(self, polarity, corner, l, current, vds, vsb):
+    def _unit_point(self, polarity, corner, l, current, vds, vsb, noise=True):
         table = self.table(polarity, corner)
         vgs = table.vgs_for_current(l, current, vds, vsb)
-        return self._describe(table, l, vgs, vds, vsb)
+        return self._describe(table, l, vgs, vds, vsb, noise)
 
     @staticmethod
     def _describe(table, l, vgs, vds, vsb, noise=True):
@@ -328,10 +400,15 @@ class Devices:
                            if name in ("thermal", "flicker", "total")})
         return values
 
-    def bias(self, polarity, corner, l, units, current, vds, vsb):
+    def bias(self, polarity, corner, l, units, current, vds, vsb, noise=True):
         """A device of some units carrying a current, with its VGS found from the table."""
-        unit = self._unit(polarity, corner, l, current / units, round(vds, 2), round(vsb, 2))
+        unit = self._unit(polarity, corner, l, current / units, round(vds, 2), round(vsb, 2), noise)
         return _scale(unit, units, l)
+
+    def span(self, polarity, corner, axis):
+        """The least and greatest value of one axis of a table."""
+        values = self.table(polarity, corner).axes[axis]
+        return float(values[0]), float(values[-1])
 
     def at_vgs(self, polarity, corner, l, units, vgs, vds, vsb, noise=False):
         """A device at a fixed VGS, for devices that carry no designed current."""
@@ -390,20 +467,33 @@ def replica_current(search):
     return search.port["replica_source_units"] * search.reference / search.port["reference_units"]
 
 
-def supply_branches(search, currents, vdd, quiescent):
+def leg_current(search):
+    """The current of one bias leg of cfia_bias, its units at the reference diode's current a unit."""
+    return search.core["leg_units"] * search.reference / search.port["reference_units"]
+
+
+def supply_branches(search, currents, vdd, quiescent, summing=None):
     """Supply current by branch at VDD/2, where only the NMOS pairs conduct.
 
     The NMOS pairs' tails flow through the folded-cascode sources from
     VDD, so they are counted there. The common-mode loop's mirror
-    outputs add to each folding branch.
+    outputs add to each folding branch. The bias takes the reference
+    and its legs, the class-AB stacks a leg each, and the summing diodes
+    of cfia_fold their bias legs and steering copies. Without the
+    quiescent currents and the summing diodes, which need the sized
+    devices, the output stage and the summing diodes count nothing, so
+    that the sum is a lower bound for the search.
     """
-    tail, fold, output, sense = currents
+    tail, fold, _, sense = currents
     mirror = search.mirror_ratio * sense / 2
+    leg = leg_current(search)
     return {
-        "bias": search.bias_legs * search.reference,
+        "bias": search.reference + search.bias_legs * leg,
+        "class_ab": STACKS * leg,
+        "summing": 0.0 if summing is None else summing,
         "steering": 2 * search.steering_ratio * tail + replica_current(search),
         "fold": 2 * (tail + fold + mirror),
-        "output": 2 * output if quiescent is None else 2 * quiescent["n"],
+        "output": 0.0 if quiescent is None else 2 * quiescent["n"],
         "common_mode": 2 * sense,
         "load": vdd / search.load_resistance,
     }
@@ -474,6 +564,111 @@ class Evaluation:
     extra: dict = field(default_factory=dict)
 
 
+@dataclass(frozen=True)
+class Summing:
+    """Each folding source's current: a fixed part and, where it follows the steering, its copies.
+
+    A steered top source adds half of each port's NMOS tail and a steered
+    bottom sink half of each port's PMOS tail, so that each cascode keeps
+    its branch current whichever pair conducts.
+    """
+
+    source: float
+    sink: float
+    source_steered: bool = True
+    sink_steered: bool = True
+
+    def currents(self, tail, share):
+        """Each top source's and bottom sink's current where the NMOS pairs carry share of each tail."""
+        top = self.source + (share * tail if self.source_steered else 0.0)
+        bottom = self.sink + ((1 - share) * tail if self.sink_steered else 0.0)
+        return top, bottom
+
+
+@dataclass
+class State:
+    """The core at one input common mode: the split of each tail, the currents, nodes and headroom."""
+
+    name: str
+    icm: float
+    share: float
+    currents: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    headroom: dict = field(default_factory=dict)
+    quiescent: dict = field(default_factory=dict)
+
+
+def falling_root(function, low, high):
+    """The bracket around the root of a function that falls from positive at low to negative at high.
+
+    The function may be infinite near either end, where the search bisects
+    until both ends are finite. It then takes Illinois steps, regula falsi
+    with the value of a twice-kept end halved, which close the bracket in
+    a few steps.
+    """
+    values = [function(low), function(high)]
+    kept = 0
+    for _ in range(ROOT_STEPS):
+        if high - low <= ROOT_TOLERANCE:
+            break
+        if all(math.isfinite(value) for value in values) and values[0] != values[1]:
+            middle = (low * values[1] - high * values[0]) / (values[1] - values[0])
+            if not low < middle < high:
+                middle = 0.5 * (low + high)
+        else:
+            middle = 0.5 * (low + high)
+        value = function(middle)
+        if value > 0:
+            low, values[0] = middle, value
+            if kept == 1:
+                values[1] /= 2
+            kept = 1
+        else:
+            high, values[1] = middle, value
+            if kept == -1:
+                values[0] /= 2
+            kept = -1
+    return low, high
+
+
+def common_modes(vdd):
+    """The input common mode of each headroom state, by name."""
+    middle = vdd / 2
+    return {"low": RAIL_EDGE, "window": middle - WINDOW, "middle": middle, "high": vdd - RAIL_EDGE}
+
+
+def least_headroom(states):
+    """The least headroom of any device in any state: (headroom, device, state), the first on a tie."""
+    least = None
+    for state in states.values():
+        for device, value in state.headroom.items():
+            if least is None or value < least[0]:
+                least = (value, device, state.name)
+    if least is None:
+        raise SizingError("no state holds a device to judge")
+    return least
+
+
+def branch_change(states, reference="middle"):
+    """The largest relative change of a cascode's branch current from VDD/2: (change, cascode, state)."""
+    worst = None
+    for key, cascode in (("branch_p", "cascode_p"), ("branch_n", "cascode_n")):
+        middle = states[reference].currents[key]
+        if not middle > 0:
+            raise SizingError(f"{cascode} carries no current at VDD/2")
+        for state in states.values():
+            change = state.currents[key] / middle - 1
+            if worst is None or abs(change) > abs(worst[0]):
+                worst = (change, cascode, state.name)
+    return worst
+
+
+def states_hold(states, headroom, spread=BRANCH_SPREAD):
+    """Whether every device keeps the headroom in every state and each branch stays within spread of VDD/2."""
+    return least_headroom(states)[0] >= headroom - 1e-12 and abs(branch_change(states)[0]) <= spread + 1e-12
+
+
 def steered(units, ratio):
     """A tail's unit count rounded up so that its steering diode is whole units at the steering ratio."""
     step = round(1 / ratio)
@@ -501,25 +696,39 @@ class Model:
     # Devices sized at tt
 
     def sizes(self, candidate, tt):
-        """Unit counts of every device whose size follows from a gm/ID at tt."""
+        """Unit counts of every device whose size follows from a gm/ID at tt.
+
+        Each folding device is sized at its largest current: the top source
+        at VDD/2, where the NMOS pairs take the whole tail from it, and the
+        bottom sink near the low rail, where the PMOS pairs hand it theirs.
+        Each cascode runs no denser than the replica that biases its gate,
+        so that its folding node stands at least the replica's triode drop
+        from the rail.
+        """
         s = self.search
         d = self.devices
         vcm = tt.vcm
         mirror = s.mirror_ratio * candidate.sense / 2
         top = candidate.tail + candidate.fold
         bottom = candidate.fold + mirror
+        tail_n = steered(d.units_for("n", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0), s.steering_ratio)
+        tail_p = steered(d.units_for("p", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0), s.steering_ratio)
+        fold_p, _, _ = folded(d.units_for("p", tt, candidate.fold_p_l, top, candidate.fold_p_gm_id, 0.6, 0.0), tail_n)
+        fold_n, _, _ = folded(d.units_for("n", tt, candidate.fold_n_l, bottom + candidate.tail, candidate.fold_n_gm_id,
+                                          0.6, 0.0), tail_p)
+        leg = leg_current(s)
+        replica = {polarity: math.ceil(bottom * s.core[f"cascode_{polarity}_replica_units"] / leg - 1e-9)
+                   for polarity in ("p", "n")}
         return {
-            "fold_p": d.units_for("p", tt, candidate.fold_p_l, top, candidate.fold_p_gm_id, 0.6, 0.0),
-            "fold_n": d.units_for("n", tt, candidate.fold_n_l, bottom, candidate.fold_n_gm_id, 0.6, 0.0),
-            "cascode_p": d.units_for("p", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6),
-            "cascode_n": d.units_for("n", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6),
+            "fold_p": fold_p,
+            "fold_n": fold_n,
+            "cascode_p": max(d.units_for("p", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6), replica["p"]),
+            "cascode_n": max(d.units_for("n", tt, s.cascode_length, bottom, s.cascode_gm_id, 0.8, 0.6), replica["n"]),
             "output_n": d.units_for("n", tt, candidate.output_l, candidate.output, candidate.output_gm_id, vcm, 0.0),
             "output_p": d.units_for("p", tt, candidate.output_l, candidate.output + vcm / s.load_resistance,
                                     candidate.output_gm_id, vcm, 0.0),
-            "tail_n": steered(d.units_for("n", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
-                              s.steering_ratio),
-            "tail_p": steered(d.units_for("p", tt, s.tail_length, candidate.tail, s.tail_gm_id, 0.4, 0.0),
-                              s.steering_ratio),
+            "tail_n": tail_n,
+            "tail_p": tail_p,
             "sense_n": d.units_for("n", tt, s.sense_length, candidate.sense / 2, s.sense_gm_id, 1.0, 0.4),
             "mirror_p": d.units_for("p", tt, s.mirror_length, candidate.sense / 2, s.mirror_gm_id, 1.0, 0.0),
         }
@@ -559,46 +768,365 @@ class Model:
         pmos = self.pmos_port_device(corner, tail, l, pmos_units, corner.vcm - self.search.port_swing, 0.5)
         return pmos["gm"] / port["gm"]
 
-    def folds(self, corner, candidate, units):
-        """Folding sources with their nodes a headroom above each source's VDSAT."""
+    # Bias of the cascodes and the class-AB control, from the hand sizes
+
+    def _vds(self, polarity, corner, vds):
+        """A VDS held inside the table's range, for a lookup at a device whose own VDS may lie outside it."""
+        low, high = self.devices.span(polarity, corner, "vds")
+        return min(max(vds, low), high)
+
+    def _diode(self, polarity, corner, l, units, current, vsb):
+        """A diode-connected device carrying a current, its VDS equal to its VGS.
+
+        The lookup skips the rounded cache of Devices.bias, so that the
+        bias solves around it see a smooth VGS.
+        """
+        table = self.devices.table(polarity, corner)
+        vgs = 1.0
+        for _ in range(8):
+            vgs = table.vgs_for_current(l, current / units, self._vds(polarity, corner, vgs), vsb)
+        return _scale(Devices._describe(table, l, vgs, self._vds(polarity, corner, vgs), vsb, noise=False), units, l)
+
+    def _drop(self, polarity, corner, gate, length, count, current):
+        """The voltage across count triode devices in series from the rail, their gates at gate from the rail.
+
+        Returns None where the first device passes the current below the
+        table's least VDS, and inf where the devices cannot pass it at all.
+        """
+        table = self.devices.table(polarity, corner)
+        low, high = self.devices.span(polarity, corner, "vds")
+        source = 0.0
+        for _ in range(count):
+            vgs = gate - source
+            if vgs <= 0 or table.current_at(length, vgs, high, source) < current:
+                return math.inf
+            if table.current_at(length, vgs, low, source) >= current:
+                return None
+            below, above = falling_root(lambda vds: current - table.current_at(length, vgs, vds, source), low, high)
+            source += 0.5 * (below + above)
+        return source
+
+    def _replica_gate(self, polarity, corner, current, replica_units, length, count):
+        """The gate of a cascode's bias replica from its rail, and the triode drop that the replica stands on.
+
+        The replica diode stands on count devices in series whose gates
+        share its gate, so the gate is the drop plus the replica's VGS. A
+        higher gate shortens the drop, so the excess falls with the gate.
+        """
         s = self.search
-        top = candidate.tail + candidate.fold
-        bottom = candidate.fold + s.mirror_ratio * candidate.sense / 2
 
-        def place(polarity, l, count, current):
-            device = self.devices.bias(polarity, corner, l, count, current, 0.6, 0.0)
-            return self.devices.bias(polarity, corner, l, count, current, device["vdsat"] + s.headroom, 0.0)
+        def excess(gate):
+            drop = self._drop(polarity, corner, gate, length, count, current)
+            if drop is None:
+                return -math.inf, drop
+            if drop == math.inf:
+                return math.inf, drop
+            replica = self._diode(polarity, corner, s.cascode_length, replica_units, current, drop)
+            return drop + replica["vgs"] - gate, drop
 
-        fold_p = place("p", candidate.fold_p_l, units["fold_p"], top)
-        fold_n = place("n", candidate.fold_n_l, units["fold_n"], bottom)
-        return fold_p, fold_n, corner.vdd - fold_p["vdsat"] - s.headroom, fold_n["vdsat"] + s.headroom
+        low, high = self.devices.span(polarity, corner, "vgs")
+        low, _ = falling_root(lambda gate: excess(gate)[0], low, min(high, corner.vdd))
+        value, drop = excess(low)
+        if not (drop is not None and math.isfinite(drop) and abs(value) < 1e-3):
+            raise TableError(f"the {polarity.upper()}MOS triode drop of {count} devices at L = {length:g} um "
+                             f"carries {current * 1e6:.3g} uA outside the table's VDS at {corner.name}")
+        return low, drop
 
-    def output_stage(self, corner, tt, current, l, units_n, units_p):
-        """Both output devices at the corner's quiescent current.
+    def cascode_gates(self, corner):
+        """VCP and VCN of cfia_bias, each a replica of its cascode on a triode drop, one leg each."""
+        def compute():
+            core = self.search.core
+            leg = leg_current(self.search)
+            gate_n, drop_n = self._replica_gate("n", corner, leg, core["cascode_n_replica_units"],
+                                                core["cascode_n_drop_length"], core["cascode_n_drop_units"])
+            gate_p, drop_p = self._replica_gate("p", corner, leg, core["cascode_p_replica_units"],
+                                                core["cascode_p_drop_length"], core["cascode_p_drop_units"])
+            return {"vcp": corner.vdd - gate_p, "vcn": gate_n, "drop_p": drop_p, "drop_n": drop_n}
+        return self._cached(("cascode_gates", corner), compute)
 
-        The class-AB control sets the output gates from replica devices with
-        VDS = VGS. The replica ratio is set so that the output carries the
-        design current at tt, and at other corners the output's own VDS of
-        VDD/2 moves it by the change in output conductance. The pull-up
-        carries the load's current at the output common mode on top.
+    def stacks(self, corner, output_l):
+        """VABP and VABN, each from a stack of an output replica and a floating-device twin on one leg."""
+        def compute():
+            core = self.search.core
+            leg = leg_current(self.search)
+            length = core["class_ab_length"]
+            output_p = self._diode("p", corner, output_l, core["stack_p_units"], leg, 0.0)
+            class_ab_p = self._diode("p", corner, length, core["stack_class_ab_units"], leg, output_p["vgs"])
+            output_n = self._diode("n", corner, output_l, core["stack_n_units"], leg, 0.0)
+            class_ab_n = self._diode("n", corner, length, core["stack_class_ab_units"], leg, output_n["vgs"])
+            return {"vabp": corner.vdd - output_p["vgs"] - class_ab_p["vgs"], "vabn": output_n["vgs"] + class_ab_n["vgs"],
+                    "stack_output_p": output_p, "stack_class_ab_p": class_ab_p, "stack_output_n": output_n,
+                    "stack_class_ab_n": class_ab_n, "leg": leg}
+        return self._cached(("stacks", corner, output_l), compute)
+
+    def _floating(self, corner, output_l, gate_p, gate_n):
+        """The currents of the floating devices AP and AN between the output gates.
+
+        Below the table's least VDS a device is in deep triode, where its
+        current falls linearly to zero with VDS. A device whose source
+        lies beyond the table's VSB is off there, so its VSB is held at the
+        table's edge.
+        """
+        core = self.search.core
+        stack = self.stacks(corner, output_l)
+        length = core["class_ab_length"]
+        vds = gate_p - gate_n
+        if vds <= 0:
+            return 0.0, 0.0
+        currents = []
+        for polarity, vgs, vsb in (("p", gate_p - stack["vabp"], corner.vdd - gate_p),
+                                   ("n", stack["vabn"] - gate_n, gate_n)):
+            least = self.devices.span(polarity, corner, "vds")[0]
+            low, high = self.devices.span(polarity, corner, "vsb")
+            current = self.devices.table(polarity, corner).current_at(length, max(vgs, 0.0), max(vds, least),
+                                                                      min(max(vsb, low), high))
+            currents.append(current * min(vds / least, 1.0))
+        return core["class_ab_p_units"] * currents[0], core["class_ab_n_units"] * currents[1]
+
+    def class_ab(self, corner, candidate, units, branch, out, noise=False):
+        """The output gates GP and GN where the floating devices pass the branch current, the output at out.
+
+        AP stands with the output PMOS in a loop against BP and BQ from VDD
+        to VABP, and AN with the output NMOS against BN and BM from VSS to
+        VABN, so the output quiescent current follows from the leg through
+        the stacks. The output PMOS carries the load's current on top.
+        """
+        gate_p, gate_n, pull_up, pull_down, floating_p, floating_n = self._gates(
+            corner, candidate.output_l, units["output_p"], units["output_n"], round(branch, 12), round(out, 6))
+        d = self.devices
+        core = self.search.core
+        vdd = corner.vdd
+        length, k = candidate.output_l, core["class_ab_length"]
+        return {
+            "gate_p": gate_p, "gate_n": gate_n, "quiescent": {"p": pull_up, "n": pull_down},
+            "output_p": d.bias("p", corner, length, units["output_p"], pull_up, vdd - out, 0.0, noise),
+            "output_n": d.bias("n", corner, length, units["output_n"], pull_down, out, 0.0, noise),
+            "class_ab_p": d.bias("p", corner, k, core["class_ab_p_units"], floating_p, gate_p - gate_n, vdd - gate_p,
+                                 noise),
+            "class_ab_n": d.bias("n", corner, k, core["class_ab_n_units"], floating_n, gate_p - gate_n, gate_n, noise),
+        }
+
+    def _gates(self, corner, length, units_p, units_n, branch, out):
+        """GP, GN, the output devices' currents and the floating devices' currents of class_ab().
+
+        A larger source-gate voltage on the output PMOS lowers GP and, with
+        the output current that the load sets, raises GN, which starves both
+        floating devices, so their excess over the branch falls with it.
         """
         def compute():
-            quiescent = {}
-            load = {"n": 0.0, "p": corner.vcm / self.search.load_resistance}
-            for polarity, count in (("n", units_n), ("p", units_p)):
-                ratios = []
-                for where in (tt, corner):
-                    table = self.devices.table(polarity, where)
-                    density = (current + load[polarity] * where.vcm / corner.vcm) / count
-                    replica = table.vgs_for_current(l, density, where.vcm, 0.0)
-                    for _ in range(6):
-                        replica = table.vgs_for_current(l, density, replica, 0.0)
-                    ratios.append(table.current_at(l, replica, where.vcm, 0.0) / density)
-                quiescent[polarity] = current * ratios[1] / ratios[0] + load[polarity]
-            output_n = self.devices.bias("n", corner, l, units_n, quiescent["n"], corner.vcm, 0.0)
-            output_p = self.devices.bias("p", corner, l, units_p, quiescent["p"], corner.vdd - corner.vcm, 0.0)
-            return quiescent, output_n, output_p
-        return self._cached(("output", corner, current, l, units_n, units_p), compute)
+            d = self.devices
+            vdd = corner.vdd
+            load = out / self.search.load_resistance
+            pull_ups = d.table("p", corner)
+            pull_downs = d.table("n", corner)
+            _, top = d.span("n", corner, "vgs")
+            weakest = units_n * pull_downs.current_at(length, 0.0, out, 0.0)
+            strongest = units_n * pull_downs.current_at(length, top, out, 0.0)
+
+            def excess(vsg):
+                pull_up = units_p * pull_ups.current_at(length, vsg, vdd - out, 0.0)
+                pull_down = pull_up - load
+                if pull_down <= weakest:
+                    return math.inf, None
+                if pull_down >= strongest:
+                    return -math.inf, None
+                gate_p = vdd - vsg
+                gate_n = pull_downs.vgs_for_current(length, pull_down / units_n, out, 0.0)
+                if gate_n >= gate_p:
+                    return -math.inf, None
+                floating = self._floating(corner, length, gate_p, gate_n)
+                return sum(floating) - branch, (gate_p, gate_n, pull_up, pull_down) + floating
+
+            high = min(d.span("p", corner, "vgs")[1], vdd)
+            if excess(high)[0] > 0:
+                raise eq.EquationError(f"the floating devices pass more than the {branch * 1e6:.3g} uA branch at "
+                                       f"every output gate voltage at {corner.name}")
+            _, high = falling_root(lambda vsg: excess(vsg)[0], 0.0, high)
+            found = excess(high)[1]
+            if found is None:
+                raise eq.EquationError(f"the class-AB control finds no output gates at {corner.name}")
+            return found
+        return self._cached(("gates", corner, length, units_p, units_n, branch, out), compute)
+
+    def follower(self, corner, output_l, branch):
+        """GN against GP where the floating devices pass the branch current, on a grid of GP.
+
+        The bottom cascode holds its branch whatever the output does, so GN
+        follows GP through the floating devices alone. NaN marks a GP at
+        which no GN passes the branch.
+        """
+        def compute():
+            grid = np.arange(0.0, corner.vdd + 1e-9, FOLLOWER_STEP)
+            values = np.full(grid.size, math.nan)
+            for index, gate_p in enumerate(grid):
+                if sum(self._floating(corner, output_l, gate_p, 0.0)) < branch:
+                    continue
+                low, high = falling_root(lambda gate_n: sum(self._floating(corner, output_l, gate_p, gate_n)) - branch,
+                                         0.0, gate_p)
+                values[index] = 0.5 * (low + high)
+            return grid, values
+        return self._cached(("follower", corner, output_l, round(branch, 12)), compute)
+
+    # The core at each input common mode
+
+    def threshold(self, corner, candidate, units):
+        """THR, and the gm/ID of the steering devices at the middle of their handover.
+
+        THR stands one NMOS port VGS above the tail's VDSAT, where the
+        threshold replica puts it. The steering pair hands the tail from
+        the PMOS to the NMOS pairs around THR, the NMOS share rising as a
+        logistic of the common mode over THR times the steering devices'
+        gm/ID, as a pair's current splits.
+        """
+        def compute():
+            s = self.search
+            d = self.devices
+            drop = 0.2
+            for _ in range(5):
+                tail = d.bias("n", corner, s.tail_length, units["tail_n"], candidate.tail, self._vds("n", corner, drop),
+                              0.0, noise=False)
+                drop = tail["vdsat"]
+            port = d.bias("n", corner, candidate.port_l, candidate.port_units, candidate.tail / 2,
+                          corner.vdd - 0.5 - drop, drop, noise=False)
+            steering = d.bias("p", corner, s.sense_length, 2 * s.port["sense_units"],
+                              s.steering_ratio * candidate.tail / 2, 1.0, 0.0, noise=False)
+            return drop + port["vgs"], steering["gm"] / steering["id"]
+        return self._cached(("threshold", corner, candidate.tail, candidate.port_l, candidate.port_units,
+                             units["tail_n"]), compute)
+
+    def share_n(self, corner, candidate, units, icm):
+        """The NMOS pairs' share of each tail at an input common mode."""
+        threshold, slope = self.threshold(corner, candidate, units)
+        return 1 / (1 + math.exp(-min(max((icm - threshold) * slope, -LOGISTIC_LIMIT), LOGISTIC_LIMIT)))
+
+    def pair_device(self, polarity, corner, l, units, current, gate, drain):
+        """One pair device at its gate and current, its source found with its own VGS.
+
+        The tables stop at a VSB of 2 V, which a pair passes near the far
+        rail at 3.6 V. There the device is taken at the table's largest VSB,
+        and its VGS carried on along the body effect of the table's last
+        VSB step. The body effect flattens with VSB, so this overstates the
+        VGS by a few millivolts.
+        """
+        d = self.devices
+        vdd = corner.vdd
+        low, edge = d.span(polarity, corner, "vsb")
+        step = float(d.table(polarity, corner).axes["vsb"][-1] - d.table(polarity, corner).axes["vsb"][-2])
+        source = gate - 1.0 if polarity == "n" else gate + 1.0
+        for _ in range(6):
+            vsb = source if polarity == "n" else vdd - source
+            vds = drain - source if polarity == "n" else source - drain
+            vds = self._vds(polarity, corner, vds)
+            device = d.bias(polarity, corner, l, units, current, vds, min(max(vsb, low), edge), noise=False)
+            vgs = device["vgs"]
+            if vsb > edge:
+                lower = d.bias(polarity, corner, l, units, current, vds, edge - step, noise=False)
+                vgs += (vgs - lower["vgs"]) / step * (vsb - edge)
+            source = gate - vgs if polarity == "n" else gate + vgs
+        return dict(device, vgs=vgs), source
+
+    def cascode_node(self, polarity, corner, units, current, gate, drain, noise=False):
+        """The folding node under a cascode carrying current, its gate on VCP or VCN and its drain on GP or GN."""
+        s = self.search
+        vdd = corner.vdd
+        node = gate - 1.0 if polarity == "n" else gate + 1.0
+        low, high = self.devices.span(polarity, corner, "vsb")
+        for step in range(5):
+            vds = drain - node if polarity == "n" else node - drain
+            vsb = node if polarity == "n" else vdd - node
+            device = self.devices.bias(polarity, corner, s.cascode_length, units, current,
+                                       self._vds(polarity, corner, vds), min(max(vsb, low), high), noise and step == 4)
+            node = gate - device["vgs"] if polarity == "n" else gate + device["vgs"]
+        return node, device
+
+    def state(self, candidate, corner, units, name, icm, summing=None):
+        """The core at one input common mode with the pairs that conduct there.
+
+        The folding sources carry their bias and, by default, the steering
+        copies. A cascode that would carry no current leaves its folding
+        node to the pairs, and the state holds only that cascode, with no
+        headroom. Only the state at VDD/2 carries the noise of its devices,
+        for the half circuit.
+        """
+        key = ("state", corner, name, replace(candidate, miller=0.0, bypass=0.0), tuple(sorted(units.items())), summing)
+
+        def compute():
+            s = self.search
+            d = self.devices
+            vdd = corner.vdd
+            noise = name == "middle"
+            tail = candidate.tail
+            mirror = s.mirror_ratio * candidate.sense / 2
+            stage = summing or Summing(candidate.fold, candidate.fold + mirror)
+            share = self.share_n(corner, candidate, units, icm)
+            pairs_n, pairs_p = share * tail, (1 - share) * tail
+            top, bottom = stage.currents(tail, share)
+            branch_p = top + mirror - pairs_n
+            branch_n = bottom - pairs_p
+            gates = self.cascode_gates(corner)
+            stack = self.stacks(corner, candidate.output_l)
+            state = State(name, icm, share)
+            state.currents = dict(top=top, bottom=bottom, pairs_n=pairs_n, pairs_p=pairs_p, branch_p=branch_p,
+                                  branch_n=branch_n)
+            state.nodes = dict(icm=icm, threshold=self.threshold(corner, candidate, units)[0], vcp=gates["vcp"],
+                               vcn=gates["vcn"], vabp=stack["vabp"], vabn=stack["vabn"])
+            starved = [cascode for cascode, current in (("cascode_p", branch_p), ("cascode_n", branch_n))
+                       if not current > 0]
+            if starved:
+                state.headroom = {cascode: -math.inf for cascode in starved}
+                return state
+
+            # Place the output gates, then the folding nodes under them
+            control = self.class_ab(corner, candidate, units, branch_p, icm, noise)
+            gate_p, gate_n = control["gate_p"], control["gate_n"]
+            node_p, cascode_p = self.cascode_node("p", corner, units["cascode_p"], branch_p, gates["vcp"], gate_p,
+                                                  noise)
+            node_n, cascode_n = self.cascode_node("n", corner, units["cascode_n"], branch_n, gates["vcn"], gate_n,
+                                                  noise)
+            fold_p = d.bias("p", corner, candidate.fold_p_l, units["fold_p"], top, self._vds("p", corner, vdd - node_p),
+                            0.0, noise)
+            fold_n = d.bias("n", corner, candidate.fold_n_l, units["fold_n"], bottom, self._vds("n", corner, node_n),
+                            0.0, noise)
+            state.quiescent = control["quiescent"]
+            state.nodes.update(fold_p=node_p, fold_n=node_n, gate_p=gate_p, gate_n=gate_n, out=icm)
+            state.devices = dict(fold_p=fold_p, fold_n=fold_n, cascode_p=cascode_p, cascode_n=cascode_n,
+                                 **{key: control[key] for key in ("output_p", "output_n", "class_ab_p", "class_ab_n")})
+            floating = gate_p - gate_n
+            state.headroom = {
+                "fold_p": vdd - node_p - fold_p["vdsat"],
+                "fold_n": node_n - fold_n["vdsat"],
+                "cascode_p": node_p - gate_p - cascode_p["vdsat"],
+                "cascode_n": gate_n - node_n - cascode_n["vdsat"],
+                "output_p": vdd - icm - control["output_p"]["vdsat"],
+                "output_n": icm - control["output_n"]["vdsat"],
+                "class_ab_p": floating - control["class_ab_p"]["vdsat"],
+                "class_ab_n": floating - control["class_ab_n"]["vdsat"],
+            }
+
+            # Add the pairs that conduct and their tails
+            if pairs_n >= CONDUCTING_SHARE * tail:
+                port_n, source = self.pair_device("n", corner, candidate.port_l, candidate.port_units, pairs_n / 2,
+                                                  icm, node_p)
+                tail_n = d.bias("n", corner, s.tail_length, units["tail_n"], pairs_n, self._vds("n", corner, source),
+                                0.0, noise=False)
+                state.headroom.update(port_n=node_p - source - port_n["vdsat"], tail_n=source - tail_n["vdsat"])
+                state.nodes["tail_n"] = source
+                state.devices.update(port_n=port_n, tail_n=tail_n)
+            if pairs_p >= CONDUCTING_SHARE * tail:
+                port_p, source = self.pair_device("p", corner, candidate.port_l, candidate.pmos_units, pairs_p / 2,
+                                                  icm, node_n)
+                tail_p = d.bias("p", corner, s.tail_length, units["tail_p"], pairs_p,
+                                self._vds("p", corner, vdd - source), 0.0, noise=False)
+                state.headroom.update(port_p=source - node_n - port_p["vdsat"], tail_p=vdd - source - tail_p["vdsat"])
+                state.nodes["tail_p"] = source
+                state.devices.update(port_p=port_p, tail_p=tail_p)
+            return state
+        return self._cached(key, compute)
+
+    def states(self, candidate, corner, units, summing=None):
+        """The core at the input common mode of each headroom state, by name."""
+        return {name: self.state(candidate, corner, units, name, icm, summing)
+                for name, icm in common_modes(corner.vdd).items()}
 
     def circuit(self, candidate, corner, tt, units):
         """Operating points, nodes and the half circuit of a candidate at one corner."""
@@ -607,18 +1135,16 @@ class Model:
         result = Evaluation(corner)
         vdd, vcm = corner.vdd, corner.vcm
         mirror_current = s.mirror_ratio * candidate.sense / 2
-        bottom = candidate.fold + mirror_current
-        fold_p, fold_n, node_p, node_n = self.folds(corner, candidate, units)
 
-        # Bias the output devices and the cascodes that drive their gates
-        quiescent, output_n, output_p = self.output_stage(corner, tt, candidate.output, candidate.output_l,
-                                                          units["output_n"], units["output_p"])
-        gate_p = vdd - output_p["vgs"]
-        gate_n = output_n["vgs"]
-        cascode_p = d.bias("p", corner, s.cascode_length, units["cascode_p"], bottom,
-                           max(node_p - gate_p, 0.1), vdd - node_p)
-        cascode_n = d.bias("n", corner, s.cascode_length, units["cascode_n"], bottom,
-                           max(gate_n - node_n, 0.1), node_n)
+        # Take the summing and output stages from the state at VDD/2
+        middle = self.state(candidate, corner, units, "middle", vcm)
+        if "fold_p" not in middle.devices:
+            raise eq.EquationError(f"a cascode carries no current at VDD/2 at {corner.name}")
+        nodes = middle.nodes
+        node_p, node_n, gate_p, gate_n = (nodes[key] for key in ("fold_p", "fold_n", "gate_p", "gate_n"))
+        fold_p, fold_n, cascode_p, cascode_n, output_p, output_n, class_ab_p, class_ab_n = (
+            middle.devices[key] for key in ("fold_p", "fold_n", "cascode_p", "cascode_n", "output_p", "output_n",
+                                            "class_ab_p", "class_ab_n"))
 
         # Bias the port devices at VDD/2, the PMOS pairs idle
         port, source = self.port_device(corner, candidate.tail, candidate.port_l, candidate.port_units, vcm, node_p)
@@ -630,21 +1156,15 @@ class Model:
         pmos_full = self.pmos_port_device(corner, candidate.tail, candidate.port_l, candidate.pmos_units,
                                           vcm - s.port_swing, node_n)
         result.devices = dict(port=port, port_off=port_off, fold_p=fold_p, fold_n=fold_n, cascode_p=cascode_p,
-                              cascode_n=cascode_n, output_n=output_n, output_p=output_p, tail_n=tail_n,
-                              mirror=mirror, sense=sense, mirror_diode=mirror_diode, port_p_full=pmos_full)
+                              cascode_n=cascode_n, output_n=output_n, output_p=output_p, class_ab_p=class_ab_p,
+                              class_ab_n=class_ab_n, tail_n=tail_n, mirror=mirror, sense=sense,
+                              mirror_diode=mirror_diode, port_p_full=pmos_full,
+                              **{key: value for key, value in self.stacks(corner, candidate.output_l).items()
+                                 if key.startswith("stack_")})
         result.nodes = dict(vdd=vdd, vcm=vcm, fold_p=node_p, fold_n=node_n, gate_p=gate_p, gate_n=gate_n,
-                            tail=source, out=vcm)
-        result.extra["quiescent"] = quiescent
-
-        # Check the headroom of every stacked device and the PMOS pairs against the NMOS pairs
-        headroom = {
-            "tail_n": source - tail_n["vdsat"],
-            "port": node_p - source - port["vdsat"],
-            "cascode_p": node_p - gate_p - cascode_p["vdsat"],
-            "cascode_n": gate_n - node_n - cascode_n["vdsat"],
-        }
-        result.extra["headroom"] = headroom
-        result.extra["headroom_least"] = min(headroom.values())
+                            tail=source, out=vcm, vcp=nodes["vcp"], vcn=nodes["vcn"], vabp=nodes["vabp"],
+                            vabn=nodes["vabn"], threshold=nodes["threshold"])
+        result.extra.update(quiescent=middle.quiescent, branch=middle.currents["branch_p"])
         result.extra["port_match"] = pmos_full["gm"] / port["gm"] - 1
 
         # Take the passives at the corner's own values and temperature
@@ -658,7 +1178,8 @@ class Model:
         result.extra["half"] = eq.HalfCircuit(
             port=eq.Mos.of(port, 2), port_off=eq.Mos.of(port_off, 2), fold_p=eq.Mos.of(fold_p),
             fold_n=eq.Mos.of(fold_n), cascode_p=eq.Mos.of(cascode_p), cascode_n=eq.Mos.of(cascode_n),
-            output_n=eq.Mos.of(output_n), output_p=eq.Mos.of(output_p), mirror=eq.Mos.of(mirror),
+            output_n=eq.Mos.of(output_n), output_p=eq.Mos.of(output_p), class_ab_p=eq.Mos.of(class_ab_p),
+            class_ab_n=eq.Mos.of(class_ab_n), mirror=eq.Mos.of(mirror),
             miller=miller, load_r=s.load_resistance, load_c=s.load_capacitance,
             r1=r, c1=c1, r2=r, c2=c2, cp=cp, gm_drive=port["gm"], wiring=s.wiring,
             drive_cdg=port["cdg"], idle_cdg=port_off["cdg"])
@@ -691,6 +1212,11 @@ class Model:
         d = self.devices
         units = units or self.sizes(candidate, tt)
         result = self.loops(self.circuit(candidate, corner, tt, units))
+
+        # Find the headroom and the branch currents at every input common mode
+        states = self.states(candidate, corner, units)
+        result.extra.update(states=states, headroom_least=least_headroom(states))
+        result.extra["branch_change"] = branch_change(states)
         half = result.extra["half"]
         loop = result.extra["loop"]
         devices = result.devices
@@ -714,8 +1240,10 @@ class Model:
             "fold_p": (devices["fold_p"]["noise_total"], "fold_p", None),
             "mirror": (devices["mirror"]["noise_total"], "fold_p", None),
             "fold_n": (devices["fold_n"]["noise_total"], "fold_n", None),
-            "cascode_p": (devices["cascode_p"]["noise_total"], "fold_p", "gate"),
-            "cascode_n": (devices["cascode_n"]["noise_total"], "fold_n", "gate"),
+            "cascode_p": (devices["cascode_p"]["noise_total"], "fold_p", "gate_p"),
+            "cascode_n": (devices["cascode_n"]["noise_total"], "fold_n", "gate_n"),
+            "class_ab": (devices["class_ab_p"]["noise_total"] + devices["class_ab_n"]["noise_total"], "gate_p",
+                         "gate_n"),
             "output": (devices["output_n"]["noise_total"] + devices["output_p"]["noise_total"], "out", None),
         }
         for name, source in sources.items():
@@ -730,14 +1258,32 @@ class Model:
         terms += [ratio * value for name, value in result.noise.items() if name not in ("port", "network")]
         result.extra["vn_100khz_pmos_nv"] = 1e9 * eq.rss(result.noise["network"], *terms)
 
-        # Find the distortion with the loop gain at each harmonic
-        output_n, output_p = devices["output_n"], devices["output_p"]
+        # Drive GP and let GN follow through the floating devices
         surfaces = {polarity: d.surface(polarity, corner, candidate.output_l) for polarity in ("n", "p")}
+        grid, follower = self.follower(corner, candidate.output_l, result.extra["branch"])
 
         def stage_current(drive, out):
-            pull_up = surface_current(surfaces["p"], units["output_p"], output_p["vgs"] + drive, vdd - vcm - out)
-            pull_down = surface_current(surfaces["n"], units["output_n"], output_n["vgs"] - drive, vcm + out)
+            gate_p = nodes["gate_p"] - drive
+            if np.any(gate_p < grid[0]) or np.any(gate_p > grid[-1]):
+                raise eq.EquationError("the output gate GP leaves the range of the class-AB control")
+            gate_n = np.interp(gate_p, grid, follower)
+            if np.any(np.isnan(gate_n)):
+                raise eq.EquationError("the floating devices cannot pass the branch current at every GP of the "
+                                       "waveform")
+            pull_up = surface_current(surfaces["p"], units["output_p"], vdd - gate_p, vdd - vcm - out)
+            pull_down = surface_current(surfaces["n"], units["output_n"], gate_n, vcm + out)
             return pull_up - pull_down
+
+        # Find the output stage's own distortion into the bench's load alone
+        bench_load = self.bench_admittance(result.extra["miller"])
+        try:
+            levels, _ = eq.output_distortion(stage_current, s.output_swing, bench_load, THD_FREQUENCIES["thd_1mhz_pct"])
+            result.extra["thd_1mhz_open_loop_pct"] = 100 * math.sqrt(sum(level ** 2 for level in levels.values()))
+        except eq.EquationError as error:
+            result.extra["thd_1mhz_open_loop_pct"] = math.inf
+            result.extra["thd_1mhz_open_loop_limit"] = str(error)
+
+        # Find the distortion with the loop gain at each harmonic
 
         modulation = self.port_modulation(candidate, corner, nodes["fold_p"], devices["port"])
         modulation += abs(result.extra["port_match"]) / 2
@@ -766,7 +1312,7 @@ class Model:
             result.extra[f"{key}_open_loop"] = open_loop
 
         # Add the supply current branch by branch
-        result.branches = supply_branches(s, candidate.currents, vdd, result.extra["quiescent"])
+        result.branches = self.supply(candidate, corner, units)
         figures["idd_ma"] = 1e3 * sum(result.branches.values())
 
         # Add the leakage in power-down, each branch through the lesser of its off devices
@@ -782,6 +1328,24 @@ class Model:
         result.extra["mismatch"] = mismatch
         return result
 
+    def supply(self, candidate, corner, units):
+        """Supply current by branch at VDD/2, the summing diodes mirrored down from their folding devices.
+
+        The currents are those of the state at VDD/2, found without its
+        folding nodes, so that the search can order candidates by them.
+        """
+        s = self.search
+        mirror = s.mirror_ratio * candidate.sense / 2
+        share = self.share_n(corner, candidate, units, corner.vcm)
+        currents = dict(zip(("top", "bottom"), Summing(candidate.fold, candidate.fold + mirror).currents(
+            candidate.tail, share)))
+        control = self.class_ab(corner, candidate, units, currents["top"] + mirror - share * candidate.tail, corner.vcm)
+        summing = 0.0
+        for role, tail, current in (("fold_p", "tail_n", "top"), ("fold_n", "tail_p", "bottom")):
+            count, diode, _ = folded(units[role], units[tail])
+            summing += currents[current] * diode / count
+        return supply_branches(s, candidate.currents, corner.vdd, control["quiescent"], summing)
+
     def capacitor_factor(self, corner):
         return self.capacitor.value(1.0, 1.0, corner.cap) / self.capacitor.value(1.0, 1.0, None)
 
@@ -789,6 +1353,15 @@ class Model:
         """The port gates on one feedback node at tt, which C1 leaves room for."""
         port, _ = self.port_device(tt, candidate.tail, candidate.port_l, candidate.port_units, tt.vcm, tt.vdd - 0.5)
         return port["cgg"] + self.idle_port_device(tt, candidate.port_l, candidate.pmos_units, 0.5)["cgg"]
+
+    def bench_admittance(self, miller):
+        """The admittance on one output in the output-stage bench: the load, and both Miller capacitors.
+
+        The bench holds the cascode sources at DC, so the output stage's own
+        Miller capacitors load the output as much as the 5 pF do.
+        """
+        s = self.search
+        return lambda frequency: 1 / s.load_resistance + 2j * math.pi * frequency * (s.load_capacitance + 2 * miller)
 
     @staticmethod
     def load_admittance(half):
@@ -822,7 +1395,7 @@ class Model:
             "output": 2 * branch((candidate.output_l, units["output_p"]), (candidate.output_l, units["output_n"])),
             "tails": 2 * branch((s.tail_length, units["tail_p"]), (candidate.fold_n_l, units["fold_n"])),
             "common_mode": 2 * branch((s.mirror_length, units["mirror_p"]), (s.tail_length, units["tail_n"])),
-            "bias": s.bias_legs * branch((s.mirror_length, 1), (s.mirror_length, 1)),
+            "bias": (s.bias_legs + STACKS) * branch((s.mirror_length, 1), (s.mirror_length, 1)),
             "reference_switch": d.leakage("n", corner, s.switch_length, 1, vdd),
         }
 
@@ -872,9 +1445,16 @@ class Record:
     margin: float = 0.0
     best: dict = field(default_factory=dict)
     stops: dict = field(default_factory=dict)
+    headroom: tuple = None
 
     def stop(self, row):
         self.stops[row.name] = self.stops.get(row.name, 0) + 1
+
+    def refuse(self, least, corner):
+        """Count a candidate that met its rows but not the headroom states, keeping the most headroom reached."""
+        self.stops["headroom"] = self.stops.get("headroom", 0) + 1
+        if self.headroom is None or least[0] > self.headroom[0]:
+            self.headroom = least + (corner,)
 
     def note(self, row, value):
         if row.name not in self.best or row.worse(self.best[row.name], value):
@@ -896,8 +1476,11 @@ class Record:
         stops = sorted(self.stops.items(), key=lambda item: (-item[1], item[0]))
         counts = ", ".join(f"{name} stopped {count}" for name, count in stops)
         best = ", ".join(f"{row.name} {self.best[row.name]:.4g} {row.unit}" for row in required if row.name in self.best)
-        return (f"each required row was met by some candidate, but none met them all at every corner; of the "
-                f"candidates, {counts}; the best figures reached are {best}")
+        if self.headroom is not None:
+            value, device, state, corner = self.headroom
+            best += f", least headroom {1e3 * value:.4g} mV ({device} at {state}, {corner})"
+        return (f"each required row was met by some candidate, but none met them all at every corner and in every "
+                f"headroom state; of the candidates, {counts}; the best figures reached are {best}")
 
 
 class Sizer:
@@ -906,11 +1489,13 @@ class Sizer:
     The search walks the tail and cascode-branch currents from the least
     total upwards. For each, it keeps the port, folding-source and bypass
     choices that meet the noise row by a first estimate, least area first,
-    then walks the output and sense currents upwards on the first few of
-    them, with the least Miller capacitor that meets the phase margins.
-    The first candidate that meets every required row at every corner
-    ends the walk of that pair, and the walk ends when no later pair can
-    draw less current than the best found.
+    then walks the output and sense currents on the first few of them in
+    order of their supply current at the worst corner, with the least
+    Miller capacitor that meets the phase margins. The output's quiescent
+    current follows from the class-AB stacks, so that supply is found from
+    the sized output devices. The first candidate that meets every
+    required row at every corner ends the walk of that pair, and the walk
+    ends when no later pair can draw less current than the best found.
     """
 
     def __init__(self, model, corners, rows, margin, progress=print):
@@ -928,16 +1513,30 @@ class Sizer:
         self._pmos = {}
 
     def nominal_current(self, currents):
+        """A lower bound of the supply current, without the output stage and the summing diodes."""
         return sum(supply_branches(self.model.search, currents, self.tt.vdd, None).values())
+
+    def objective(self, candidate):
+        """A candidate's supply current at its worst corner in A, as judge() finds it."""
+        units = self.model.sizes(candidate, self.tt)
+        return max(sum(self.model.supply(candidate, corner, units).values()) for corner in self.corners)
 
     def run(self, required):
         s = self.model.search
-        least_output = (s.output[0], s.sense[0])
-        pairs = sorted(itertools.product(s.tail, s.fold),
-                       key=lambda pair: (self.nominal_current(pair + least_output), pair))
+
+        # Solve the hand-sized bias first, since no candidate can pass without it
+        for corner in self.corners:
+            try:
+                self.model.cascode_gates(corner)
+            except TableError as error:
+                raise SizingError(f"the cascode gates of the hand sizes have no bias at {corner.name}: {error}") \
+                    from None
+
+        least = (s.output[0], s.sense[0])
+        pairs = sorted(itertools.product(s.tail, s.fold), key=lambda pair: (self.nominal_current(pair + least), pair))
         best = None
         for tail, fold in pairs:
-            bound = self.nominal_current((tail, fold) + least_output)
+            bound = self.nominal_current((tail, fold) + least)
             if best is not None and bound > best.objective * (1 + 1e-12):
                 break
             found = self.run_pair(tail, fold, required, best)
@@ -980,7 +1579,11 @@ class Sizer:
 
         The estimate refers the ports, the folding sources, the sense
         mirror at the least sense current and the network one to one to the
-        input, with the folding nodes at a nominal 0.55 V from the rails.
+        input, with the folding nodes at a nominal 0.55 V from the rails and
+        each folding device sized at its largest current, as sizes() does.
+        The cascodes hold each folding node at least the triode drop of
+        their gate's replica from its rail, so a folding device that keeps
+        its headroom at that drop comes before one that does not.
         """
         s = self.model.search
         model = self.model
@@ -1002,15 +1605,18 @@ class Sizer:
             cp = model.port_device(self.tt, tail, l, units, self.tt.vcm, self.tt.vdd - 0.55)[0]["cgg"]
             ports.append(((l, units), np.array([2 * v["noise_total"] for v in values]),
                           np.array([v["gm"] for v in values]), cp))
-        for polarity, current, store in (("p", top, folds_p), ("n", bottom, folds_n)):
+        for polarity, current, largest, store in (("p", top, top, folds_p), ("n", bottom, bottom + tail, folds_n)):
             for l, gm_id in itertools.product(s.fold_lengths, s.fold_gm_id):
                 try:
-                    count = devices.units_for(polarity, self.tt, l, current, gm_id, 0.6, 0.0)
+                    count = devices.units_for(polarity, self.tt, l, largest, gm_id, 0.6, 0.0)
                     values = [devices.bias(polarity, corner, l, count, current, 0.55, 0.0)["noise_total"]
                               for corner in corners]
+                    drops = [model.cascode_gates(corner)[f"drop_{polarity}"] for corner in corners]
+                    short = any(devices.bias(polarity, corner, l, count, largest, drop, 0.0, noise=False)["vdsat"]
+                                > drop - s.headroom for corner, drop in zip(corners, drops))
                 except (TableError, eq.EquationError):
                     continue
-                store.append(((l, gm_id, count), np.array(values)))
+                store.append(((l, gm_id, count), np.array(values), short))
         try:
             mirror_units = devices.units_for("p", self.tt, s.mirror_length, sense / 2, s.mirror_gm_id, 1.0, 0.0)
             mirror = np.array([devices.bias("p", corner, s.mirror_length, mirror_units, s.mirror_ratio * sense / 2,
@@ -1050,7 +1656,8 @@ class Sizer:
         else:
             chosen = np.argwhere(np.isfinite(estimate))
 
-        # Keep those whose PMOS pairs can match, least area first
+        # Keep those whose PMOS pairs can match, those whose folding devices keep their headroom at the
+        # replicas' triode drops first, then least area
         options = []
         width = devices.unit_width
         mim = model.capacitor.area
@@ -1063,12 +1670,18 @@ class Sizer:
                 + 4 * s.bypass[m] / mim
             if area > s.area_limit:
                 continue
-            options.append((area, (l, units, pmos, fold_p[0], fold_p[1], fold_n[0], fold_n[1], s.bypass[m])))
+            short = folds_p[j][2] or folds_n[k][2]
+            options.append(((short, area), (l, units, pmos, fold_p[0], fold_p[1], fold_n[0], fold_n[1], s.bypass[m])))
         options.sort()
         return [dict(zip(("port_l", "port_units", "pmos_units", "fold_p_l", "fold_p_gm_id", "fold_n_l",
                           "fold_n_gm_id", "bypass"), choice)) for _, choice in options]
 
     def run_pair(self, tail, fold, required, best):
+        """The least-current candidate of one tail and branch current, or None when none draws less than best.
+
+        The candidates are judged in order of their supply current at the
+        worst corner, so the first that meets every row ends the walk.
+        """
         s = self.model.search
         fronts = self.fronts(tail, fold, required)[:FRONTS_TRIED]
         self.progress(f"sahel size: tail {1e6 * tail:g} uA, fold {1e6 * fold:g} uA: "
@@ -1078,19 +1691,28 @@ class Sizer:
         parts = sorted(itertools.product(s.output, s.sense),
                        key=lambda part: (self.nominal_current((tail, fold) + part), part))
         outputs = sorted(itertools.product(s.output_lengths, s.output_gm_id))
-        for output, sense in parts:
-            if best is not None and self.nominal_current((tail, fold, output, sense)) > best.objective:
+
+        # Order the candidates by their supply current, the search's order on a tie
+        ordered = []
+        for (output, sense), front, (output_l, output_gm_id) in itertools.product(parts, fronts, outputs):
+            candidate = Candidate(tail=tail, fold=fold, output=output, sense=sense, output_l=output_l,
+                                  output_gm_id=output_gm_id, miller=s.miller[0], **front)
+            try:
+                ordered.append((self.objective(candidate), len(ordered), candidate))
+            except (TableError, eq.EquationError):
+                continue
+        ordered.sort(key=lambda entry: entry[:2])
+
+        # Judge them until one meets every row or none left draws less than the best
+        for current, _, candidate in ordered:
+            if best is not None and current > best.objective * (1 + 1e-12):
                 return None
-            for front in fronts:
-                for output_l, output_gm_id in outputs:
-                    candidate = Candidate(tail=tail, fold=fold, output=output, sense=sense, output_l=output_l,
-                                          output_gm_id=output_gm_id, miller=s.miller[0], **front)
-                    miller = self.least_miller(candidate, required)
-                    if miller is None:
-                        continue
-                    result = self.judge(replace(candidate, miller=miller), required)
-                    if result is not None:
-                        return result
+            miller = self.least_miller(candidate, required)
+            if miller is None:
+                continue
+            result = self.judge(replace(candidate, miller=miller), required)
+            if result is not None:
+                return result
         return None
 
     def loop_meets(self, candidate, required, units):
@@ -1142,7 +1764,7 @@ class Sizer:
         return choices[high]
 
     def judge(self, candidate, required):
-        """Evaluate a candidate at every corner, stopping at the first required row it misses."""
+        """Evaluate a candidate at every corner, stopping at the first required row or headroom state it misses."""
         self.tried += 1
         try:
             units = self.model.sizes(candidate, self.tt)
@@ -1157,9 +1779,12 @@ class Sizer:
                 return None
             evaluations[corner.name] = evaluation
             ratio = 1 + evaluation.extra["port_match"]
-            if evaluation.extra["headroom_least"] < 0 or not 1 / flatness <= ratio <= flatness:
+            if not 1 / flatness <= ratio <= flatness:
                 return None
             if not all(self.holds(row, evaluation.figures[row.key]) for row in required):
+                return None
+            if not states_hold(evaluation.extra["states"], self.model.search.headroom):
+                self.record.refuse(evaluation.extra["headroom_least"], corner.name)
                 return None
         objective = max(evaluation.figures["idd_ma"] for evaluation in evaluations.values()) * 1e-3
         rows = summarise(self.rows, evaluations, required, self.margin)

@@ -23,7 +23,7 @@ reference = 10e-6
 bias_legs = 6
 steering_ratio = 0.1
 mirror_ratio = 1.0
-headroom = 0.15
+headroom = 0.05
 port_swing = 0.4
 output_swing = 0.8
 handover_slope = 0.05
@@ -48,6 +48,29 @@ tail_length = 2.0
 mirror_length = 1.0
 sense_length = 1.0
 switch_length = 1.0
+
+# Hand sizes of the core's bias, cascode gates and class-AB control, in
+# table units. Each leg mirrors the reference diode. Each cascode gate is a
+# replica of its cascode over a triode drop of devices in series, and the
+# class-AB control's floating devices and stacks carry about one leg each.
+# The synthetic devices saturate within 0.1 V, so their triode drops are
+# longer than the kits', to stand the folding nodes as far from the rails.
+[kit.sky130.core]
+run = "operating points of cfia_ol by sahel core --kit sky130 --op, every corner at four input common modes"
+leg_units = 10
+cascode_p_replica_units = 2
+cascode_n_replica_units = 1
+cascode_p_drop_length = 32.0
+cascode_n_drop_length = 32.0
+cascode_p_drop_units = 2
+cascode_n_drop_units = 2
+class_ab_length = 0.5
+common_mode_share = 0.25
+class_ab_p_units = 2
+class_ab_n_units = 2
+stack_p_units = 1
+stack_n_units = 1
+stack_class_ab_units = 1
 
 # One port's steering devices and the shared threshold replica, in table
 # units. The reference is the bias diode that PB comes from, which the

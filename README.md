@@ -10,6 +10,8 @@ The design that proves the tool is a fully differential indirect current-feedbac
 |---|---|
 | cfia_quad_n, cfia_quad_p | the matched NMOS and PMOS port arrays, sized by `sahel size` and netlisted by an Hdl21 generator on both kits. The SKY130 arrays have a Magic layout that passes DRC, LVS and extraction in `signoff` |
 | cfia_port, cfia_threshold | the tails, steering pair, mirrors and power-down clamps of each input port, and the steering threshold of both, sized by `sahel size` and netlisted on both kits. Schematic only |
+| cfia_bias, cfia_fold, cfia_out, cfia_ol | the bias, the folded-cascode summing stage, the class-AB output stage and the open-loop core that joins them with the ports, sized by `sahel size` with hand sizes for the bias and class-AB control, and netlisted on both kits. Schematic only |
+| core bench | `sahel core`, the operating points at four input common modes, the loop gain and the output-stage distortion of cfia_ol, described in the core guide, `doc/core.md`. `tests/test_core.py` holds the SKY130 figures to their bounds and to the sizing's predictions |
 | port bench | `sahel port`, the gm sweep, PMOS match, noise and mismatch benches of both ports with their cells, described in the port guide, `doc/port.md`. `tests/test_port.py` holds the SKY130 figures to the plan's bounds, and the SG13G2 figures are reported |
 | generators | `sahel netlist`, Hdl21 generators run in a venv of their own, described in `doc/generator.md` |
 | run layer | `sahel_gmid.ngspice`, the one module that runs every ngspice deck of the tool, each in a folder of its own with one thread and a fixed seed, described in `doc/runs.md` |
@@ -72,5 +74,5 @@ The sizes and the array spacing are in `design/cfia_sky130.toml`, which `sahel s
 | benches/device/ | the hand-sizing study and its ngspice decks |
 | benches/port/ | the deck template of the port bench |
 | bench/ | the lookup-table speed benchmark |
-| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the port guide (`port.md`), the generators (`generator.md`), the ngspice run layer (`runs.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
+| doc/ | the design review table (`design_review.rst`), the sub-block rules (`blocks.md`), the hand-sizing note, the lookup-table guide (`lut.md`), the kit passives guide (`kits.md`), the sizing guide (`sizing.md`), the schematic comparisons (`check.md`), the port guide (`port.md`), the core guide (`core.md`), the generators (`generator.md`), the ngspice run layer (`runs.md`), the benchmark figures (`performance.md`) and the CI times (`ci.md`) |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/faults for planted test bugs |

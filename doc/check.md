@@ -34,7 +34,7 @@ Every device is built from the design point's `[device.ROLE]` table as that many
 
 ### gm
 
-The port_n device sits with its drain and source on ideal sources at the VDS and VSB of `[prediction.gm]`. A VCVS drives the gate from the error between the drain current and the design current, which sets the current to within a part in 1e4. An inductor closes that loop at DC and opens it for AC, where a capacitor drives the gate, so gm is the drain current per volt of gate at 1 kHz.
+The port_n device sits with its drain and source on ideal sources at the VDS and VSB of `[prediction.gm]`. A behavioural source drives the gate from the error between the drain current and the design current, which sets the current to within a part in 1e4. Its drive saturates at VDD either side of the source, because an unlimited drive once settled on SG13G2 with the gate at some 18 kV, where the model passes a quarter of the design current. An inductor closes that loop at DC and opens it for AC, where a capacitor drives the gate, so gm is the drain current per volt of gate at 1 kHz.
 
 ### port_noise
 
@@ -90,7 +90,7 @@ On both kits the loop testbench's output sat at VCM to a tenth of a millivolt, a
 
 ## Tests
 
-`tests/test_predictions.py` runs the four testbenches once for each kit whose design point exists and holds every compared figure to its band. It recomputes the gain error a second way, from R1 and R2 as the rendered deck holds them, the gm of A_in and B_fb and the measured DC loop gain through the general DDA gain, and holds the tool's, the recomputed and the ngspice gain errors to each other within 0.8 to 1.25. The gains of the old testbench, 1.99993 against 2.00101, agree within 1 % but give gain errors of opposite sign, and a test shows that this comparison catches them. The operating-point test holds the three port currents within 5 %, and a current moved by 10 % must fail it. It also feeds the comparison ratios just inside and just outside each end of both bands, a missing figure, a deck that ngspice can't run, and a real log of each testbench cut just before its end marker, each of which must be caught.
+`tests/test_predictions.py` runs the four testbenches once for each kit whose design point exists and holds every compared figure to its band. It recomputes the gain error a second way, from R1 and R2 as the rendered deck holds them, the ratio of the gm of A_in to that of B_fb and the measured DC loop gain through the general DDA gain, and holds the tool's, the recomputed and the ngspice gain errors to each other within 0.8 to 1.25. The loop bench prints that ratio less one, `gm_excess`, computed in ngspice, because each gm printed to six digits leaves the ratio uncertain by a part in 1e6, which is a fifth of the gain error at a loop gain of 2e5. The gains of the old testbench, 1.99993 against 2.00101, agree within 1 % but give gain errors of opposite sign, and a test shows that this comparison catches them. The operating-point test holds the three port currents within 5 %, and a current moved by 10 % must fail it. It also feeds the comparison ratios just inside and just outside each end of both bands, a missing figure, a deck that ngspice can't run, and a real log of each testbench cut just before its end marker, each of which must be caught.
 
 ```
 .venv/bin/python -m pytest tests/test_predictions.py -q

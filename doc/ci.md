@@ -34,6 +34,8 @@ CI does not build the default lookup-table grids, which take about a minute a ki
 
 The SG13G2 port report and the crossings of the port bench (`sahel port --kit sg13g2 --report` and `sahel port --kit sky130 --crossings`) are not part of CI. Their figures are in the port guide.
 
+Of the open-loop core benches, CI runs the SKY130 operating points at the five corners and the loop and distortion benches at tt, in `tests/test_core.py`. The SKY130 loop and distortion benches at the other four corners, every SG13G2 core bench (`sahel core --kit sg13g2`, about 7 minutes on one core) and the crossings (`sahel core --kit sky130 --op --crossings`) are not part of CI. Their figures are in the core guide, `doc/core.md`.
+
 The hand-sizing study in `benches/device` is not part of CI. Its last run took 79 s with four workers, and its figures are quoted in Hand sizing of the port arrays, section Running the study and after. Its runs, figure functions and one device bench of each kit are tested in `tests/test_hand_sizing.py`, and the run layer in `tests/test_ngspice.py`, both of which CI runs.
 
 In a clone outside the project folder `signoff` finds no locked limits to compare, and its lock check reports N/A. In the project folder the same check passes.

@@ -35,7 +35,7 @@ When no candidate meets a required row, the command fails and names the row with
 
 ## The design point
 
-`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel netlist` reads the port arrays and the port cells from it, and `sahel layout` the port arrays.
+`design/cfia_KIT.toml` is generated and committed. Its header names the command, the tables with their SHA-256, the search and the limits that made it. Run the command again rather than editing the file. `sahel netlist` reads the port arrays, the port cells and the core cells from it, and `sahel layout` the port arrays.
 
 | table | contents |
 |---|---|
@@ -44,9 +44,10 @@ When no candidate meets a required row, the command fails and names the row with
 | `[passive]` | resistor and capacitor devices, R1 and R2 as per-side legs of one unit each, C1, C2 and the Miller capacitors, each split into squares no larger than the kit allows |
 | `[device.ROLE]` | device, L, W, table units, current, count in the core, VGS and gm/ID at tt |
 | `[row.NAME]` | the row's worst corner, its figure there, its bound and margin, whether it is required and met |
-| `[corner.NAME]` | every figure at that corner, with the noise of each source, the noise where the PMOS pairs carry the tails, the supply current of each branch in A, the unity-gain frequency, the slew rate and the least headroom |
+| `[corner.NAME]` | every figure at that corner, with the noise of each source, the noise where the PMOS pairs carry the tails, the supply current of each branch in A, the unity-gain frequency, the second pole, the slew rate, the output quiescent currents, the output stage's open-loop THD at 1 MHz, and the least headroom of each input common mode with the device, the state and the greatest branch change |
 | `[prediction.*]` | the four schematic comparisons at tt that `sahel check` runs (see `doc/check.md`) |
 | `[port]` | unit counts and lengths of one port's tails, steering devices, conversion mirror and clamps and of the threshold replica, with the steering and replica currents |
+| `[core]` | unit counts and lengths of cfia_bias, cfia_fold and cfia_out, with `hand` listing the hand sizes and `hand_run` the run that set them |
 | `[quad_n]`, `[quad_p]` | the port arrays, split into 4, 16 or 36 common-centroid units a device |
 | `[layout]` | array spacing, kept from the previous file |
 
@@ -58,7 +59,24 @@ A table unit is two fingers of 4 um, the unit of the lookup tables. Every device
 
 The tails are 4 um long, as `tail_length` in the `[kit.*]` tables of `design/search.toml` sets. In the first attempt they were 2 um long. Their drain-source voltage at 3.6 V then lay well above their diodes', the tails carried more than their design current, and the port bench missed its current bound at ff_hot (the port guide, section Design attempts).
 
-The supply estimate counts the steering branch as the two steering pairs, each a tenth of its port's tail, and the replica's 1 uA. That is 21 uA on SKY130 and 9 uA on SG13G2. The estimate used to count three steering currents, and with the change the worst-corner supply current fell from 0.436 mA to 0.427 mA on SKY130 and from 0.279 mA to 0.276 mA on SG13G2. The binding rows stayed the same.
+The supply estimate counts the steering branch as the two steering pairs, each a tenth of its port's tail, and the replica's 1 uA.
+
+### The core cells
+
+`sahel netlist` writes cfia_bias, cfia_fold, cfia_out and cfia_ol from the `[core]` table (the core guide, `doc/core.md`). The folding devices, cascodes, output devices and Miller capacitors come from the search. The bias legs, the cascode gates' replicas and triode drops, the class-AB devices AP and AN and their stacks are hand sizes in the `[kit.KIT.core]` tables of `design/search.toml`, each table naming the run that set it. The sizing models these devices as they are generated.
+
+| hand size | what it sets |
+|---|---|
+| `leg_units` | each bias leg, a mirror of the 10 uA reference diode |
+| `cascode_p_replica_units`, `cascode_n_replica_units` | the replica of each cascode that makes VCP and VCN |
+| `cascode_p_drop_length`, `cascode_n_drop_length`, `..._drop_units` | the triode devices in series under each replica, whose drop sets the folding nodes' VDS |
+| `class_ab_length`, `class_ab_p_units`, `class_ab_n_units` | the floating class-AB devices AP and AN between the output gates |
+| `stack_p_units`, `stack_n_units`, `stack_class_ab_units` | the stacks that make VABP and VABN, an output replica under an AP or AN twin, one leg each |
+| `common_mode_share` | the share of each bottom branch that the common-mode control supplies, 0.25 |
+
+Each folding device mirrors a summing diode on its own bias leg, and a copy of half of each port's tail from the port's steering mirror, so that each cascode keeps its branch whichever pair conducts (finding 15 of the review of the sized design point). The sizing rounds each folding device to the count at which a summing diode of one to eight units and a whole copy give both parts.
+
+The output quiescent current follows from the translinear loop of each stack. AP sits with the output PMOS in a loop against the stack from VDD to VABP, and AN with the output NMOS against the stack from VSS to VABN. The sizing finds both output gates where AP and AN together pass the cascode branch, with the output at its level, so the quiescent current, the gate levels and the control's own capacitance and noise come from the tables.
 
 ## Hand equations
 
@@ -67,12 +85,12 @@ The supply estimate counts the steering branch as the two steering pairs, each a
 | figure | how it is found |
 |---|---|
 | gain error | the general DDA form (Gm_A/Gm_B)(1 + R2/R1) with R1 and R2 the per-side legs, and in the balanced core 1 + R2/R1 times T/(1 + T) with the loop gain T at 1 kHz |
-| loop gain, unity-gain frequency, phase margin | a nodal solution of the half circuit: both folding nodes, the joined class-AB gate node, the output and the feedback node, with every device's gm, gds, gmb and capacitances from the tables, cascode-Miller capacitors from the output to both folding nodes, the 100 kOhm and 5 pF load and the bypassed divider. The driven port device also reaches the folding nodes through its drain-gate transcapacitance CDG |
+| loop gain, unity-gain frequency, phase margin | a nodal solution of the half circuit: both folding nodes, both output gates joined by AP and AN, the output and the feedback node, with every device's gm, gds, gmb and capacitances from the tables, cascode-Miller capacitors from the output to both folding nodes, the 100 kOhm and 5 pF load and the bypassed divider. The driven port device also reaches the folding nodes through its drain-gate transcapacitance CDG |
 | common-mode phase margin | the same half circuit with FBM carrying no current, driven by the sense pairs through the mirror's pole |
 | input noise at 100 kHz | each device's drain noise from the tables, thermal and flicker, referred to the input through the half circuit and doubled for both halves, and 4kT Re(Z) of the feedback network at each feedback node |
 | THD at 1 MHz and 5 MHz | the output stage's open-loop third and fifth harmonics from its table currents over the full swing, each divided by the loop gain at its own frequency, plus the port gm modulation over the common-mode swing divided by the loop gain at the fundamental |
 | slew rate | the lesser of the first stage's current into both Miller capacitors and the output devices' full-drive current into the load |
-| supply current | bias legs, the two steering pairs and the replica, folding branches, output stages, sense pairs and the load at the output common mode |
+| supply current | the reference and its bias legs, one leg for each class-AB stack, the summing diodes, the two steering pairs and the replica, folding branches, the output stages at their quiescent current, sense pairs and the load at the output common mode |
 | power-down current | each branch's leakage through the lesser of its two off devices at VGS = 0 and the full supply, and the IBIAS switch |
 | offset and CMRR | Pelgrom coefficients of the kit description for the port pairs and the folding sources; the CMRR takes the plan's handover slope of 0.05 per volt times 3 sigma of the NMOS and PMOS pair offset difference |
 
@@ -87,7 +105,8 @@ Each candidate must also meet the plan's rules for cfia_port and the stack.
 | rule | value |
 |---|---|
 | PMOS pair gm at the full tail against the NMOS pair gm | within 5 % at tt and within 1.1 at every corner |
-| headroom of every stacked device above its VDSAT | at least zero at every corner, with the folding nodes 0.15 V above their sources' VDSAT |
+| headroom of every stacked device, VDS - VDSAT | at least 50 mV at every corner, at input common modes of 0.3 V, VDD/2 - 0.45 V, VDD/2 and VDD - 0.3 V, with the pairs that conduct there and the outputs at the input common mode |
+| cascode branch current of each side | within 20 % of its value at VDD/2 in the same four states |
 | gate and MIM area of the ports, folding sources and bypass capacitors | at most 0.15 mm2 |
 
 The row that binds is the required row, other than the supply current, with the least margin at its worst corner.
@@ -98,38 +117,39 @@ These figures come from `make size` on the default tables of both kits and are t
 
 | row | bound | SKY130 | SG13G2 |
 |---|---|---|---|
-| gain_error | max 1 % | 0.013 at ff_hot | 0.0033 at ff_hot |
-| thd_1mhz | max 1 % | 0.783 at ss_hot | 0.389 at ss_hot |
-| input_noise | max 25 nV/rtHz | 22.3 at ff_hot | 22.5 at ff_hot |
-| phase_margin | min 55 deg | 60.9 at ff_hot | 63.8 at ff_hot |
-| cm_phase_margin | min 55 deg | 89.0 at ff_hot | 88.2 at ff_hot |
-| cmrr | min 70 dB | 77.3, the same at every corner | 77.4, the same at every corner |
-| supply_current | max 1.5 mA | 0.427 at ff_cold | 0.276 at ff_cold |
-| powerdown_current | max 1 uA | 1.1e-04 at ff_hot | 3.9e-04 at ff_hot |
+| gain_error | max 1 % | 0.0010 at ff_hot | 0.00046 at ff_hot |
+| thd_1mhz | max 1 % | 0.890 at ss_cold | 0.672 at ss_cold |
+| input_noise | max 25 nV/rtHz | 22.4 at ff_hot | 22.4 at ff_hot |
+| phase_margin | min 55 deg | 69.3 at ff_cold | 62.1 at ff_cold |
+| cm_phase_margin | min 55 deg | 89.2 at ff_hot | 88.2 at ff_cold |
+| cmrr | min 70 dB | 77.3, the same at every corner | 77.3, the same at every corner |
+| supply_current | max 1.5 mA | 0.827 at ff_hot | 0.427 at ff_hot |
+| powerdown_current | max 1 uA | 8.9e-05 at ff_hot | 6.0e-04 at ff_hot |
 | thd_5mhz, stretch | max 1 % | missed, slew-limited | missed, slew-limited |
-| offset_3sigma, stretch | max 3 mV | 2.15 at ff_hot | 2.83 at ff_hot |
+| offset_3sigma, stretch | max 3 mV | 2.47 at ff_hot | 2.80 at ff_hot |
 
-On SKY130 the CMRR row binds, and on SG13G2 the noise row. The 5 MHz THD row misses on both kits, as the plan expected. The first stage slews the Miller capacitors at 6.7 V/us at tt on both kits, against 25 V/us for the full swing at 5 MHz. Both kits' noise is dominated by the network and the NMOS port devices.
+The CMRR row binds on both kits. The 5 MHz THD row misses on both kits, as the plan expected. The first stage slews the Miller capacitors at 16.7 V/us at tt on SKY130 and 7.5 V/us on SG13G2, against 25 V/us for the full swing at 5 MHz. Both kits' noise is dominated by the network and the NMOS port devices.
 
 | part | SKY130 | SG13G2 |
 |---|---|---|
-| tail of each port | 100 uA | 40 uA |
-| each cascode branch | 40 uA | 20 uA |
-| each output stage, NMOS side | 10 uA | 20 uA |
+| tail of each port | 100 uA | 50 uA |
+| each cascode branch | 100 uA | 30 uA |
+| output quiescent current, PMOS and NMOS, at tt | 124.6 and 108.1 uA | 84.2 and 67.7 uA |
 | each sense pair | 2.5 uA | 2.5 uA |
 | NMOS port device | 1024/1 | 256/1 |
-| PMOS port device | 1024/1 | 1792/1 |
-| C2 across each R2 | 50 pF | 50 pF |
-| each Miller capacitor | 3 pF | 1.5 pF |
+| PMOS port device | 1024/1 | 1536/1 |
+| C2 across each R2 | 60 pF | 50 pF |
+| each Miller capacitor | 3 pF | 2 pF |
 
-The output stages and the sense pairs sit at the least current of the search, because the THD and phase-margin rows hold there. A lower floor was not tried.
+The least headroom of the four states is 72.4 mV on SKY130, the NMOS tail at VDD/2 - 0.45 V at ss_cold, and 65.5 mV on SG13G2, the output NMOS at ICM = 0.3 V at ss_hot. The branch currents keep their VDD/2 value in every state, since the folding devices follow the steering. `tests/test_sizing.py` holds the committed point to both rules at every corner, and shows that the earlier point's fixed 41.25 uA bottom sink fails them at ICM = 0.3 V.
 
 ## What the equations leave out
 
-- The class-AB control is an ideal floating bias between the two output gates. Its own devices and their capacitance are not modelled, beyond a wiring allowance of 20 fF on each internal node.
-- The steering pairs and the threshold replica get their unit counts in `[port]`, but the equations see them only in the supply current. The port bench holds them (the port guide, `doc/port.md`). The bias block is counted in the supply current and not sized, which is the work of cfia_bias.
+- The class-AB devices are placed at DC by their tables, and their capacitance and noise enter the half circuit. The quiescent current's dependence on the stacks' mismatch is not modelled.
+- The steering pairs and the threshold replica get their unit counts in `[port]`, but the equations see them only in the supply current and in the split of each tail. The port bench holds them (the port guide, `doc/port.md`).
+- The states take each output at the input common mode with a small signal. The headroom at full output swing is measured by the core benches (the core guide, `doc/core.md`), not estimated here.
 - The CMRR figure assumes the handover slope of 0.05 per volt that the plan allows cfia_port. The port bench measures the ports' own slope with the kit's mismatch models, and the CMRR bench of the core decides the row. The estimate takes 3 sigma as the least of 40 samples.
 - Only the odd harmonics are counted, since the even ones cancel in the fully differential core to first order.
 - The tables hold no source charge, so a device's source junction is taken equal to its drain junction.
 - The power-down figure is an estimate of subthreshold leakage at VGS = 0. Junction leakage and the gate leakage of the clamps are not in it.
-- Nothing here is simulated on the whole core. `sahel check` holds each kind of figure to ngspice on small circuits at tt, and the benches on the generated core come with the generator.
+- Nothing here is simulated. `sahel check` holds each kind of figure to ngspice on small circuits at tt, and `sahel core` holds the gain, unity-gain frequency, second pole, quiescent current and output-stage distortion to the generated open-loop core (the core guide, `doc/core.md`).

@@ -1,0 +1,196 @@
+# CFIA open-loop core
+
+The open-loop core cfia_ol turns the currents of the two complementary ports into the two outputs. A folded-cascode summing stage adds A_IN and B_FB into one side and A_FB and B_IN into the other, and a class-AB output stage with a floating class-AB control drives each output. cfia_bias makes every bias of the core from the 10 uA that IBIAS sinks. The core has no common-mode loop of its own yet. Its port CMC takes a current that raises the outputs' common mode, and a servo in the testbench drives it until the common-mode loop of the next step exists. This guide describes the cells, tells you how to run their benches and gives the figures of the last runs.
+
+## Cells
+
+| cell | contents |
+|---|---|
+| cfia_bias | the IBIAS reference diode behind a series switch, the mirror legs, the cascode gate voltages VCP and VCN, the bias of the summing diodes, the class-AB stacks' legs VABP and VABN, the power-down inverter and clamps |
+| cfia_fold | the folding sources FP and sinks FN of both sides, their summing diodes DFP and DFN, the steering copies of both ports, and the cascodes QP and QN |
+| cfia_out | the output devices OP and ON of both sides, the floating class-AB devices AP and AN, the stacks that set VABP and VABN, the clamps, and the cascode-Miller capacitors from each output to its two folding nodes |
+| cfia_ol | both port arrays, both cfia_port, cfia_threshold, cfia_bias, cfia_fold and cfia_out |
+
+### Summing stage
+
+Each top source FP mirrors the summing diode DFP. DFP carries a bias leg of cfia_bias and an NMOS copy of each port's NMOS steering diode, so each top source carries the cascode branch plus half of each port's NMOS tail. Each bottom sink FN mirrors DFN in the same way, with a PMOS copy of each port's PMOS steering diode. The copies follow the steering, so each cascode keeps its branch current whichever pair conducts (Design review of the CFIA plan, section Review of the sized design point, finding 15). DFN's gate is the port CMC. The bias leg of DFN gives all but the common-mode share of the bottom branch, 25 %, and the common-mode control supplies the rest.
+
+VCP and VCN come from a replica of each cascode over a drop of long devices in triode, in series, with the gate on the replica's own gate. The folding nodes then sit a drain-source saturation voltage and a margin from their rail over process and temperature.
+
+### Output stage
+
+The top cascode QP feeds GP and the bottom cascode QN feeds GN. Between them the floating PMOS AP, gate on VABP, and the floating NMOS AN, gate on VABN, carry the branch and hold GP and GN apart. VABP is the top of a stack of an output PMOS replica BP and an AP twin BQ, fed by one leg. VABN is the same for the NMOS side. The loop of BP, BQ, AP and OP sets the output PMOS's quiescent current against the leg, and the NMOS loop sets the output NMOS's.
+
+### Ports of cfia_ol
+
+| port | function |
+|---|---|
+| INP, INN | inputs, the gates of A_IN and B_IN |
+| FBP, FBN | feedback inputs, the gates of A_FB and B_FB |
+| OUTP, OUTN | outputs |
+| CMC | common-mode control, the gate of the bottom sinks; a current into it raises the outputs' common mode |
+| IBIAS | reference input, sinks 10 uA |
+| PD | power-down, asserted high |
+| VDD, VSS | supply |
+
+The nets TOPP, TOPN, BOTP, BOTN, GPP, GNP, GPN, GNN, VCP, VCN, VABP, VABN, GFP and THR are named nets of cfia_ol and ports of the sub-cells that hold them, so a bench reaches them by hierarchical name, such as `xdut.botp`.
+
+### Power-down
+
+PD drives an inverter in cfia_bias that makes PDB. PDB opens the series switch in the IBIAS branch, so the reference source keeps no path to VSS, and the clamps pull NB, VCN, VABN, GFN and each GN to VSS and PB, VCP, VABP, GFP and each GP to VDD. Every clamp is off in normal operation. The only device in the signal path that power-down uses is the series switch, which carries the reference current.
+
+## Sizes
+
+`sahel size` writes the unit counts into the `[core]` table of the design point. Devices that the sizing does not cover carry a hand size. Their keys are listed in `hand` in that table, and `hand_run` names the run that set them, the operating-point runs of `sahel core --op` on both kits. Each device repeats the table unit, two fingers of the kit's unit width.
+
+| device | SKY130 units | SG13G2 units | L (um) |
+|---|---|---|---|
+| folding source FP, summing diode DFP, its bias leg | 30, 3, 10 | 30, 3, 3 | 4, 4, 4 |
+| folding sink FN, summing diode DFN, its bias leg | 25, 1, 3 | 10, 1, 2 | 4, 4, 4 |
+| steering copies, NMOS and PMOS, each port | 1, 1 | 1, 2 | 4 |
+| cascodes QP, QN | 21, 11 | 9, 4 | 1 |
+| output devices OP, ON | 37, 16 | 22, 4 | 1 |
+| class-AB devices AP, AN (hand) | 2, 2 | 2, 2 | 0.5 |
+| stacks BP and BQ, BN and BM (hand) | 1 each | 2 and 1, 2 and 1 | 1, 0.5 |
+| mirror legs, reference diode (hand legs) | 10, 10 | 10, 10 | 4 |
+| cascode replicas RC, RD (hand) | 2, 1 | 2, 1 | 1 |
+| triode drops TC, TD, in series (hand) | 1, 2 | 1, 2 | 8 each on SKY130, 4 and 8 on SG13G2 |
+| series switch, inverter, clamps | 1 each | 1 each | 1 |
+| cascode-Miller capacitors | 2 pieces of 27.235 um square each | 1 piece of 36.4615 um square each | |
+
+The SKY130 design point draws 0.762 mA at tt by the bench and the SG13G2 point 0.426 mA. On SKY130 the bias leg of each summing diode gives the branch current of 100 uA, and each port's steering copy adds 50 uA to each folding device. On SG13G2 the branch is 30 uA and each copy 25 uA. The output devices settle at the quiescent currents below, which the class-AB stacks set.
+
+## Running the benches
+
+`sahel core` builds the benches from the committed design point and the generated netlists, and runs them through the run layer. Each run folder holds the deck as run, so you can run it again by hand with `ngspice -b core.spice` in its folder.
+
+```
+sahel core --kit sky130
+sahel core --kit sg13g2
+sahel core --kit sky130 --op --crossings
+```
+
+| option | meaning |
+|---|---|
+| --kit K | kit description `kits/K.toml` |
+| --runs DIR | folder of the run folders, default `build/core/K` |
+| --workers N | ngspice runs at once, default one a usable core |
+| --op | run only the operating points |
+| --crossings | run the operating points at the plan's crossings instead of the locked corners |
+
+Every deck comes from the template `benches/core/core.spice`. It feeds the core from VDD, sinks IBIAS with a 10 uA source whose current falls to zero as IBIAS reaches VDD, and loads each output with 100 kOhm and 5 pF.
+
+| bench | runs | what it gives |
+|---|---|---|
+| operating points | op_CORNER, one op at each input common mode and at both output extremes, then one in power-down | each device group's current and VDS - VDSAT, the node levels, the supply and power-down currents |
+| loop | loop_CORNER, AC from 1 Hz to 1 GHz | open-loop differential gain, loop gain, unity-gain frequency and phase margin at the design point's feedback network, and the second pole |
+| distortion | distortion_CORNER, cfia_bias and cfia_out alone, transients at 1 MHz | harmonics of the outputs' difference at 1.6 V peak between them |
+
+The operating-point and loop decks close the differential loop. The operating-point deck uses ideal 100 kOhm legs to a floating midpoint, and the loop deck the design point's R1, R2, C1 and C2 with the port gates' capacitance, broken for AC by a voltage probe at the feedback pins driven in opposition. A servo of 1 mA/V from the outputs' common mode into CMC holds the outputs at the input common mode. It is an ideal element of the bench, never of a cell. In power-down the servo is off. The operating-point and loop decks tie every node to VSS through 1 TOhm (`.option rshunt`), without which the earlier SG13G2 design point at ss_cold found no operating point in the first op of a deck.
+
+The distortion deck drives each output PMOS gate with an ideal sine, in opposition between the sides, and feeds GP and GN with ideal sources of the branch current in place of the cascodes. A servo sets each output at VDD/2 in a first operating point. The deck then holds each gate's DC level where the servo left it and turns the servo off for the transients. A common-mode servo of 1 mA/V into both NMOS gates stays on, standing for the core's common-mode loop, and sees no differential signal. Without it the SG13G2 outputs drifted together towards VSS during the transient and clipped. The stage's gain rises steeply towards full scale, so the deck bisects the drive in ten transients and records the harmonics at the least drive found that gives 1.6 V peak between the outputs, one period after three periods of settling. An earlier deck froze the servo with 1 GOhm and 1 F instead. Its 1 F node made the SG13G2 transient take steps of femtoseconds, so that a pass of 4 us did not finish in 20 minutes.
+
+A device group counts in the headroom only while it carries at least 0.5 uA, since a group that the steering turns off has no headroom to keep. The power-down devices, the inverter and the triode drops are left out.
+
+The command prints a line for each figure and corner, each prediction beside its ngspice figure with their ratio, then the worst of each figure, and exits with 1 when a bound is missed.
+
+## Bounds
+
+| figure | bound | states |
+|---|---|---|
+| headroom, VDS - VDSAT of every conducting device | at least 50 mV | ICM of 0.3 V, VDD/2 - 0.45 V, VDD/2 and VDD - 0.3 V, and each output 0.8 V either side of VDD/2 |
+| cascode branch current of each side | within 20 % of its value at VDD/2 | the four ICMs |
+| supply current | at most 1.5 mA | VDD/2 |
+| power-down current, IBIAS source kept on | at most 1 uA | PD asserted |
+
+`tests/test_core.py` runs the operating points of SKY130 at the five corners and the loop and distortion at tt in CI, and holds each bound. A bound not met stands in `signoff/pending` as a row `sahel:miss:core_FIGURE` with its best figure, which turns its test into a strict expected failure. The same test holds one point of each kind of prediction (gain, unity-gain frequency, second pole, quiescent current, open-loop distortion) within a factor of 2 at tt, with a row `sahel:miss:core_prediction_KIND` for a kind that is not.
+
+## Figures on SKY130
+
+These come from the run of `sahel core --kit sky130` on the tool machine, with the run folders in `build/core/sky130`. `tests/test_core.py` repeats the operating points at every corner and the loop and distortion at tt in CI.
+
+### Bounds
+
+| corner | least headroom (mV), device and state | greatest branch change (%) | supply (mA) | power-down (uA) |
+|---|---|---|---|---|
+| tt | 154.3, out_opn at high | 2.11 | 0.762 | 0.0074 |
+| ss_cold | 77.6, port_b_tn at swing_up | 2.26 | 0.673 | 0.0066 |
+| ss_hot | 108.8, port_a_tn at window | 2.51 | 0.737 | 0.0074 |
+| ff_cold | 155.6, fold_fpn at window | 1.65 | 0.793 | 0.0080 |
+| ff_hot | 120.2, out_opn at high | 1.39 | 0.842 | 0.0115 |
+
+Every bound is met at every corner. The least headroom lies with the NMOS tails of the ports at ss_cold, where a full-scale output moves the port's common mode, and with the output PMOS at ICM = VDD - 0.3 V, where each output sits 0.3 V below VDD and carries the load's current. The names are device groups, sub-cell and device: out_opn is the output PMOS of OUTN, port_b_tn the NMOS tail of port B.
+
+### Against the predictions
+
+| corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| tt | 4.37e5, 4.01e5 | 13.12, 13.18 | 28.7, 61.1 | 71.9, 72.2 |
+| ss_cold | 7.00e5, 6.77e5 | 15.98, 15.02 | 29.0, 66.8 | 67.6, 70.8 |
+| ss_hot | 2.24e5, 2.08e5 | 10.83, 9.88 | 23.6, 48.4 | 71.7, 73.9 |
+| ff_cold | 8.09e5, 7.22e5 | 17.04, 19.01 | 36.1, 80.8 | 71.3, 69.3 |
+| ff_hot | 2.19e5, 1.94e5 | 11.37, 12.50 | 27.3, 58.1 | 73.6, 71.8 |
+
+The bench takes the second pole where the open-loop phase reaches -135 deg. The sizing's figure is twice that at every corner, while the gain, unity-gain frequency and phase margin agree within 13 %. The sizing's second pole therefore needs mending, and the row `sahel:miss:core_prediction_second_pole` stands in `signoff/pending`.
+
+| corner | quiescent current of each output, PMOS and NMOS (uA) | predicted (uA) | output-stage THD at 1 MHz (%) | predicted (%) | HD2, HD3 (%) |
+|---|---|---|---|---|---|
+| tt | 130.3, 113.9 | 124.6, 108.1 | 0.226 | 0.125 | 0.022, 0.226 |
+| ss_cold | 90.5, 75.5 | 92.2, 77.2 | 0.367 | 0.126 | 0.042, 0.366 |
+| ss_hot | 118.6, 103.6 | 114.9, 99.9 | 0.292 | 0.354 | 0.024, 0.292 |
+| ff_cold | 145.5, 127.6 | 136.9, 118.9 | 0.182 | 0.389 | 0.015, 0.182 |
+| ff_hot | 166.8, 148.9 | 157.3, 139.3 | 0.177 | 0.286 | 0.012, 0.177 |
+
+The PMOS figure includes the 16.5 uA that the load draws at VDD/2. Both outputs carry the same currents. The quiescent current spreads from 90.5 uA at ss_cold to 166.8 uA at ff_hot on the PMOS and from 75.5 to 148.9 uA on the NMOS, and the prediction follows it within 8 % at every corner. The output stage's distortion is third order. The bench gives 1.8 times the predicted THD at tt and 2.9 times at ss_cold, and at the other corners 0.47 to 0.83 times, so the sizing's open-loop harmonics need mending. The point at tt lies within the factor of 2 that `tests/test_core.py` holds.
+
+### Crossings
+
+The operating points ran once at the plan's eleven crossings with `sahel core --kit sky130 --op --crossings`, outside CI, with the run folders in `build/core/sky130_crossings`. Every bound is met at every crossing but one. At sf_cold_3v0, slow PMOS and fast NMOS at -40 C and 3.0 V, the mirror leg LA that feeds the VABP stack keeps only 15.7 mV of headroom in every state, since the stack of two diode-connected PMOS leaves VABP close to VSS. That crossing stands in `signoff/pending` as `sahel:miss:core_crossing_headroom`. The next least headroom over the crossings is 70.3 mV, the NMOS tail of port A at fs_cold_3v0 with the outputs at full scale.
+
+| crossing | least headroom (mV), device and state | greatest branch change (%) | supply (mA) |
+|---|---|---|---|
+| ss_cold_3v6 | 153.5, fold_fpn at window | 1.89 | 0.754 |
+| ff_hot_3v0 | 135.5, out_opn at high | 2.24 | 0.770 |
+| tt_3v6 | 147.2, out_opn at high | 1.43 | 0.798 |
+| sf_cold_3v0 | 15.7, bias_la in every state | 2.89 | 0.671 |
+| sf_cold_3v6 | 152.5, fold_fpn at window | 1.96 | 0.773 |
+| sf_hot_3v0 | 80.7, fold_qnn at high | 2.08 | 0.753 |
+| sf_hot_3v6 | 92.6, fold_qnn at high | 1.67 | 0.819 |
+| fs_cold_3v0 | 70.3, port_a_tn at swing_down | 1.99 | 0.694 |
+| fs_cold_3v6 | 150.9, fold_fnn at low | 2.04 | 0.772 |
+| fs_hot_3v0 | 96.8, fold_qpn at low | 2.39 | 0.754 |
+| fs_hot_3v6 | 110.5, fold_qpn at low | 1.30 | 0.820 |
+
+## Figures on SG13G2
+
+These come from the run of `sahel core --kit sg13g2` on the tool machine, with the run folders in `build/core/sg13g2`, at the three SG13G2 corners of the plan. CI does not run the SG13G2 benches.
+
+### Bounds
+
+| corner | least headroom (mV), device and state | greatest branch change (%) | supply (mA) | power-down (uA) |
+|---|---|---|---|---|
+| tt | 88.5, out_onn at low | 4.01 | 0.426 | 0.0058 |
+| ss_cold | 102.3, fold_fpn at window | 4.61 | 0.405 | 0.0052 |
+| ff_hot | 61.7, out_onn at low | 3.66 | 0.441 | 0.0156 |
+
+Every bound is met at every corner. The least headroom lies with the output NMOS at ICM = 0.3 V, where each output sits 0.3 V above VSS, and with the PMOS folding source at VDD/2 - 0.45 V at ss_cold.
+
+### Against the predictions
+
+| corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| tt | 8.23e5, 7.89e5 | 13.78, 13.23 | 22.1, 26.5 | 67.1, 69.8 |
+| ss_cold | 9.82e5, 1.00e6 | 14.71, 14.38 | 25.1, 27.6 | 69.4, 70.6 |
+| ff_hot | 7.73e5, 4.31e5 | 13.46, 12.77 | 18.8, 25.7 | 61.8, 67.2 |
+
+The unity-gain frequency and phase margin agree within 8 % at every corner. The open-loop gain agrees within 5 % at tt and ss_cold, and is 1.79 times the prediction at ff_hot. The second pole lies at 0.73 to 0.91 of the prediction.
+
+| corner | quiescent current of each output, PMOS and NMOS (uA) | predicted (uA) | output-stage THD at 1 MHz (%) | predicted (%) | HD2, HD3, HD5 (%) |
+|---|---|---|---|---|---|
+| tt | 85.1, 68.6 | 84.2, 67.7 | 1.86 | 0.094 | 0.071, 1.84, 0.238 |
+| ss_cold | 76.5, 61.5 | 78.1, 63.1 | 2.15 | 0.970 | 0.082, 2.12, 0.332 |
+| ff_hot | 91.1, 73.1 | 88.8, 70.8 | 1.55 | 0.232 | 0.062, 1.54, 0.165 |
+
+The PMOS figure includes the 16.5 uA that the load draws at VDD/2. The quiescent current spreads from 76.5 uA at ss_cold to 91.1 uA at ff_hot on the PMOS and from 61.5 to 73.1 uA on the NMOS, and the prediction follows it within 4 %.
+
+The output stage's distortion is 2.2 to 20 times the prediction, so the sizing's open-loop harmonics do not describe the SG13G2 stage, and the row `sahel:miss:core_prediction_distortion_sg13g2` stands in `signoff/pending`. The same deck run by hand at 100 kHz at tt, with the bench's frequency and time step changed in `core.distortion_run`, gives 0.54 % of third harmonic at 1.64 V peak. Part of the excess therefore grows with frequency and part is already there at low frequency. The closed loop divides the open-loop harmonics by the loop gain at 1 MHz, about 14 at tt, so the excess weighs less in the closed loop than its ratio suggests. The THD bench of the whole core decides the specification's row.
