@@ -1,11 +1,10 @@
 """Open-loop core benches on SKY130."""
 
 import math
-import shutil
 
 import pytest
 
-from benches import run_benches
+from benches import cut_copy, run_benches
 from pending import miss_marks
 from sahel_gmid import core, ngspice
 from sahel_gmid.design import ROOT
@@ -128,12 +127,7 @@ def test_distortion_drive_reaches_the_full_swing(bench):
 def test_a_truncated_log_fails(bench, name, tmp_path):
     runs, _, _, _, _ = bench
     run = next(run for run in runs if run.name == name)
-    folder = tmp_path / name
-    shutil.copytree(BUILD / "sky130" / name, folder)
-    log = folder / ngspice.LOG
-    lines = log.read_text().splitlines(keepends=True)
-    end = next(index for index, line in enumerate(lines) if line.strip() == ngspice.END_MARKER)
-    log.write_text("".join(lines[:end // 2]))
+    folder = cut_copy(BUILD / "sky130" / name, tmp_path / name, 0.5)
     with pytest.raises(ngspice.RunError) as error:
         ngspice.read(folder, run, 0)
     print(error.value)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sahel_gmid import ngspice, port
-from benches import run_benches
+from benches import cut_copy, run_benches
 from pending import miss_marks
 from sahel_gmid.design import ROOT, DesignError
 
@@ -160,12 +160,7 @@ def test_the_same_seed_draws_the_same_again(draws):
 def test_a_truncated_log_fails(bench, name, tmp_path):
     runs, _, _, _ = bench
     run = next(run for run in runs if run.name == name)
-    folder = tmp_path / name
-    shutil.copytree(BUILD / "sky130" / name, folder)
-    log = folder / ngspice.LOG
-    lines = log.read_text().splitlines(keepends=True)
-    end = next(index for index, line in enumerate(lines) if line.strip() == ngspice.END_MARKER)
-    log.write_text("".join(lines[:end]))
+    folder = cut_copy(BUILD / "sky130" / name, tmp_path / name)
     with pytest.raises(ngspice.RunError, match="stops before") as error:
         ngspice.read(folder, run, 0)
     print(error.value)

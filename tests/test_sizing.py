@@ -613,14 +613,19 @@ def test_negative_margin_fails(process, tables):
 
 # Design point
 
-def test_design_point_text_reads_back(process, tables, result, tmp_path):
+def written_point(process, tables, result, folder):
+    """The design point of a sizing result as sahel size writes it, read back."""
     model = make_model(process, tables)
     header = next(iter(lut.open_tables(tables).values())).header
     text = point.render(result, model, "sky130", "sahel size --kit sky130", "tables", header,
                         "tests/cases/sizing/limits.toml", "tests/cases/sizing/search.toml", 0.1)
-    path = tmp_path / "cfia.toml"
+    path = folder / "cfia.toml"
     point.write(path, text)
-    data = point.load(path)
+    return point.load(path)
+
+
+def test_design_point_text_reads_back(process, tables, result, tmp_path):
+    data = written_point(process, tables, result, tmp_path)
     assert data["generator"]["binding"] == result.binding
     assert data["device"]["port_n"]["units"] == result.candidate.port_units
     assert data["passive"]["c2"] == pytest.approx(result.candidate.bypass)
@@ -1076,13 +1081,7 @@ def test_class_ab_noise_reaches_the_input(result):
 
 
 def test_open_loop_distortion_is_written_at_every_corner_in_percent(process, tables, result, tmp_path):
-    model = make_model(process, tables)
-    header = next(iter(lut.open_tables(tables).values())).header
-    text = point.render(result, model, "sky130", "sahel size --kit sky130", "tables", header,
-                        "tests/cases/sizing/limits.toml", "tests/cases/sizing/search.toml", 0.1)
-    path = tmp_path / "cfia.toml"
-    point.write(path, text)
-    data = point.load(path)
+    data = written_point(process, tables, result, tmp_path)
     for name, evaluation in result.evaluations.items():
         table = data["corner"][name]
         print(f"{name}: open-loop THD {table['thd_1mhz_open_loop_pct']:.4g} %, quiescent "
