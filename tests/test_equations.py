@@ -95,6 +95,45 @@ def test_loop_without_a_proper_crossing_fails(response):
         eq.loop_figures(response)
 
 
+def test_phase_crossing_of_two_poles_against_its_closed_form():
+    """-135 degrees where atan(f/p1) + atan(f/p2) = 135, f = (p1 + p2 + sqrt((p1 + p2)^2 + 4 p1 p2))/2."""
+    first, second = 1e3, 20e6
+    expected = ((first + second) + math.sqrt((first + second) ** 2 + 4 * first * second)) / 2
+    found = eq.phase_crossing(two_poles(1e4, first, second))
+    print(f"-135 deg at {found / 1e6:.6f} MHz against {expected / 1e6:.6f} MHz")
+    assert found == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("degrees, finite", [(-89.9, True), (-90.1, False)])
+def test_phase_crossing_just_inside_and_past_one_pole(degrees, finite):
+    """One pole reaches any phase above -90 degrees at pole * tan(-phase), and none below."""
+    pole = 1e6
+
+    def response(frequencies):
+        return 1 / (1 + 1j * np.atleast_1d(frequencies) / pole)
+
+    found = eq.phase_crossing(response, degrees)
+    print(f"{degrees} deg: {found:.6g} Hz")
+    if finite:
+        assert found == pytest.approx(pole * math.tan(math.radians(-degrees)), rel=1e-5)
+    else:
+        assert found == math.inf
+
+
+@pytest.mark.parametrize("response", [lambda f: np.full(np.atleast_1d(f).shape, math.nan + 0j),
+                                      lambda f: np.full(np.atleast_1d(f).shape, -1.0 - 0.5j)])
+def test_phase_crossing_of_a_garbled_or_late_response_fails(response):
+    with pytest.raises(eq.EquationError):
+        eq.phase_crossing(response)
+
+
+def test_phase_crossing_without_a_crossing_is_infinite():
+    def response(frequencies):
+        return 10 / (1 + 1j * np.atleast_1d(frequencies) / 1e3)
+
+    assert eq.phase_crossing(response) == math.inf
+
+
 # Half circuit
 
 def device(gm, gds, gmb=0.0, cgs=0.0, cgd=0.0, cdd=0.0):

@@ -2,7 +2,7 @@
 
 import cmath
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -239,6 +239,14 @@ class HalfCircuit:
         the same gate. That feedforward is a right-half-plane zero near the
         port's transit frequency, so it costs phase margin when the port is slow.
         """
+        return self.driven(frequencies, "fb")
+
+    def open_loop(self, frequencies):
+        """Open-loop gain from the driven port gate to the output, with the network loading it."""
+        return self.driven(frequencies, "out")
+
+    def driven(self, frequencies, target):
+        """Voltage at target per volt on the driven port gate."""
         g, c = self.matrices()
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         omega = 2j * np.pi * frequencies
@@ -246,7 +254,7 @@ class HalfCircuit:
         source = np.zeros((frequencies.size, len(NODES), 1), dtype=complex)
         source[:, NODES.index("fold_p"), 0] = -(self.gm_drive - omega * self.drive_cdg)
         source[:, NODES.index("fold_n"), 0] = omega * self.idle_cdg
-        return np.linalg.solve(system, source)[:, NODES.index("fb"), 0]
+        return np.linalg.solve(system, source)[:, NODES.index(target), 0]
 
     def poles(self, common_mode=False):
         """Natural frequencies in Hz of the half circuit, least first."""
@@ -268,6 +276,9 @@ SWEEP = np.logspace(0, 10, 201)
 
 # Bisect the crossing between two sweep points to a part in 1e6
 CROSSING_STEPS = 24
+
+# Take the second pole where the open-loop phase falls through this, in degrees
+SECOND_POLE_PHASE = -135.0
 
 # Report as the second pole the least natural frequency above a tenth of the
 # crossing, because the bypassed divider puts a pole and a zero near 20 kHz
@@ -306,8 +317,39 @@ def loop_figures(response, poles=()):
     return LoopFigures(abs(dc), crossing, margin, higher[0] if higher else math.inf, tuple(poles))
 
 
+def phase_crossing(response, degrees=SECOND_POLE_PHASE):
+    """The least frequency at which the unwrapped phase of a response falls through degrees, inf if none."""
+    values = response(SWEEP)
+    if not np.all(np.isfinite(values)):
+        raise EquationError("the response is not finite")
+    phases = np.degrees(np.unwrap(np.angle(values)))
+    below = np.nonzero(phases < degrees)[0]
+    if below.size == 0:
+        return math.inf
+    upper = int(below[0])
+    if upper == 0:
+        raise EquationError(f"the phase starts below {degrees:g} degrees")
+    low, high = SWEEP[upper - 1], SWEEP[upper]
+
+    # Bisect on the phase measured from the last point above the crossing
+    for _ in range(CROSSING_STEPS):
+        middle = math.sqrt(low * high)
+        phase = phases[upper - 1] + math.degrees(np.angle(response(middle)[0] / values[upper - 1]))
+        if phase > degrees:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def differential_loop(half):
-    return loop_figures(half.loop_gain, half.poles())
+    """The differential loop, with its second pole where the open-loop phase falls through -135 degrees.
+
+    The core bench takes the second pole at that phase. The least natural
+    frequency above a tenth of the crossing, which the common-mode loop
+    reports, lay at about twice the bench's figure on SKY130.
+    """
+    return replace(loop_figures(half.loop_gain, half.poles()), second_pole=phase_crossing(half.open_loop))
 
 
 def common_mode_loop(half, sense_gm, mirror_gm, mirror_c):

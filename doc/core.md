@@ -125,13 +125,13 @@ Every bound is met at every corner. The least headroom lies with the NMOS tails 
 
 | corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 4.37e5, 4.01e5 | 13.12, 13.18 | 28.7, 61.1 | 71.9, 72.2 |
-| ss_cold | 7.00e5, 6.77e5 | 15.98, 15.02 | 29.0, 66.8 | 67.6, 70.8 |
-| ss_hot | 2.24e5, 2.08e5 | 10.83, 9.88 | 23.6, 48.4 | 71.7, 73.9 |
-| ff_cold | 8.09e5, 7.22e5 | 17.04, 19.01 | 36.1, 80.8 | 71.3, 69.3 |
-| ff_hot | 2.19e5, 1.94e5 | 11.37, 12.50 | 27.3, 58.1 | 73.6, 71.8 |
+| tt | 4.37e5, 4.01e5 | 13.12, 13.18 | 28.7, 31.6 | 71.9, 72.2 |
+| ss_cold | 7.00e5, 6.77e5 | 15.98, 15.02 | 29.0, 33.4 | 67.6, 70.8 |
+| ss_hot | 2.24e5, 2.08e5 | 10.83, 9.88 | 23.6, 26.2 | 71.7, 73.9 |
+| ff_cold | 8.09e5, 7.22e5 | 17.04, 19.01 | 36.1, 39.6 | 71.3, 69.3 |
+| ff_hot | 2.19e5, 1.94e5 | 11.37, 12.50 | 27.3, 29.6 | 73.6, 71.8 |
 
-The bench takes the second pole where the open-loop phase reaches -135 deg. The sizing's figure is twice that at every corner, while the gain, unity-gain frequency and phase margin agree within 13 %. The sizing's second pole therefore needs mending, and the row `sahel:miss:core_prediction_second_pole` stands in `signoff/pending`.
+The bench takes the second pole where the open-loop phase reaches -135 deg, and so does the sizing. The two agree within 14 % at every corner, and the gain, unity-gain frequency and phase margin within 13 %. The sizing used to report the least natural frequency of its half circuit above a tenth of the crossing, which lay at about twice the bench's figure at every corner, and the row `sahel:miss:core_prediction_second_pole` stood in `signoff/pending` until the sizing took the bench's definition.
 
 | corner | quiescent current of each output, PMOS and NMOS (uA) | predicted (uA) | output-stage THD at 1 MHz (%) | predicted (%) | HD2, HD3 (%) |
 |---|---|---|---|---|---|
@@ -179,11 +179,11 @@ Every bound is met at every corner. The least headroom lies with the output NMOS
 
 | corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 8.23e5, 7.89e5 | 13.78, 13.23 | 22.1, 26.5 | 67.1, 69.8 |
-| ss_cold | 9.82e5, 1.00e6 | 14.71, 14.38 | 25.1, 27.6 | 69.4, 70.6 |
-| ff_hot | 7.73e5, 4.31e5 | 13.46, 12.77 | 18.8, 25.7 | 61.8, 67.2 |
+| tt | 8.23e5, 7.89e5 | 13.78, 13.23 | 22.1, 24.4 | 67.1, 69.8 |
+| ss_cold | 9.82e5, 1.00e6 | 14.71, 14.38 | 25.1, 26.9 | 69.4, 70.6 |
+| ff_hot | 7.73e5, 4.31e5 | 13.46, 12.77 | 18.8, 21.8 | 61.8, 67.2 |
 
-The unity-gain frequency and phase margin agree within 8 % at every corner. The open-loop gain agrees within 5 % at tt and ss_cold, and is 1.79 times the prediction at ff_hot. The second pole lies at 0.73 to 0.91 of the prediction.
+The unity-gain frequency and phase margin agree within 8 % at every corner. The open-loop gain agrees within 5 % at tt and ss_cold, and is 1.79 times the prediction at ff_hot. The second pole lies at 0.86 to 0.93 of the prediction.
 
 | corner | quiescent current of each output, PMOS and NMOS (uA) | predicted (uA) | output-stage THD at 1 MHz (%) | predicted (%) | HD2, HD3, HD5 (%) |
 |---|---|---|---|---|---|

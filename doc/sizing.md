@@ -86,6 +86,7 @@ The output quiescent current follows from the translinear loop of each stack. AP
 |---|---|
 | gain error | the general DDA form (Gm_A/Gm_B)(1 + R2/R1) with R1 and R2 the per-side legs, and in the balanced core 1 + R2/R1 times T/(1 + T) with the loop gain T at 1 kHz |
 | loop gain, unity-gain frequency, phase margin | a nodal solution of the half circuit: both folding nodes, both output gates joined by AP and AN, the output and the feedback node, with every device's gm, gds, gmb and capacitances from the tables, cascode-Miller capacitors from the output to both folding nodes, the 100 kOhm and 5 pF load and the bypassed divider. The driven port device also reaches the folding nodes through its drain-gate transcapacitance CDG |
+| second pole | where the phase of the same half circuit's open-loop gain, from the driven port gate to the output, falls through -135 degrees, as the core bench takes it |
 | common-mode phase margin | the same half circuit with FBM carrying no current, driven by the sense pairs through the mirror's pole |
 | input noise at 100 kHz | each device's drain noise from the tables, thermal and flicker, referred to the input through the half circuit and doubled for both halves, and 4kT Re(Z) of the feedback network at each feedback node |
 | THD at 1 MHz and 5 MHz | the output stage's open-loop third and fifth harmonics from its table currents over the full swing, each divided by the loop gain at its own frequency, plus the port gm modulation over the common-mode swing divided by the loop gain at the fundamental |
