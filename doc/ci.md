@@ -10,21 +10,21 @@ It installs the Debian packages that it uses when they are missing, checks that 
 
 ## Stage times
 
-The run below was made on the tool machine from a clean clone of commit 95b9aab, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds and the benches then ran two workers. The Debian packages were already installed, so the install stage only checked them.
+The run below was made on the tool machine from a clean clone of commit 7d9d4c6, pinned to two cores with `taskset -c 0,1`, which is the size of a CI machine. The table builds and the benches then ran two workers. The Debian packages were already installed, so the install stage only checked them.
 
 | stage | 2 cores (s) |
 |---|---|
 | install packages | 0 |
-| check tools | 0 |
-| venv | 11 |
-| build tables, netlists, layouts | 56 |
-| tests | 1129 |
+| check tools | 1 |
+| venv | 7 |
+| build tables, netlists, layouts | 59 |
+| tests | 1032 |
 | pending list | 0 |
-| signoff cfia_sky130 | 37 |
+| signoff cfia_sky130 | 40 |
 | signoff cfia_sg13g2 | 1 |
-| total | 1234 |
+| total | 1140 |
 
-The tests passed 674 of 675, and the one strict expected failure is the second-pole prediction of the open-loop core, listed as `sahel:miss:core_prediction_second_pole`. The SKY130 port bench of `tests/test_port.py` takes most of the test stage. It runs 127 ngspice decks, five gm sweeps, the PMOS match, the noise point and 40 mismatch samples at each of three corners, one deck a sample at about 7 s each (the port guide, `doc/port.md`, section One sample a deck). The short form of the core benches in `tests/test_core.py` runs 7 decks, the operating points at five corners and the loop and distortion at tt. Run alone with pytest on the tool machine, it took 89 s, and `tests/test_predictions.py`, the prediction benches of both kits, took 12 s.
+The tests passed 681 of 681. The SKY130 port bench of `tests/test_port.py` takes most of the test stage. It runs 127 ngspice decks, five gm sweeps, the PMOS match, the noise point and 40 mismatch samples at each of three corners, one deck a sample at about 7 s each (the port guide, `doc/port.md`, section One sample a deck). The short form of the core benches in `tests/test_core.py` runs 7 decks, the operating points at five corners and the loop and distortion at tt. Run alone with pytest on the tool machine, it took 89 s, and `tests/test_predictions.py`, the prediction benches of both kits, took 12 s.
 
 The table stage builds the small grid of both kits, 16 batches, and makes the generator venv from PyPI before it writes the netlists of both kits. A fresh machine that lacks make, patch, git, rsync or python3-venv adds the time of one `apt-get update` and install. That time was not measured here. The job is well inside the 60 minutes allowed on two cores, and the margin is kept for the whole-core benches and the layout faults that come later.
 
