@@ -4,11 +4,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit as kits
-from . import ngspice, point
-from .design import ROOT, DesignError, read_toml, relative
+from . import ngspice
+from .design import ROOT, DesignError, relative
 from .netlist import CORE_CELLS, PORT_CELLS, core_units, load_core, load_port
-from .port import CROSSINGS, corners
+from .port import CROSSINGS, corners, read_design
 from .sizing import Corner
 
 TEMPLATE = ROOT / "benches" / "core" / "core.spice"
@@ -156,17 +155,9 @@ def core_devices(kit, core, port, quads):
 
 
 def load_design(kit_name, design_path=None, netlists=None):
-    kit = kits.load(kit_name)
-    path = Path(design_path or ROOT / "design" / f"cfia_{kit.name}.toml")
-    data = point.load(path)
-    if data.get("kit") != kit.name:
-        raise CoreError(f"{relative(path)} is a design point of kit {data.get('kit')}, not {kit.name}")
+    kit, path, data, netlists = read_design(kit_name, design_path, netlists, CELLS, CoreError)
     core = load_core(path)
     port = load_port(path)
-    netlists = Path(netlists or ROOT / "netlist" / kit.name)
-    for cell in CELLS:
-        if not (netlists / f"{cell}.spice").is_file():
-            raise CoreError(f"no netlist {relative(netlists / cell)}.spice; run `sahel netlist --kit {kit.name}`")
     quads = {"n": data["quad_n"]["units"], "p": data["quad_p"]["units"]}
     loop = data["prediction"]["loop"]
     passive = data["passive"]
@@ -192,8 +183,8 @@ def libraries(kit, corner):
 
 
 # Tie every node to VSS through 1 TOhm in the decks of the whole core.
-# Without it the SG13G2 core at ss_cold finds no operating point from the
-# first op of a deck. It adds about 3 pA a node, far below the power-down
+# Without it the earlier SG13G2 design point at ss_cold found no operating
+# point in the first op of a deck. It adds about 3 pA a node, far below the power-down
 # limit.
 SHUNT = "\n* Shunt of every node, for convergence\n.option rshunt=1e12\n"
 

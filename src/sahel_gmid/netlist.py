@@ -281,18 +281,14 @@ def write_netlists(kit_name, design_path, netlist_dir, command=None, work=None):
         print(f"sahel netlist: wrote {relative(path)} ({4 * quad.units} units, "
               f"{quad.gate_area:g} um2 of gate a device)", flush=True)
         written.append(path)
-    for cell in PORT_CELLS:
-        path = netlist_dir / f"{cell}.spice"
-        subcircuit = read_netlist(path, cell)
-        check_port_cell(subcircuit, port, kit)
-        print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} units)", flush=True)
-        written.append(path)
-    for cell in CORE_CELLS:
-        path = netlist_dir / f"{cell}.spice"
-        subcircuit = read_netlist(path, cell)
-        check_core_cell(subcircuit, core, kit)
-        print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} instances)", flush=True)
-        written.append(path)
+    for cells, check, params, noun in ((PORT_CELLS, check_port_cell, port, "units"),
+                                       (CORE_CELLS, check_core_cell, core, "instances")):
+        for cell in cells:
+            path = netlist_dir / f"{cell}.spice"
+            subcircuit = read_netlist(path, cell)
+            check(subcircuit, params, kit)
+            print(f"sahel netlist: wrote {relative(path)} ({len(subcircuit.instances)} {noun})", flush=True)
+            written.append(path)
     return written
 
 

@@ -92,17 +92,23 @@ def corners(kit_name):
     return {corner.name: corner for corner in found}
 
 
-def load_design(kit_name, design_path=None, netlists=None):
+def read_design(kit_name, design_path, netlists, cells, error):
+    """The kit, the design point's path and data, and the netlist folder that holds every cell, or error."""
     kit = kits.load(kit_name)
     path = Path(design_path or ROOT / "design" / f"cfia_{kit.name}.toml")
     data = point.load(path)
     if data.get("kit") != kit.name:
-        raise PortError(f"{relative(path)} is a design point of kit {data.get('kit')}, not {kit.name}")
-    port = load_port(path)
+        raise error(f"{relative(path)} is a design point of kit {data.get('kit')}, not {kit.name}")
     netlists = Path(netlists or ROOT / "netlist" / kit.name)
-    for cell in CELLS:
+    for cell in cells:
         if not (netlists / f"{cell}.spice").is_file():
-            raise PortError(f"no netlist {relative(netlists / cell)}.spice; run `sahel netlist --kit {kit.name}`")
+            raise error(f"no netlist {relative(netlists / cell)}.spice; run `sahel netlist --kit {kit.name}`")
+    return kit, path, data, netlists
+
+
+def load_design(kit_name, design_path=None, netlists=None):
+    kit, path, data, netlists = read_design(kit_name, design_path, netlists, CELLS, PortError)
+    port = load_port(path)
     loop = data["prediction"]["loop"]
     vdd = data["prediction"]["corner"]["vdd"]
     return Design(kit, port["nmos"], port["pmos"], netlists, data["quad_n"]["units"], data["quad_p"]["units"],

@@ -251,23 +251,27 @@ PORT_COUNTS = ("reference_units", "sense_units", "convert_units", "switch_units"
 PORT_NUMBERS = ("drop_length",)
 
 
-def load_port(data, where):
-    """The [port] table: whole unit counts and positive numbers."""
-    table = _table(data, "port", where)
-    port = {}
-    for key in PORT_COUNTS:
+def _sizes(table, counts, numbers, where, extra=()):
+    """Whole unit counts and positive numbers of a table of hand sizes, refusing any other key."""
+    sizes = {}
+    for key in counts:
         value = table.get(key)
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise SizingError(f"{where} [port]: '{key}' must be a whole number of units, not {value!r}")
-        port[key] = value
-    for key in PORT_NUMBERS:
-        port[key] = _number(table, key, f"{where} [port]")
-        if port[key] <= 0:
-            raise SizingError(f"{where} [port]: '{key}' must be positive, not {port[key]!r}")
-    unknown = set(table) - set(PORT_COUNTS) - set(PORT_NUMBERS)
+            raise SizingError(f"{where}: '{key}' must be a whole number of units, not {value!r}")
+        sizes[key] = value
+    for key in numbers:
+        sizes[key] = _number(table, key, where)
+        if sizes[key] <= 0:
+            raise SizingError(f"{where}: '{key}' must be positive, not {sizes[key]!r}")
+    unknown = set(table) - set(counts) - set(numbers) - set(extra)
     if unknown:
-        raise SizingError(f"{where} [port]: unknown keys {', '.join(sorted(unknown))}")
-    return port
+        raise SizingError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    return sizes
+
+
+def load_port(data, where):
+    """The [port] table: whole unit counts and positive numbers."""
+    return _sizes(_table(data, "port", where), PORT_COUNTS, PORT_NUMBERS, f"{where} [port]")
 
 
 CORE_COUNTS = ("leg_units", "cascode_p_replica_units", "cascode_n_replica_units", "cascode_p_drop_units",
@@ -280,25 +284,13 @@ def load_core(kit, where):
     """A kit's [kit.KIT.core] table of hand sizes, with the run that set them."""
     table = _table(kit, "core", where)
     where = f"{where} [core]"
-    core = {}
-    for key in CORE_COUNTS:
-        value = table.get(key)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise SizingError(f"{where}: '{key}' must be a whole number of units, not {value!r}")
-        core[key] = value
-    for key in CORE_NUMBERS:
-        core[key] = _number(table, key, where)
-        if core[key] <= 0:
-            raise SizingError(f"{where}: '{key}' must be positive, not {core[key]!r}")
+    core = _sizes(table, CORE_COUNTS, CORE_NUMBERS, where, extra=("run",))
     if core["common_mode_share"] >= 0.5:
         raise SizingError(f"{where}: 'common_mode_share' must be below 0.5, not {core['common_mode_share']!r}")
     run = table.get("run")
     if not isinstance(run, str) or not run.strip():
         raise SizingError(f"{where}: 'run' must name the run that set the hand sizes")
     core["run"] = run
-    unknown = set(table) - set(CORE_COUNTS) - set(CORE_NUMBERS) - {"run"}
-    if unknown:
-        raise SizingError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
     return core
 
 
