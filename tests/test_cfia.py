@@ -231,6 +231,18 @@ def test_a_deck_that_reaches_a_missing_node_fails(tmp_path):
     print(error.value)
 
 
+def test_the_handover_deck_fails_on_a_missing_threshold_net(tmp_path):
+    def edit(text):
+        changed = text.replace("xdut.thr", "xdut.thx").replace(".param vdd=", ".param thr_offset=0.1\n.param vdd=", 1)
+        assert "xdut.thr" not in changed
+        return changed
+
+    kit, run = cfia.bench_run("sky130", "tt", "handover.spice", ("thr_v", "ocm_pp_mv"), edit=edit)
+    with pytest.raises(ngspice.RunError) as error:
+        cfia.run_benches(kit, [run], tmp_path)
+    print(error.value)
+
+
 def test_the_option_replaces_the_top_cell_once():
     text = (cfia.BENCHES / "gain.spice").read_text()
     edited = cfia.top_edit("avg")(text)

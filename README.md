@@ -13,7 +13,7 @@ The design that proves the tool is a fully differential indirect current-feedbac
 | cfia_bias, cfia_fold, cfia_out, cfia_ol | the bias, the folded-cascode summing stage, the class-AB output stage and the open-loop core that joins them with the ports, sized by `sahel size` with hand sizes for the bias and class-AB control, and netlisted on both kits. Schematic only |
 | cfia_cmfb, cfia_fbnet, cfia | the common-mode loop with complementary sense pairs, the feedback network of res_xhigh_po or rppd units with MIM bypass capacitors, and the whole core with power-down, netlisted on both kits from the design point. Schematic only |
 | cfia_pseudores, cfia_cmfb_avg, cfia_avg | the reference paper's common-mode loop with pseudoresistor averagers, kept as a generator option on both kits. Schematic only |
-| whole-core benches | the gain, loop, noise and power decks in `benches/cfia`, which `signoff run` judges at every corner on the schematic and `sahel cfia` runs while you design, described in the core guide, `doc/core.md` |
+| whole-core benches | the gain, loop, noise and power decks in `benches/cfia`, which `signoff run` judges at every corner on the schematic and `sahel cfia` runs while you design, and the handover decks, which hold the core with its input common mode at the ports' steering threshold, described in the core guide, `doc/core.md` |
 | core bench | `sahel core`, the operating points at four input common modes, the loop gain and the output-stage distortion of cfia_ol, described in the core guide, `doc/core.md`. `tests/test_core.py` holds the SKY130 figures to their bounds and to the sizing's predictions |
 | port bench | `sahel port`, the gm sweep, PMOS match, noise and mismatch benches of both ports with their cells, described in the port guide, `doc/port.md`. `tests/test_port.py` holds the SKY130 figures to the plan's bounds, and the SG13G2 figures are reported |
 | generators | `sahel netlist`, Hdl21 generators run in a venv of their own, described in `doc/generator.md` |

@@ -53,10 +53,16 @@ The decks in `benches/cfia` are plain ngspice decks that instantiate `cfia` by n
 | `loop.spice` | pm_deg, cm_pm_deg, and ugf_mhz, dc_gain, cm_ugf_mhz and cm_dc_gain for the datasheet | a Tian probe between each output and its sense pin, a voltage source and a current source, driven in opposition for the differential loop and together for the common-mode loop, from 1 Hz to 1 GHz |
 | `noise_sky130.spice`, `noise_sg13g2.spice` | vn_100khz_nv | `.noise` at 100 kHz referred to the differential input, sense pins tied to the outputs |
 | `power.spice` | idd_ma, idd_pd_ua, and reference_pd_ua | supply current at the corner's supply, then with PD asserted, with a 10 uA source from VDD into IBIAS whose compliance ends at VDD, kept on in power-down |
+| `handover.spice` | ocm_pp_mv, and thr_v, icm_v and odm_pp_mv | both inputs through 1 kOhm from one common-mode source, which moves from VDD/2 to THR plus the parameter thr_offset over 10 us and then holds, and a 20 mV step on INP at 20 us. ocm_pp_mv and odm_pp_mv are the outputs' common mode and difference peak-to-peak from 30 us to 40 us |
+| `handover_loop.spice` | cm_pm_least_deg, and cm_pm_m200 to cm_pm_p300 | the common-mode Tian probe of the loop deck, from 10 kHz to 100 MHz, at input common modes from THR - 0.2 V to THR + 0.3 V in 50 mV steps. Each name gives the step from THR in mV, m for below and p for above |
+
+The two handover decks hold the core where the ports hand their tails between the NMOS and PMOS pairs. They are the project's own rows, in `signoff/cfia_sky130.toml` and `signoff/cfia_sg13g2.toml` and not in the locked limits. The row handover_settle holds ocm_pp_mv to at most 10 mV at thr_offset of 0 and 0.1 V at every corner of both kits. The stretch row handover_cm_phase_margin prints cm_pm_least_deg against 55 deg on SKY130 at ff_hot, the corner of least common-mode margin, because a sweep costs about five minutes of one core. You run the other corners with `signoff sim`.
 
 Each deck first checks the nets that it reaches by name. It drives 1 uA into FBP, FBN and FBM, finds the operating point and fails when one of them sits more than 0.2 V from the input common mode. ngspice makes a new node for a name that the circuit lacks, held only by the deck's clamps, which 1 uA moves by half a volt (finding 18). The deck then turns the test currents off, finds the operating point again and makes the same check.
 
 Antiparallel diodes across each feedback unit keep Newton away from a false solution with hundreds of volts across the SKY130 units. No DC current flows in the network, so they carry none at the operating point.
+
+The handover decks never use Newton's method from a cold start, so they have no clamps. They reach THR by name, and the sweep also reads FBP, FBN and FBM at each step and fails when one sits more than 0.2 V from the input common mode. A misnamed THR would be a node that only the deck's common-mode source reads, and ngspice then fails the transient operating point. The handover deck also fails when THR sits outside 0.5 V to VDD/2.
 
 Every deck finds its operating points by ngspice's transient operating point alone, a transient from zero in steps of 20 ns for 60 us (`optran 0 0 0 20n 60u 0`). Newton's method with gmin and source stepping fails at the cold corners of SKY130 and at most SG13G2 corners, and the failed attempts took a third of a run's time. ngspice's own transient of 100 ns steps for 10 us stalled on a clamp with a time step too small at SG13G2's ss_cold, and elsewhere it stopped before the feedback midpoint FBM, some 6 us from the outputs, had settled. After 10 us the SKY130 outputs at ss_cold sat 14.3 mV below the input common mode, and after 60 us 25.5 mV, with FBM within 20 uV of the outputs' common mode. The option changes how ngspice searches, not the circuit.
 
@@ -84,7 +90,12 @@ sahel cfia --kit sky130 --loop avg
 | --workers N | ngspice runs at once, default one a usable core |
 | --corners C | comma-separated corners to run, default every corner of the limits file. The rows are then judged over these corners alone |
 
-`signoff run signoff/cfia_sky130.toml` runs the same decks at the same corners and judges the specification's rows on the schematic. While you design, `signoff sim signoff/cfia_sky130.toml loop --corner tt` runs one deck at one corner and prints all that it prints.
+`signoff run signoff/cfia_sky130.toml` runs the same decks at the same corners and judges the specification's rows on the schematic, and the handover decks with them. While you design, `signoff sim signoff/cfia_sky130.toml loop --corner tt` runs one deck at one corner and prints all that it prints. The handover deck needs its offset from THR.
+
+```
+signoff sim signoff/cfia_sky130.toml handover --corner ss_cold --schematic --at thr_offset=0.1
+signoff sim signoff/cfia_sky130.toml handover_loop --corner ss_cold --schematic
+```
 
 ## Figures of the whole core
 
