@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the reviews of the CFIA plan in the project's own terms. They are the first design review, the cases of the second review, the review of the changed plan and the review of the sized design point. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so and names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This table holds every finding of the reviews of the CFIA plan in the project's own terms. They are the first design review, the cases of the second review, the review of the changed plan, the review of the sized design point and the reviews of repairs. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so and names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the first review
 ----------------------------
@@ -45,7 +45,7 @@ Findings of the first review
      - The network gave 16.6 nV/rtHz with low passives and tc1, the folded-cascode sources 11.4 nV/rtHz, 25.3 nV/rtHz in all against 25.
      - high
      - Size at each corner's own passives and temperature, with C1 = C2 near 75 pF or more gate area in the ports and sources, chosen by the sizing tool.
-     - ``sahel size`` evaluates every row at each corner's own passives and temperature, and the design point meets the noise row at ff_hot by the hand equations (``doc/sizing.md``). ``tests/test_predictions.py`` holds the noise of one port with its current sources and of the bypassed network to ngspice at tt. The port bench gives 12.95 nV/rtHz for both ports at ff_hot against their share of 15 nV/rtHz in the budget (run noise_ff_hot). The noise deck of the whole core meets the row on the schematic at every corner, 22.90 nV/rtHz at ff_hot on SKY130 (``sahel cfia --kit sky130``, run noise_ff_hot).
+     - ``sahel size`` evaluates every row at each corner's own passives and temperature, and the design point meets the noise row at ff_hot by the hand equations (``doc/sizing.md``). ``tests/test_predictions.py`` holds the noise of one port with its current sources and of the bypassed network to ngspice at tt. The port bench gives 12.95 nV/rtHz for both ports at ff_hot against their share of 15 nV/rtHz in the budget (run noise_ff_hot). The noise deck of the whole core meets the row on the schematic at every corner, 22.92 nV/rtHz at ff_hot on SKY130 (``sahel cfia --kit sky130``, run noise_ff_hot).
    * - 6
      - The kit's res_xhigh_po model has no thermal noise in its body.
      - A 100 kOhm unit shows under 2 nV/rtHz instead of 41, so deleting the bypass capacitors would still pass the noise row.
@@ -177,16 +177,38 @@ The sizing tool produced its first design points, and the plan gained three veri
      - C2 of 50 pF is 237 Ohm at the predicted 13.4 MHz crossover, so the probe carries 1/420 of the feedback. The bench would read a crossover of 1/(2 pi R2 C2) = 32 kHz and about 90 degrees whatever the compensation, and a deleted Miller capacitor would not fail the phase-margin row.
      - high
      - Feedback sense pins OUTP_S and OUTN_S at the head of R2 and C2 together, with the Tian probes between each output and its sense pin.
-     - ``benches/cfia/loop.spice`` breaks both loops between each output and its sense pin, and ``signoff`` judges loop.pm_deg and loop.cm_pm_deg with it at every corner on the schematic (the core guide, ``doc/core.md``, section Figures of the whole core). ``tests/test_cfia.py`` holds its unity-gain frequency at tt within 20 % of the sizing's prediction, its phase margin at ff_hot within 5 degrees of the loop gain that the closed gain deck shows between the feedback and port nodes, and its DC loop gain at tt within 20 % of the open-loop bench of cfia_ol. A run of those tests gave 13.31 against 13.18 MHz, 69.68 against 70.31 deg, and 2.177e5 against 2.18e5. The planted Miller-capacitor fault is not written yet (``sahel:fault:miller_cap_deleted``).
+     - ``benches/cfia/loop.spice`` breaks both loops between each output and its sense pin, and ``signoff`` judges loop.pm_deg and loop.cm_pm_deg with it at every corner on the schematic (the core guide, ``doc/core.md``, section Figures of the whole core). ``tests/test_cfia.py`` holds its unity-gain frequency at tt within 20 % of the sizing's prediction, its phase margin at ff_hot within 5 degrees of the loop gain that the closed gain deck shows between the feedback and port nodes, and its DC loop gain at tt within 20 % of the open-loop bench of cfia_ol. A run of those tests gave 13.31 against 13.18 MHz, 70.00 against 70.61 deg, and 2.175e5 against 2.18e5. The planted Miller-capacitor fault is not written yet (``sahel:fault:miller_cap_deleted``).
    * - 17
      - The design point's common-mode sense is NMOS only.
      - Four 8/1 NMOS at 1.25 uA conduct only above about 1.15 V ICM at tt, so at ICM = 0.3 V the common-mode loop is open. Its correction range of 1.25 uA a side is below the folding-node drift of the uncascoded tails at 3.6 V.
      - high
      - Complementary steered sense pairs in the design point, the common-mode loop evaluated at ICM of 0.3 V, VDD/2 and VDD - 0.3 V, and a control range above the worst folding-node imbalance (``doc/blocks.md``). cfia_cmfb has an NMOS and a PMOS sense pair a port, with tails copied from the port's steering diodes, and ``sahel size`` evaluates the loop at the three ICMs at every corner (the sizing guide, ``doc/sizing.md``, section The common-mode loop).
-     - ``tests/test_sizing.py::test_the_common_mode_loop_is_closed_at_each_end_of_the_input_range`` holds the control range above the imbalance at the three ICMs at every corner, and ``test_the_control_range_must_exceed_the_imbalance`` the rule just either side of 1. The loop bench gives cm_phase_margin at VDD/2 at every corner on both kits, least 69.19 deg at ff_hot on SKY130 and 74.26 deg at ff_hot on SG13G2 (``sahel cfia``, runs loop_ff_hot), and ``tests/test_cfia.py::test_the_common_mode_loop_sits_at_its_balance`` holds the outputs' common mode within 10 mV of the input's at tt. The operating-point bench of the common-mode sense at the three ICMs is not written yet (``sahel:bench:averagers``).
+     - ``tests/test_sizing.py::test_the_common_mode_loop_is_closed_at_each_end_of_the_input_range`` holds the control range above the imbalance at the three ICMs at every corner, and ``test_the_control_range_must_exceed_the_imbalance`` the rule just either side of 1. The loop bench gives cm_phase_margin at VDD/2 at every corner on both kits, least 69.44 deg at ff_hot on SKY130 and 74.63 deg at ff_hot on SG13G2 (``sahel cfia``, runs loop_ff_hot), and ``tests/test_cfia.py::test_the_common_mode_loop_sits_at_its_balance`` holds the outputs' common mode within 10 mV of the input's at tt. The operating-point bench of the common-mode sense at the three ICMs is not written yet (``sahel:bench:averagers``).
    * - 18
      - Bench names that extraction does not keep.
      - A split or injection built on schematic names lands on a new floating node after extraction. That either stops ngspice or drops the network noise (16.65 of 22.3 nV/rtHz at ff_hot), so the deleted bypass capacitors would pass.
      - medium
      - FBP, FBN and FBM are labelled in the top cell, the loop break at the sense pins needs no internal name, and every deck checks the DC level of each internal node that it reaches and fails when one is missing. The generators' naming rule makes every node that a bench reaches a port of its sub-cell (``doc/generator.md``).
      - Every deck of ``benches/cfia`` drives 1 uA into FBP, FBN and FBM and fails when one moves by more than 0.2 V, and ``tests/test_cfia.py::test_a_deck_that_reaches_a_missing_node_fails`` shows the gain deck failing on a misnamed FBM. FBP, FBN and FBM are named nets of cfia and ports of cfia_fbnet. The noise bench on the extracted netlist and the planted fault with the bypass capacitors deleted wait for the layout of the core (``sahel:fault:bypass_caps_deleted``, ``sahel:layout:cfia``). The open-loop core benches already echo the DC level of every internal net that they reach, the run layer fails a run that sets a node that the circuit lacks, and ``tests/test_core.py::test_a_missing_node_fails`` shows a deck that reaches a missing net failing.
+
+Repairs
+-------
+
+One independent review ran the repair below on the SKY130 schematic before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 6 26 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Steering on FB closed a second common-mode loop.
+     - Outputs' common mode cycled 373 mV peak-to-peak at tt, input common mode at THR.
+     - high
+     - cfia_port steers from IN alone.
+     - Row handover_settle, every corner of both kits.

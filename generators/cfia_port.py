@@ -7,7 +7,7 @@ import hdl21 as h
 from .core_units import Group
 from .devices import add_units
 
-PORT_PORTS = ("IN", "FB", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS")
+PORT_PORTS = ("IN", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS")
 THRESHOLD_PORTS = ("THR", "PB", "PD", "VDD", "VSS")
 
 
@@ -56,8 +56,7 @@ class PortParams:
             Group("TP", "p", self.tail_length, self.tail_p_units, "TAIL_P", "GP", "VDD"),
             Group("DP", "p", self.tail_length, self.diode_units(self.tail_p_units), "GP", "GP", "VDD"),
             Group("ST", "p", self.tail_length, self.steer_tail_units, "SS", "PB", "VDD"),
-            Group("SI", "p", self.sense_length, self.sense_units, "XP", "IN", "SS"),
-            Group("SF", "p", self.sense_length, self.sense_units, "XP", "FB", "SS"),
+            Group("SI", "p", self.sense_length, 2 * self.sense_units, "XP", "IN", "SS"),
             Group("SR", "p", self.sense_length, 2 * self.sense_units, "GN", "THR", "SS"),
             Group("CA", "n", self.convert_length, self.convert_units, "XP", "XP", "VSS"),
             Group("CB", "n", self.convert_length, self.convert_units, "GP", "XP", "VSS"),
@@ -102,8 +101,10 @@ def describe_port(params):
     return [
         f"{params.cell}: tails, steering pair, mirrors and power-down clamps of one CFIA port",
         "",
-        "The pair devices live in the port arrays. The steering pair hands the tail to the",
-        f"NMOS pair above THR, each side mirrored 1:{1 / params.steering_ratio:g} into its tail.",
+        "The pair devices live in the port arrays. The steering pair compares IN with THR",
+        f"and hands the tail to the NMOS pair above THR, each side mirrored 1:{1 / params.steering_ratio:g}",
+        "into its tail. FB stays off the steering, so that the outputs' common mode",
+        "cannot move the split between the pairs.",
     ]
 
 

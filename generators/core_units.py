@@ -215,9 +215,9 @@ def ol_connections(params):
         ("QN", params.quad_n_cell, quad("TOP", "N", "VSS")),
         ("QP", params.quad_p_cell, quad("BOT", "P", "VDD")),
         *((f"PORT_{side}", params.port_cell, {
-            "IN": into, "FB": back, "TAIL_N": f"{side}_TAIL_N", "TAIL_P": f"{side}_TAIL_P", "GN": f"{side}_GN",
+            "IN": into, "TAIL_N": f"{side}_TAIL_N", "TAIL_P": f"{side}_TAIL_P", "GN": f"{side}_GN",
             "GP": f"{side}_GP", "THR": "THR", "PB": "PB", "PD": "PD", "PDB": "PDB", "VDD": "VDD", "VSS": "VSS"})
-          for side, into, back in (("A", "INP", "FBP"), ("B", "INN", "FBN"))),
+          for side, into in (("A", "INP"), ("B", "INN"))),
         ("THRESHOLD", params.threshold_cell, same(("THR", "PB", "PD", "VDD", "VSS"))),
         ("BIAS", params.bias_cell, {**same(BIAS_PORTS), "GFN": "CMC"}),
         ("FOLD", params.fold_cell, {**same(FOLD_PORTS), "GFN": "CMC"}),

@@ -1,5 +1,6 @@
 """Checks of the whole-core benches"""
 
+import cmath
 import math
 import re
 from dataclasses import replace
@@ -241,6 +242,88 @@ def test_the_handover_deck_fails_on_a_missing_threshold_net(tmp_path):
     with pytest.raises(ngspice.RunError) as error:
         cfia.run_benches(kit, [run], tmp_path)
     print(error.value)
+
+
+# Common-mode sweep of the handover on a stub core
+
+SWEEP = ("m200", "m150", "m100", "m50", "0", "p50", "p100", "p150", "p200", "p250", "p300")
+STUB_THR = 1.0
+STUB_GM = 3e-4
+STUB_R1 = 1e6
+STUB_C1 = 159.155e-12
+STUB_GM2 = 1e-5
+LOAD_R = 100e3
+LOAD_C = 5e-12
+
+
+def stub_core(curve, centre):
+    """A linear stand-in for cfia whose common-mode loop has two poles and a gain of 1 + curve (ICM - centre)^2.
+
+    Each side turns INP less FBP into a current through R1 and C1, and a
+    second transconductor drives the output and its load. The deck's own
+    load sets the second pole.
+    """
+    lines = [".subckt cfia vdd vss inp inn outp outn outp_s outn_s ibias pd", f"vthr thr 0 {STUB_THR}",
+             "rfm fbp fbm 1k", "rfn fbn fbm 1k"]
+    for side, into in (("p", "inp"), ("n", "inn")):
+        lines += [f"rs{side} out{side}_s fb{side} 1k",
+                  f"b1{side} 0 x{side} i = {STUB_GM} * (1 + {curve} * (v({into}) - {centre}) * (v({into}) - {centre}))"
+                  f" * (v({into}) - v(fb{side}))",
+                  f"r1{side} x{side} 0 {STUB_R1}", f"c1{side} x{side} 0 {STUB_C1}",
+                  f"g2{side} 0 out{side} x{side} 0 {STUB_GM2}"]
+    return "\n".join(lines + [".ends"])
+
+
+def stub_margin(icm, curve, centre):
+    """Phase margin of the stub's common-mode loop by hand, the crossing found by bisection."""
+    gain = STUB_GM * STUB_R1 * STUB_GM2 * LOAD_R * (1 + curve * (icm - centre) ** 2)
+    first, second = 1 / (2 * math.pi * STUB_R1 * STUB_C1), 1 / (2 * math.pi * LOAD_R * LOAD_C)
+
+    def loop(frequency):
+        return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+    low, high = 1e4, 1e8
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(loop(low)))
+
+
+# Curvature and centre of each stub's gain, and the step where its margin is least
+STUBS = {"first": (4.0, 1.1, "m200"), "last": (4.0, 0.95, "p300"), "middle": (-4.0, 1.05, "p50")}
+
+
+@pytest.fixture(scope="module")
+def stub_sweeps():
+    kit = kits.load("sky130")
+    deck = (cfia.BENCHES / "handover_loop.spice").read_text()
+    title, _, body = deck.partition("\n")
+    body = body.replace(".endc", f'echo "{ngspice.END_MARKER}"\n.endc', 1)
+    runs = [ngspice.Run(f"stub_{name}", "bench.spice",
+                        f"{title}\n.param vdd=3.3\n{stub_core(curve, centre)}\n{body}")
+            for name, (curve, centre, _) in STUBS.items()]
+    results = run_benches(kit, runs, BUILD / "stub_sweeps")
+    names = ["thr_v", "cm_pm_least_deg", *(f"cm_pm_{step}" for step in SWEEP)]
+    return {name: cfia.printed(result.folder, names) for name, result in results.items()}
+
+
+@pytest.mark.parametrize("stub", list(STUBS))
+def test_the_sweep_reports_its_least_margin(stub_sweeps, stub):
+    figures = stub_sweeps[f"stub_{stub}"]
+    margins = {step: figures[f"cm_pm_{step}"] for step in SWEEP}
+    print(f"stub {stub}: " + ", ".join(f"{step} {margin:.2f}" for step, margin in margins.items()))
+    assert min(margins, key=margins.get) == STUBS[stub][2]
+    assert figures["cm_pm_least_deg"] == pytest.approx(min(margins.values()), abs=1e-4)
+    assert len(set(round(margin, 3) for margin in margins.values())) > 2
+
+
+def test_the_sweep_margin_against_a_hand_calculation(stub_sweeps):
+    curve, centre, _ = STUBS["first"]
+    icm = STUB_THR - 0.2
+    expected = stub_margin(icm, curve, centre)
+    measured = stub_sweeps["stub_first"]["cm_pm_m200"]
+    print(f"stub at {icm:g} V: Tian probe {measured:.2f} deg, by hand {expected:.2f} deg")
+    assert measured == pytest.approx(expected, abs=1.0)
 
 
 def test_the_option_replaces_the_top_cell_once():

@@ -34,7 +34,7 @@ if thr_v < 0.5 | thr_v > mid_v
   echo "Error: THR sits at $&thr_v V, outside 0.5 V to VDD/2, so the core lacks that net"
 end
 
-* Swing of the outputs' common mode and difference once settled
+* Measure the swing of the outputs' common mode and difference once settled
 let ocm = (v(outp) + v(outn)) / 2
 let odm = v(outp) - v(outn)
 meas tran ocm_max max ocm from=30u to=40u
@@ -44,5 +44,17 @@ meas tran odm_min min odm from=30u to=40u
 let ocm_pp_mv = 1e3 * (ocm_max - ocm_min)
 let odm_pp_mv = 1e3 * (odm_max - odm_min)
 print thr_v icm_v ocm_pp_mv odm_pp_mv
+
+* Offset of the outputs' common mode, and the gain from the step, for the
+* datasheet
+let idm = v(inp) - v(inn)
+meas tran ocm_avg avg ocm from=30u to=40u
+meas tran odm_before avg odm from=15u to=20u
+meas tran odm_after avg odm from=30u to=40u
+meas tran idm_before avg idm from=15u to=20u
+meas tran idm_after avg idm from=30u to=40u
+let cm_offset_mv = 1e3 * (ocm_avg - icm_v)
+let step_gain = (odm_after - odm_before) / (idm_after - idm_before)
+print cm_offset_mv step_gain
 .endc
 .end

@@ -68,10 +68,11 @@ foreach name m200 m150 m100 m50 0 p50 p100 p150 p200 p250 p300
   let cm_phase = 180 / pi * cph(cm_loop)
   meas ac cm_ugf when cm_mag=1 fall=1
   meas ac cm_phase_at_ugf find cm_phase when cm_mag=1 fall=1
-  let cm_pm_$name = 180 + cm_phase_at_ugf
+  let margin = 180 + cm_phase_at_ugf
+  let cm_pm_$name = margin
   print cm_pm_$name
-  if cm_pm_$name < $least
-    set least = "$&cm_pm_$name"
+  if margin < $least
+    set least = "$&margin"
   end
   let next = $step + 1
   set step = "$&next"

@@ -54,14 +54,13 @@ def quad_cells(quads):
 # unit count key and its factor, length key, and drain, gate and source. The
 # body of every unit is the rail of its polarity.
 PORT_CELLS = {
-    "cfia_port": (("IN", "FB", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS"), (
+    "cfia_port": (("IN", "TAIL_N", "TAIL_P", "GN", "GP", "THR", "PB", "PD", "PDB", "VDD", "VSS"), (
         ("TN", "n", "tail_n_units", 1, "tail_length", "TAIL_N", "GN", "VSS"),
         ("DN", "n", "tail_n_units", "steering", "tail_length", "GN", "GN", "VSS"),
         ("TP", "p", "tail_p_units", 1, "tail_length", "TAIL_P", "GP", "VDD"),
         ("DP", "p", "tail_p_units", "steering", "tail_length", "GP", "GP", "VDD"),
         ("ST", "p", "steer_tail_units", 1, "tail_length", "SS", "PB", "VDD"),
-        ("SI", "p", "sense_units", 1, "sense_length", "XP", "IN", "SS"),
-        ("SF", "p", "sense_units", 1, "sense_length", "XP", "FB", "SS"),
+        ("SI", "p", "sense_units", 2, "sense_length", "XP", "IN", "SS"),
         ("SR", "p", "sense_units", 2, "sense_length", "GN", "THR", "SS"),
         ("CA", "n", "convert_units", 1, "convert_length", "XP", "XP", "VSS"),
         ("CB", "n", "convert_units", 1, "convert_length", "GP", "XP", "VSS"),

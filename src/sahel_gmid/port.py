@@ -134,8 +134,8 @@ def ports_circuit(design, corner, prefix, gates, threshold=True):
     drains_p = " ".join(f"{p}dp_{member}" for member in MEMBERS)
     lines.append(f"x{p}qn {g} {drains_n} {p}a_tail_n {p}b_tail_n 0 cfia_quad_n")
     lines.append(f"x{p}qp {g} {drains_p} {p}a_tail_p {p}b_tail_p vdd cfia_quad_p")
-    for side, into, back in (("a", gates["INP"], gates["FBP"]), ("b", gates["INN"], gates["FBN"])):
-        lines.append(f"x{p}port_{side} {into} {back} {p}{side}_tail_n {p}{side}_tail_p {p}{side}_gn {p}{side}_gp "
+    for side, into in (("a", gates["INP"]), ("b", gates["INN"])):
+        lines.append(f"x{p}port_{side} {into} {p}{side}_tail_n {p}{side}_tail_p {p}{side}_gn {p}{side}_gp "
                      f"{p}thr {p}pb pd pdb vdd 0 cfia_port")
     if threshold:
         lines.append(f"x{p}threshold {p}thr {p}pb pd vdd 0 cfia_threshold")

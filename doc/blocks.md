@@ -27,7 +27,7 @@ Each port is a complementary transconductor on shared gates. A port's common mod
 
 The plain pair fails this at ss, -40 C and 3.0 V. Its PMOS pair turns off between 1.5 V and 1.9 V, and 40 mismatch samples give a CMRR at VDD/2 as low as 54.7 dB against the cmrr row's 70 dB (`doc/hand_sizing.md`, section Mismatch and CMRR at ss_cold). cfia_port therefore steers each port's tail current so that only the NMOS pairs conduct at VDD/2 at every corner, and the PMOS pairs take over only below a threshold THR, about 1 V above VSS.
 
-The pair devices stay in the port arrays at their sizes from `sahel size`. cfia_port holds the rest of one port. Its NMOS tail and PMOS tail each mirror a steering diode 1:10. A PMOS steering pair, on a steering tail mirrored from PB, has the port's IN and FB devices on one side and, on the other, a reference device of twice their size with its gate on THR. When the port's common mode lies above THR, the reference side takes the steering current into the NMOS tail's diode. Below THR the IN and FB side takes it, and an NMOS 1:1 mirror turns it into the PMOS tail's diode current. Four power-down clamps pull GN and the mirror's gate to VSS on PD and GP and PB to VDD on PDB, and all four are off in normal operation.
+The pair devices stay in the port arrays at their sizes from `sahel size`. cfia_port holds the rest of one port. Its NMOS tail and PMOS tail each mirror a steering diode 1:10. A PMOS steering pair, on a steering tail mirrored from PB, has an input device with its gate on the port's IN on one side and, on the other, a reference device of the same size with its gate on THR. When the port's input lies above THR, the reference side takes the steering current into the NMOS tail's diode. Below THR the input side takes it, and an NMOS 1:1 mirror turns it into the PMOS tail's diode current. Four power-down clamps pull GN and the mirror's gate to VSS on PD and GP and PB to VDD on PDB, and all four are off in normal operation.
 
 cfia_threshold sets THR for both ports. A PMOS source from PB feeds a diode-connected NMOS replica of the port device at its current density, which stands on a long triode NMOS drop with its gate on THR. THR thus follows the NMOS pair's VGS and its tail's headroom over the corners. A clamp pulls THR to VSS on PD.
 

@@ -96,18 +96,18 @@ These figures come from the last run of `sahel check --kit sky130` and `sahel ch
 | phase_margin (deg) | 72.16 | 71.02 | 1.016 | 69.75 | 66.81 | 1.044 |
 | gain | 1.99999 | 1.99999 | 1.000 | 1.99999 | 2.00000 | 1.000 |
 | gain error (%) | 0.000499 | 0.000484 | 1.032 | 0.000254 | 0.000224 | 1.133 |
-| whole core gain | 1.99999 | 2.00141 | 0.999 | 1.99999 | 2.00002 | 1.000 |
-| whole core gain error (%) | 0.000499 | 0.0706 | 0.007, FAIL | 0.000254 | 0.00079 | 0.322, FAIL |
-| whole core dc_gain | 2.005e5 | 2.177e5 | 0.921 | 3.945e5 | 4.119e5 | 0.958 |
-| whole core ugf (MHz) | 13.18 | 13.31 | 0.990 | 13.23 | 14.28 | 0.926 |
-| whole core phase_margin (deg) | 72.16 | 70.22 | 1.028 | 69.75 | 64.75 | 1.077 |
-| whole core noise density (nV/rtHz) | 18.22 | 18.58 | 0.980 | 18.83 | 18.67 | 1.009 |
+| whole core gain | 1.99999 | 2.0014 | 0.999 | 1.99999 | 2.00001 | 1.000 |
+| whole core gain error (%) | 0.000499 | 0.0701 | 0.007, FAIL | 0.000254 | 0.00056 | 0.457, FAIL |
+| whole core dc_gain | 2.005e5 | 2.175e5 | 0.922 | 3.945e5 | 4.119e5 | 0.958 |
+| whole core ugf (MHz) | 13.18 | 13.31 | 0.990 | 13.23 | 14.29 | 0.926 |
+| whole core phase_margin (deg) | 72.16 | 70.49 | 1.024 | 69.75 | 64.74 | 1.077 |
+| whole core noise density (nV/rtHz) | 18.22 | 18.59 | 0.980 | 18.83 | 18.67 | 1.009 |
 
 The phase margin depends on the port devices' drain-gate transcapacitance. The driven port device's gate reaches the folding node through it, which is a right-half-plane zero near the port's transit frequency. The tool takes it from the tables as CDG, so that a design with slow ports is not predicted a margin that it lacks.
 
 On both kits the loop testbench's output sat at VCM to a tenth of a millivolt, and every device was in saturation, nearest the edge the folding source with 169 mV above VDSAT on SKY130 and 111 mV on SG13G2. A_in and B_fb carried their design current within 0.1 %. The gate load carried 0.10 % less than its design current on SKY130 and 2.0 % more on SG13G2.
 
-Every kind of figure of the whole core lies within its band on both kits but the gain error, which the command reports as failing. The sizing's gain error is that of the balanced core, 1 + R2/R1 times T/(1 + T). The whole core's common-mode loop leaves the outputs' common mode 8.25 mV below the input's on SKY130 at tt, which unbalances the pairs of both ports, and the gain error then follows the ports' gm mismatch (the core guide, `doc/core.md`, section Figures of the whole core). `signoff/pending` keeps `sahel:predictions` for this kind, and the rows `sahel:miss:prediction_cfia_gain_error_sky130` and `sahel:miss:prediction_cfia_gain_error_sg13g2` mark its two test cases.
+Every kind of figure of the whole core lies within its band on both kits but the gain error, which the command reports as failing. The sizing's gain error is that of the balanced core, 1 + R2/R1 times T/(1 + T). The whole core's common-mode loop leaves the outputs' common mode 8.37 mV below the input's on SKY130 at tt, which unbalances the pairs of both ports, and the gain error then follows the ports' gm mismatch (the core guide, `doc/core.md`, section Figures of the whole core). `signoff/pending` keeps `sahel:predictions` for this kind, and the rows `sahel:miss:prediction_cfia_gain_error_sky130` and `sahel:miss:prediction_cfia_gain_error_sg13g2` mark its two test cases.
 
 ## Tests
 

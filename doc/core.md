@@ -105,43 +105,62 @@ These come from the runs of `sahel cfia --kit sky130` and `sahel cfia --kit sg13
 
 | corner | gain error (%) | gain | port error (%) | OCM - ICM (mV) | noise (nV/rtHz) | supply (mA) | power-down (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0706 | 2.0014 | 0.0729 | -8.25 | 18.58 | 0.801 | 0.0013 |
-| ss_cold | 0.325 | 2.006 | 0.327 | -25.5 | 17.54 | 0.711 | 0.0011 |
-| ss_hot | 0.219 | 2.004 | 0.221 | -22.2 | 21.93 | 0.775 | 0.0021 |
-| ff_cold | 0.0368 | 1.999 | 0.0363 | 4.38 | 16.01 | 0.832 | 0.0013 |
-| ff_hot | 0.0775 | 1.998 | 0.0770 | 10.8 | 22.90 | 0.881 | 0.0053 |
+| tt | 0.0701 | 2.0014 | 0.0722 | -8.37 | 18.59 | 0.801 | 0.0013 |
+| ss_cold | 0.327 | 2.007 | 0.330 | -25.6 | 17.54 | 0.711 | 0.0011 |
+| ss_hot | 0.225 | 2.005 | 0.230 | -22.3 | 21.92 | 0.776 | 0.0021 |
+| ff_cold | 0.0365 | 1.999 | 0.0361 | 4.33 | 16.01 | 0.832 | 0.0013 |
+| ff_hot | 0.0760 | 1.998 | 0.0756 | 10.8 | 22.92 | 0.882 | 0.0053 |
 
 | corner | phase margin (deg) | unity-gain frequency (MHz) | DC loop gain | CM phase margin (deg) | CM unity-gain frequency (MHz) | CM DC loop gain |
 |---|---|---|---|---|---|---|
-| tt | 70.22 | 13.31 | 2.18e5 | 75.06 | 2.73 | 8.14e4 |
-| ss_cold | 70.62 | 13.05 | 3.31e5 | 80.28 | 2.74 | 1.19e5 |
-| ss_hot | 72.79 | 9.51 | 1.12e5 | 78.66 | 1.99 | 4.09e4 |
-| ff_cold | 66.88 | 19.57 | 3.92e5 | 69.37 | 3.90 | 1.48e5 |
-| ff_hot | 69.68 | 13.02 | 1.06e5 | 69.19 | 2.83 | 4.18e4 |
+| tt | 70.49 | 13.31 | 2.18e5 | 75.31 | 2.73 | 8.13e4 |
+| ss_cold | 70.84 | 13.05 | 3.31e5 | 80.48 | 2.74 | 1.19e5 |
+| ss_hot | 73.07 | 9.51 | 1.12e5 | 78.87 | 2.00 | 4.09e4 |
+| ff_cold | 67.12 | 19.56 | 3.92e5 | 69.64 | 3.90 | 1.48e5 |
+| ff_hot | 70.00 | 13.01 | 1.06e5 | 69.44 | 2.83 | 4.18e4 |
 
-The worst figure of each row is the gain error of 0.325 % at ss_cold, the noise of 22.90 nV/rtHz at ff_hot, the phase margin of 66.88 deg at ff_cold, the common-mode phase margin of 69.19 deg at ff_hot, the supply current of 0.881 mA at ff_hot and the power-down current of 0.0053 uA at ff_hot.
+The worst figure of each row is the gain error of 0.327 % at ss_cold, the noise of 22.92 nV/rtHz at ff_hot, the phase margin of 67.12 deg at ff_cold, the common-mode phase margin of 69.44 deg at ff_hot, the supply current of 0.882 mA at ff_hot and the power-down current of 0.0053 uA at ff_hot.
 
-The gain error follows the outputs' common-mode offset. Each port compares an input with its feedback node, so an offset between the outputs' common mode and the inputs' unbalances both pairs of each port, and the gm of A_IN and A_FB then differ. The port error, the share of the input left between each port's inputs, matches the gain error at every corner, while the loop gain alone would leave 0.0009 % at tt. The common-mode loop sits within 8.3 mV of its balance at tt, where the sizing puts it, and drifts to -25.5 mV at ss_cold and 10.8 mV at ff_hot. The same offset lets the ports' tail noise through, which raises the noise at ff_hot from the sizing's 22.4 nV/rtHz to 22.90 nV/rtHz.
+The gain error follows the outputs' common-mode offset. Each port compares an input with its feedback node, so an offset between the outputs' common mode and the inputs' unbalances both pairs of each port, and the gm of A_IN and A_FB then differ. The port error, the share of the input left between each port's inputs, matches the gain error at every corner, while the loop gain alone would leave 0.0009 % at tt. The common-mode loop sits within 8.4 mV of its balance at tt, where the sizing puts it, and drifts to -25.6 mV at ss_cold and 10.8 mV at ff_hot. The same offset lets the ports' tail noise through, which raises the noise at ff_hot from the sizing's 22.4 nV/rtHz to 22.92 nV/rtHz.
 
 ### SG13G2, default loop
 
 | corner | gain error (%) | gain | port error (%) | OCM - ICM (mV) | noise (nV/rtHz) | supply (mA) | power-down (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.00079 | 2.0000 | 0.0080 | -0.27 | 18.67 | 0.442 | 0.0064 |
-| ss_cold | 0.0595 | 2.001 | 0.0607 | -11.7 | 15.57 | 0.422 | 7.6e-7 |
-| ss_hot | 0.0439 | 1.999 | 0.0440 | 7.75 | 20.78 | 0.433 | 0.00066 |
-| ff_cold | 0.0335 | 2.001 | 0.0339 | -9.14 | 16.81 | 0.455 | 0.0014 |
-| ff_hot | 0.0327 | 1.999 | 0.0336 | 8.20 | 22.25 | 0.457 | 0.0115 |
+| tt | 0.00056 | 2.0000 | 0.0080 | -0.27 | 18.67 | 0.442 | 0.0064 |
+| ss_cold | 0.0594 | 2.001 | 0.0606 | -11.8 | 15.56 | 0.422 | 7.4e-7 |
+| ss_hot | 0.0423 | 1.999 | 0.0430 | 7.73 | 20.78 | 0.433 | 0.00066 |
+| ff_cold | 0.0334 | 2.001 | 0.0339 | -9.14 | 16.82 | 0.455 | 0.0014 |
+| ff_hot | 0.0322 | 1.999 | 0.0336 | 8.15 | 22.24 | 0.457 | 0.0115 |
 
 | corner | phase margin (deg) | unity-gain frequency (MHz) | DC loop gain | CM phase margin (deg) | CM unity-gain frequency (MHz) | CM DC loop gain |
 |---|---|---|---|---|---|---|
-| tt | 64.75 | 14.28 | 4.12e5 | 76.66 | 1.55 | 8.64e4 |
-| ss_cold | 66.27 | 14.85 | 4.91e5 | 78.99 | 1.50 | 8.78e4 |
-| ss_hot | 70.76 | 10.37 | 3.04e5 | 77.96 | 1.23 | 6.46e4 |
-| ff_cold | 55.64 | 20.09 | 8.81e5 | 75.38 | 1.95 | 2.19e5 |
-| ff_hot | 61.52 | 13.85 | 3.77e5 | 74.26 | 1.59 | 1.48e5 |
+| tt | 64.74 | 14.29 | 4.12e5 | 76.95 | 1.54 | 8.64e4 |
+| ss_cold | 66.27 | 14.86 | 4.91e5 | 79.22 | 1.50 | 8.77e4 |
+| ss_hot | 70.75 | 10.37 | 3.04e5 | 78.22 | 1.23 | 6.45e4 |
+| ff_cold | 55.62 | 20.10 | 8.81e5 | 75.72 | 1.95 | 2.19e5 |
+| ff_hot | 61.53 | 13.85 | 3.77e5 | 74.63 | 1.59 | 1.48e5 |
 
-The phase margin of 55.64 deg at ff_cold clears the row's 55 deg by 0.64 deg, against 62.1 deg in the sizing's half circuit. That is the least margin of any row on either kit.
+The phase margin of 55.62 deg at ff_cold clears the row's 55 deg by 0.62 deg, against 62.1 deg in the sizing's half circuit. That is the least margin of any row on either kit.
+
+### At the steering threshold
+
+The handover figures come from `signoff run signoff/cfia_sky130.toml` and `signoff run signoff/cfia_sg13g2.toml` on the tool machine, with the run folders in `build/signoff/cfia_sky130/spec/handover` and `build/signoff/cfia_sg13g2/spec/handover`. The row handover_settle is met at every corner on both kits.
+
+| kit, corner | THR (V) | OCM swing at THR (mV) | at THR + 0.1 V (mV) | OCM - ICM at THR (mV) | at THR + 0.1 V (mV) | gain at THR | at THR + 0.1 V |
+|---|---|---|---|---|---|---|---|
+| SKY130 tt | 1.027 | 0.41 | 0.35 | -69.0 | -60.1 | 1.883 | 1.967 |
+| SKY130 ss_cold | 1.097 | 0.52 | 0.46 | -99.8 | -74.8 | 1.777 | 2.020 |
+| SKY130 ss_hot | 1.005 | 0.71 | 0.60 | -88.1 | -83.6 | 1.864 | 1.951 |
+| SKY130 ff_cold | 1.056 | 0.13 | 0.13 | -45.6 | -32.3 | 1.935 | 1.987 |
+| SKY130 ff_hot | 0.963 | 0.16 | 0.14 | -44.2 | -40.1 | 1.923 | 1.961 |
+| SG13G2 tt | 0.825 | 0.30 | 0.30 | -15.0 | -22.8 | 1.978 | 1.952 |
+| SG13G2 ss_cold | 0.910 | 0.41 | 0.44 | -24.8 | -31.8 | 1.954 | 1.933 |
+| SG13G2 ss_hot | 0.841 | 0.50 | 0.46 | -4.0 | -9.7 | 1.991 | 1.976 |
+| SG13G2 ff_cold | 0.809 | 0.11 | 0.14 | -24.9 | -35.0 | 1.951 | 1.923 |
+| SG13G2 ff_hot | 0.741 | 0.14 | 0.14 | -3.8 | -12.7 | 1.989 | 1.969 |
+
+The common-mode loop settles at the threshold, but it settles off balance. Near THR the outputs' common mode sits up to 99.8 mV below the inputs' on SKY130, at ss_cold, and the gain from the 20 mV step falls to 1.777 there, an error of 11 %. The locked gain_error row is judged at VDD/2 only, so no row holds the gain in this band.
 
 ### The averaging loop, cfia_avg
 
@@ -271,53 +290,53 @@ These come from the run of `sahel core --kit sky130` on the tool machine, with t
 
 | corner | least headroom (mV), device and state | greatest branch change (%) | supply (mA) | power-down (uA) |
 |---|---|---|---|---|
-| tt | 154.3, out_opn at high | 2.11 | 0.762 | 0.0074 |
-| ss_cold | 77.6, port_b_tn at swing_up | 2.26 | 0.673 | 0.0066 |
-| ss_hot | 108.8, port_a_tn at window | 2.51 | 0.737 | 0.0074 |
-| ff_cold | 155.6, fold_fpn at window | 1.65 | 0.793 | 0.0080 |
-| ff_hot | 120.2, out_opn at high | 1.39 | 0.842 | 0.0115 |
+| tt | 158.2, port_a_tn at window | 2.15 | 0.784 | 0.0079 |
+| ss_cold | 74.9, port_a_tn at swing_down | 2.30 | 0.694 | 0.0072 |
+| ss_hot | 106.1, port_a_tn at window | 2.55 | 0.759 | 0.0079 |
+| ff_cold | 155.6, fold_fpn at window | 1.65 | 0.815 | 0.0086 |
+| ff_hot | 125.8, out_opn at high | 1.39 | 0.864 | 0.0122 |
 
-Every bound is met at every corner. The least headroom lies with the NMOS tails of the ports at ss_cold, where a full-scale output moves the port's common mode, and with the output PMOS at ICM = VDD - 0.3 V, where each output sits 0.3 V below VDD and carries the load's current. The names are device groups, sub-cell and device: out_opn is the output PMOS of OUTN, port_b_tn the NMOS tail of port B.
+Every bound is met at every corner. The least headroom lies with the NMOS tails of the ports at ss_cold, where a full-scale output moves the port's common mode, and with the output PMOS at ICM = VDD - 0.3 V, where each output sits 0.3 V below VDD and carries the load's current. The names are device groups, sub-cell and device: out_opn is the output PMOS of OUTN, port_a_tn the NMOS tail of port A.
 
 #### Against the predictions
 
 | corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 4.37e5, 4.01e5 | 13.12, 13.18 | 28.7, 31.6 | 71.9, 72.2 |
-| ss_cold | 7.00e5, 6.77e5 | 15.98, 15.02 | 29.0, 33.4 | 67.6, 70.8 |
-| ss_hot | 2.24e5, 2.08e5 | 10.83, 9.88 | 23.6, 26.2 | 71.7, 73.9 |
-| ff_cold | 8.09e5, 7.22e5 | 17.04, 19.01 | 36.1, 39.6 | 71.3, 69.3 |
-| ff_hot | 2.19e5, 1.94e5 | 11.37, 12.50 | 27.3, 29.6 | 73.6, 71.8 |
+| tt | 4.36e5, 4.01e5 | 13.04, 13.18 | 28.7, 31.6 | 72.0, 72.2 |
+| ss_cold | 6.95e5, 6.77e5 | 15.81, 15.02 | 29.0, 33.4 | 67.9, 70.8 |
+| ss_hot | 2.24e5, 2.08e5 | 10.78, 9.88 | 23.6, 26.2 | 71.8, 73.9 |
+| ff_cold | 8.04e5, 7.22e5 | 16.90, 19.01 | 36.1, 39.6 | 71.4, 69.3 |
+| ff_hot | 2.19e5, 1.94e5 | 11.32, 12.50 | 27.3, 29.7 | 73.7, 71.8 |
 
 The bench takes the second pole where the open-loop phase reaches -135 deg, and so does the sizing. The two agree within 14 % at every corner, and the gain, unity-gain frequency and phase margin within 13 %. The sizing used to report the least natural frequency of its half circuit above a tenth of the crossing, which lay at about twice the bench's figure at every corner, and the row `sahel:miss:core_prediction_second_pole` stood in `signoff/pending` until the sizing took the bench's definition.
 
 | corner | quiescent current of each output, PMOS and NMOS (uA) | predicted (uA) | output-stage THD at 1 MHz (%) | predicted (%) | HD2, HD3 (%) |
 |---|---|---|---|---|---|
 | tt | 130.3, 113.9 | 124.6, 108.1 | 0.226 | 0.125 | 0.022, 0.226 |
-| ss_cold | 90.5, 75.5 | 92.2, 77.2 | 0.367 | 0.126 | 0.042, 0.366 |
+| ss_cold | 90.4, 75.5 | 92.2, 77.2 | 0.367 | 0.126 | 0.042, 0.366 |
 | ss_hot | 118.6, 103.6 | 114.9, 99.9 | 0.292 | 0.354 | 0.024, 0.292 |
 | ff_cold | 145.5, 127.6 | 136.9, 118.9 | 0.182 | 0.389 | 0.015, 0.182 |
 | ff_hot | 166.8, 148.9 | 157.3, 139.3 | 0.177 | 0.286 | 0.012, 0.177 |
 
-The PMOS figure includes the 16.5 uA that the load draws at VDD/2. Both outputs carry the same currents. The quiescent current spreads from 90.5 uA at ss_cold to 166.8 uA at ff_hot on the PMOS and from 75.5 to 148.9 uA on the NMOS, and the prediction follows it within 8 % at every corner. The output stage's distortion is third order. The bench gives 1.8 times the predicted THD at tt and 2.9 times at ss_cold, and at the other corners 0.47 to 0.83 times, so the sizing's open-loop harmonics need mending. The point at tt lies within the factor of 2 that `tests/test_core.py` holds.
+The PMOS figure includes the 16.5 uA that the load draws at VDD/2. Both outputs carry the same currents. The quiescent current spreads from 90.4 uA at ss_cold to 166.8 uA at ff_hot on the PMOS and from 75.5 to 148.9 uA on the NMOS, and the prediction follows it within 8 % at every corner. The output stage's distortion is third order. The bench gives 1.8 times the predicted THD at tt and 2.9 times at ss_cold, and at the other corners 0.47 to 0.83 times, so the sizing's open-loop harmonics need mending. The point at tt lies within the factor of 2 that `tests/test_core.py` holds.
 
 #### Crossings
 
-The operating points ran once at the plan's eleven crossings with `sahel core --kit sky130 --op --crossings`, outside CI, with the run folders in `build/core/sky130_crossings`. Every bound is met at every crossing but one. At sf_cold_3v0, slow PMOS and fast NMOS at -40 C and 3.0 V, the mirror leg LA that feeds the VABP stack keeps only 15.7 mV of headroom in every state, since the stack of two diode-connected PMOS leaves VABP close to VSS. That crossing stands in `signoff/pending` as `sahel:miss:core_crossing_headroom`. The next least headroom over the crossings is 70.3 mV, the NMOS tail of port A at fs_cold_3v0 with the outputs at full scale.
+The operating points ran once at the plan's eleven crossings with `sahel core --kit sky130 --op --crossings`, outside CI, with the run folders in `build/core/sky130_crossings`. Every bound is met at every crossing but one. At sf_cold_3v0, slow PMOS and fast NMOS at -40 C and 3.0 V, the mirror leg LA that feeds the VABP stack keeps only 15.7 mV of headroom in every state, since the stack of two diode-connected PMOS leaves VABP close to VSS. That crossing stands in `signoff/pending` as `sahel:miss:core_crossing_headroom`. The next least headroom over the crossings is 67.5 mV, the NMOS tail of port A at fs_cold_3v0 with the outputs at full scale.
 
 | crossing | least headroom (mV), device and state | greatest branch change (%) | supply (mA) |
 |---|---|---|---|
-| ss_cold_3v6 | 153.5, fold_fpn at window | 1.89 | 0.754 |
-| ff_hot_3v0 | 135.5, out_opn at high | 2.24 | 0.770 |
-| tt_3v6 | 147.2, out_opn at high | 1.43 | 0.798 |
-| sf_cold_3v0 | 15.7, bias_la in every state | 2.89 | 0.671 |
-| sf_cold_3v6 | 152.5, fold_fpn at window | 1.96 | 0.773 |
-| sf_hot_3v0 | 80.7, fold_qnn at high | 2.08 | 0.753 |
-| sf_hot_3v6 | 92.6, fold_qnn at high | 1.67 | 0.819 |
-| fs_cold_3v0 | 70.3, port_a_tn at swing_down | 1.99 | 0.694 |
-| fs_cold_3v6 | 150.9, fold_fnn at low | 2.04 | 0.772 |
-| fs_hot_3v0 | 96.8, fold_qpn at low | 2.39 | 0.754 |
-| fs_hot_3v6 | 110.5, fold_qpn at low | 1.30 | 0.820 |
+| ss_cold_3v6 | 153.4, fold_fpn at window | 1.89 | 0.776 |
+| ff_hot_3v0 | 135.1, port_a_tn at window | 2.28 | 0.792 |
+| tt_3v6 | 152.8, out_opn at high | 1.42 | 0.820 |
+| sf_cold_3v0 | 15.7, bias_la in every state | 2.95 | 0.692 |
+| sf_cold_3v6 | 152.5, fold_fpn at window | 1.96 | 0.795 |
+| sf_hot_3v0 | 80.8, fold_qnn at high | 2.11 | 0.774 |
+| sf_hot_3v6 | 92.7, fold_qnn at high | 1.67 | 0.841 |
+| fs_cold_3v0 | 67.5, port_a_tn at swing_down | 2.00 | 0.715 |
+| fs_cold_3v6 | 150.9, fold_fnn at low | 2.07 | 0.794 |
+| fs_hot_3v0 | 94.6, port_a_tn at window | 2.44 | 0.775 |
+| fs_hot_3v6 | 110.4, fold_qpn at low | 1.32 | 0.842 |
 
 ### Open-loop figures on SG13G2
 

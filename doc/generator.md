@@ -41,7 +41,7 @@ sahel netlist --kit sg13g2
 
 For the port arrays, `sahel netlist` checks the subcircuit's ports in order, one instance a unit with the unit's name, nodes and device, and each unit's W, L, finger count and a multiplier of 1.
 
-The port cells are held to the `[port]` table of the design point in the same way. `sahel netlist` checks the ports of cfia_port and cfia_threshold in order and sorts the units into device groups by the prefix of their names, such as TN for the NMOS tail and SR for the reference steering device. Each group must hold the unit count that the table gives it. A steering diode holds its tail's count at the steering ratio, and the reference steering device twice the count of the IN and FB devices. Each unit must sit on its group's drain, gate and source, with its body on the rail of its polarity, and carry the group's device, W, L and finger count with a multiplier of 1. A unit name that appears twice, a missing or extra group and a design point whose `[port]` table lacks a key fail the command. The generator itself refuses a tail whose steering diode would not be a whole number of units.
+The port cells are held to the `[port]` table of the design point in the same way. `sahel netlist` checks the ports of cfia_port and cfia_threshold in order and sorts the units into device groups by the prefix of their names, such as TN for the NMOS tail and SR for the reference steering device. Each group must hold the unit count that the table gives it. A steering diode holds its tail's count at the steering ratio, and the input and reference steering devices each hold twice the table's `sense_units`. Each unit must sit on its group's drain, gate and source, with its body on the rail of its polarity, and carry the group's device, W, L and finger count with a multiplier of 1. A unit name that appears twice, a missing or extra group and a design point whose `[port]` table lacks a key fail the command. The generator itself refuses a tail whose steering diode would not be a whole number of units.
 
 The other cells are held to `generators/core_units.py`, the file that the generators build them from. It names each device group of those cells with its polarity, length, unit count and terminals, and each capacitor, resistor unit and sub-cell instance. The file holds no Hdl21, so the main venv loads the same file for the check. `sahel netlist` checks each cell's ports in order and then every instance by its name.
 

@@ -11,7 +11,9 @@ The pair devices of both ports live in the port arrays cfia_quad_n and cfia_quad
 | cfia_port | one port's NMOS and PMOS tails, its steering pair and mirrors, and its power-down clamps |
 | cfia_threshold | the threshold THR of both ports, an NMOS replica of the port device over a triode drop |
 
-The steering tail is a PMOS mirror of the reference diode that PB comes from, at a tenth of the port's tail current. The steering pair is PMOS. The IN and FB devices form one side and a reference device of twice their size, with its gate on THR, the other. Above THR the reference side takes the steering current into the NMOS diode GN, which the NMOS tail mirrors 1:10. Below THR the IN and FB side takes it into an NMOS 1:1 mirror that feeds the PMOS diode GP, which the PMOS tail mirrors 1:10. A switch in the 100 uA tail itself would spend each port's current twice, as the design review found (Design review of the CFIA plan, finding 12).
+The steering tail is a PMOS mirror of the reference diode that PB comes from, at a tenth of the port's tail current. The steering pair is PMOS. An input device with its gate on IN forms one side and a reference device of the same size, with its gate on THR, the other. Above THR the reference side takes the steering current into the NMOS diode GN, which the NMOS tail mirrors 1:10. Below THR the input side takes it into an NMOS 1:1 mirror that feeds the PMOS diode GP, which the PMOS tail mirrors 1:10. A switch in the 100 uA tail itself would spend each port's current twice, as the design review found (Design review of the CFIA plan, finding 12).
+
+The steering sees the port's input alone. In the closed core the feedback node's common mode is the outputs' common mode, which the common-mode loop sets, and the tails of the ports, of the common-mode sense pairs and of the folding copies all follow GN and GP. A steering device on the feedback node would let the outputs' common mode move that split whenever the input common mode lies near THR, which closes a second loop around the common-mode loop and sets it oscillating.
 
 cfia_threshold runs a PMOS source from PB into a diode-connected NMOS at the port device's current density. A long NMOS in triode, L = 20 um with its gate on THR, carries that replica above VSS. THR is thus one port VGS above a drop that stands for the tail's saturation voltage, and it follows the NMOS pair's headroom over process and temperature. Every device is one of the kit's four MOS devices, so the same cells serve SKY130 and SG13G2.
 
@@ -19,7 +21,7 @@ cfia_threshold runs a PMOS source from PB into a diode-connected NMOS at the por
 
 | port | function |
 |---|---|
-| IN, FB | gates of the port, shared with the pair devices in the arrays |
+| IN | the port's input, on the gates of the input steering device. The pair devices of IN and of the feedback node FB live in the arrays |
 | TAIL_N, TAIL_P | the tails, tied to A_TAIL_N or B_TAIL_N of cfia_quad_n and A_TAIL_P or B_TAIL_P of cfia_quad_p |
 | GN, GP | gates of the NMOS and PMOS steering mirrors, from which the folding stage will copy the tail currents |
 | THR | the threshold from cfia_threshold |
@@ -39,13 +41,13 @@ Asserting PD pulls GN and the conversion mirror's gate to VSS and GP and PB to V
 
 | device | SKY130 units | SG13G2 units | L (um) |
 |---|---|---|---|
-| NMOS tail, NMOS steering diode | 20, 2 | 10, 1 | 4 |
-| PMOS tail, PMOS steering diode | 50, 5 | 30, 3 | 4 |
-| steering tail | 10 | 4 | 4 |
-| IN and FB steering devices, each | 2 | 2 | 1 |
+| NMOS tail, NMOS steering diode | 20, 2 | 20, 2 | 4 |
+| PMOS tail, PMOS steering diode | 50, 5 | 40, 4 | 4 |
+| steering tail | 10 | 5 | 4 |
+| input steering device | 4 | 4 | 1 |
 | reference steering device | 4 | 4 | 1 |
 | conversion mirror, each side | 1 | 1 | 4 |
-| replica source, replica, triode drop | 1, 3, 1 | 1, 2, 1 | 4, 1, 20 |
+| replica source, replica, triode drop | 1, 3, 1 | 1, 1, 1 | 4, 1, 20 |
 | power-down clamps, each | 1 | 1 | 1 |
 
 ## Running the benches

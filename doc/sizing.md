@@ -172,5 +172,5 @@ The least headroom of the four states is 72.4 mV on SKY130, the NMOS tail at VDD
 - Only the odd harmonics are counted, since the even ones cancel in the fully differential core to first order.
 - The tables hold no source charge, so a device's source junction is taken equal to its drain junction.
 - The power-down figure is an estimate of subthreshold leakage at VGS = 0. Junction leakage and the gate leakage of the clamps are not in it.
-- The gain error is that of the balanced core. In the whole core the common-mode loop leaves the outputs' common mode a few millivolts from the input's, which unbalances the pairs of both ports, and the gain error then follows the ports' gm mismatch, 0.0706 % at tt on SKY130 against 0.0005 % predicted. The same imbalance lets the tail noise through, which the noise equation leaves out.
+- The gain error is that of the balanced core. In the whole core the common-mode loop leaves the outputs' common mode a few millivolts from the input's, which unbalances the pairs of both ports, and the gain error then follows the ports' gm mismatch, 0.0701 % at tt on SKY130 against 0.0005 % predicted. The same imbalance lets the tail noise through, which the noise equation leaves out.
 - Nothing here is simulated. `sahel check` holds each kind of figure to ngspice on small circuits and on the whole core at tt, and `sahel core` holds the gain, unity-gain frequency, second pole, quiescent current and output-stage distortion to the generated open-loop core (the core guide, `doc/core.md`).
