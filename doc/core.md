@@ -24,7 +24,7 @@ The CFIA core `cfia` is a fully differential amplifier with a gain of 2 from INP
 | OUTP, OUTN | outputs |
 | OUTP_S, OUTN_S | sense pins, the heads of R2 and C2 of each side. Tie OUTP_S to OUTP and OUTN_S to OUTN at the load |
 | IBIAS | reference input, sinks 10 uA |
-| PD | power-down, asserted high |
+| PD | power-down, asserted high. PD swings between VSS and VDD. A 1.8 V logic high leaves the PD inverter in cfia_bias conducting and fails the power-down current row |
 | VDD, VSS | supply |
 
 FBP, FBN, FBM, CMC, CMN, CMP and the nets of cfia_ol are named nets of cfia and ports of the sub-cells that hold them. A bench reaches them by hierarchical name, such as `xdut.fbm`.
@@ -53,10 +53,12 @@ The decks in `benches/cfia` are plain ngspice decks that instantiate `cfia` by n
 | `loop.spice` | pm_deg, cm_pm_deg, and ugf_mhz, dc_gain, cm_ugf_mhz and cm_dc_gain for the datasheet | a Tian probe between each output and its sense pin, a voltage source and a current source, driven in opposition for the differential loop and together for the common-mode loop, from 1 Hz to 1 GHz |
 | `noise_sky130.spice`, `noise_sg13g2.spice` | vn_100khz_nv | `.noise` at 100 kHz referred to the differential input, sense pins tied to the outputs |
 | `power.spice` | idd_ma, idd_pd_ua, and reference_pd_ua | supply current at the corner's supply, then with PD asserted, with a 10 uA source from VDD into IBIAS whose compliance ends at VDD, kept on in power-down |
-| `handover.spice` | ocm_pp_mv, and thr_v, icm_v and odm_pp_mv | both inputs through 1 kOhm from one common-mode source, which moves from VDD/2 to THR plus the parameter thr_offset over 10 us and then holds, and a 20 mV step on INP at 20 us. ocm_pp_mv and odm_pp_mv are the outputs' common mode and difference peak-to-peak from 30 us to 40 us |
+| `handover.spice` | ocm_pp_mv, and thr_v, icm_v, odm_pp_mv, cm_offset_mv and step_gain | both inputs through 1 kOhm from one common-mode source, which moves from VDD/2 to THR plus the parameter thr_offset over 10 us and then holds, and a 20 mV step on INP at 20 us. ocm_pp_mv and odm_pp_mv are the outputs' common mode and difference peak-to-peak from 30 us to 40 us, cm_offset_mv the outputs' common mode less the input's there, and step_gain the step in the outputs' difference over the step between the inputs |
 | `handover_loop.spice` | cm_pm_least_deg, and cm_pm_m200 to cm_pm_p300 | the common-mode Tian probe of the loop deck, from 10 kHz to 100 MHz, at input common modes from THR - 0.2 V to THR + 0.3 V in 50 mV steps. Each name gives the step from THR in mV, m for below and p for above |
 
-The two handover decks hold the core where the ports hand their tails between the NMOS and PMOS pairs. They are the project's own rows, in `signoff/cfia_sky130.toml` and `signoff/cfia_sg13g2.toml` and not in the locked limits. The row handover_settle holds ocm_pp_mv to at most 10 mV at thr_offset of 0 and 0.1 V at every corner of both kits. The stretch row handover_cm_phase_margin prints cm_pm_least_deg against 55 deg on SKY130 at ff_hot, the corner of least common-mode margin, because a sweep costs about five minutes of one core. You run the other corners with `signoff sim`.
+The two handover decks hold the core where the ports hand their tails between the NMOS and PMOS pairs. They are the project's own rows, in `signoff/cfia_sky130.toml` and `signoff/cfia_sg13g2.toml` and not in the locked limits. The row handover_settle holds ocm_pp_mv to at most 10 mV at thr_offset of 0 and 0.1 V at every corner of both kits. The stretch row handover_cm_phase_margin prints cm_pm_least_deg against 55 deg on SKY130 at ff_cold, whose sweep gave the least margin of the five corners, because a sweep costs about five minutes of one core. You run the other corners with `signoff sim`.
+
+The gain, loop, noise and power decks take every figure at an input common mode of VDD/2, where only the NMOS pairs conduct. Below THR, where the PMOS pairs carry the tails, the input noise and the gain error fail their rows and the outputs' common mode sits below the inputs'. At THR itself the handover deck gives the offset and the gain (section At the steering threshold).
 
 Each deck first checks the nets that it reaches by name. It drives 1 uA into FBP, FBN and FBM, finds the operating point and fails when one of them sits more than 0.2 V from the input common mode. ngspice makes a new node for a name that the circuit lacks, held only by the deck's clamps, which 1 uA moves by half a volt (finding 18). The deck then turns the test currents off, finds the operating point again and makes the same check.
 
@@ -145,22 +147,24 @@ The phase margin of 55.62 deg at ff_cold clears the row's 55 deg by 0.62 deg, ag
 
 ### At the steering threshold
 
-The handover figures come from `signoff run signoff/cfia_sky130.toml` and `signoff run signoff/cfia_sg13g2.toml` on the tool machine, with the run folders in `build/signoff/cfia_sky130/spec/handover` and `build/signoff/cfia_sg13g2/spec/handover`. The row handover_settle is met at every corner on both kits.
+The handover figures come from `signoff run signoff/cfia_sky130.toml` and `signoff run signoff/cfia_sg13g2.toml` on the tool machine, with the run folders in `build/signoff/cfia_sky130/spec/handover` and `build/signoff/cfia_sg13g2/spec/handover`. The least common-mode phase margin of each sweep comes from `signoff sim CONFIG handover_loop --corner C --schematic`, and at SKY130's ff_hot from a `signoff run` with the stretch row at that corner. The row handover_settle is met at every corner on both kits, and every sweep keeps 71.81 deg or more.
 
-| kit, corner | THR (V) | OCM swing at THR (mV) | at THR + 0.1 V (mV) | OCM - ICM at THR (mV) | at THR + 0.1 V (mV) | gain at THR | at THR + 0.1 V |
-|---|---|---|---|---|---|---|---|
-| SKY130 tt | 1.027 | 0.41 | 0.35 | -69.0 | -60.1 | 1.883 | 1.967 |
-| SKY130 ss_cold | 1.097 | 0.52 | 0.46 | -99.8 | -74.8 | 1.777 | 2.020 |
-| SKY130 ss_hot | 1.005 | 0.71 | 0.60 | -88.1 | -83.6 | 1.864 | 1.951 |
-| SKY130 ff_cold | 1.056 | 0.13 | 0.13 | -45.6 | -32.3 | 1.935 | 1.987 |
-| SKY130 ff_hot | 0.963 | 0.16 | 0.14 | -44.2 | -40.1 | 1.923 | 1.961 |
-| SG13G2 tt | 0.825 | 0.30 | 0.30 | -15.0 | -22.8 | 1.978 | 1.952 |
-| SG13G2 ss_cold | 0.910 | 0.41 | 0.44 | -24.8 | -31.8 | 1.954 | 1.933 |
-| SG13G2 ss_hot | 0.841 | 0.50 | 0.46 | -4.0 | -9.7 | 1.991 | 1.976 |
-| SG13G2 ff_cold | 0.809 | 0.11 | 0.14 | -24.9 | -35.0 | 1.951 | 1.923 |
-| SG13G2 ff_hot | 0.741 | 0.14 | 0.14 | -3.8 | -12.7 | 1.989 | 1.969 |
+| kit, corner | THR (V) | OCM swing at THR (mV) | at THR + 0.1 V (mV) | OCM - ICM at THR (mV) | at THR + 0.1 V (mV) | gain at THR | at THR + 0.1 V | least CM phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 tt | 1.027 | 0.41 | 0.35 | -69.0 | -60.1 | 1.883 | 1.967 | 77.17 at THR + 0.2 V |
+| SKY130 ss_cold | 1.097 | 0.52 | 0.46 | -99.8 | -74.8 | 1.777 | 2.020 | 81.58 at THR + 0.3 V |
+| SKY130 ss_hot | 1.005 | 0.71 | 0.60 | -88.1 | -83.6 | 1.864 | 1.951 | 79.09 at THR + 0.25 V |
+| SKY130 ff_cold | 1.056 | 0.13 | 0.13 | -45.6 | -32.3 | 1.935 | 1.987 | 71.81 at THR + 0.3 V |
+| SKY130 ff_hot | 0.963 | 0.16 | 0.14 | -44.2 | -40.1 | 1.923 | 1.961 | 72.10 at THR + 0.25 V |
+| SG13G2 tt | 0.825 | 0.30 | 0.30 | -15.0 | -22.8 | 1.978 | 1.952 | 75.31 at THR + 0.1 V |
+| SG13G2 ss_cold | 0.910 | 0.41 | 0.44 | -24.8 | -31.8 | 1.954 | 1.933 | 76.66 at THR + 0.1 V |
+| SG13G2 ss_hot | 0.841 | 0.50 | 0.46 | -4.0 | -9.7 | 1.991 | 1.976 | 76.59 at THR + 0.15 V |
+| SG13G2 ff_cold | 0.809 | 0.11 | 0.14 | -24.9 | -35.0 | 1.951 | 1.923 | 73.99 at THR + 0.1 V, sweep to THR + 0.15 V |
+| SG13G2 ff_hot | 0.741 | 0.14 | 0.14 | -3.8 | -12.7 | 1.989 | 1.969 | 73.48 at THR + 0.15 V |
 
 The common-mode loop settles at the threshold, but it settles off balance. Near THR the outputs' common mode sits up to 99.8 mV below the inputs' on SKY130, at ss_cold, and the gain from the 20 mV step falls to 1.777 there, an error of 11 %. The locked gain_error row is judged at VDD/2 only, so no row holds the gain in this band.
+
+The SG13G2 sweep at ff_cold stops at THR + 0.2 V, where the transient operating point fails on a time step too small at xdut.topp and voids the run. That sweep's figure is therefore the least of THR - 0.2 V to THR + 0.15 V. The same point with the transient in steps of 10 ns gives 79.89 deg (a run of the deck through the project's run layer, outside signoff). The deck keeps the 20 ns steps of the other spec decks, and the SG13G2 configuration runs the sweep only with `signoff sim`.
 
 ### The averaging loop, cfia_avg
 
@@ -346,9 +350,9 @@ These come from the run of `sahel core --kit sg13g2` on the tool machine, with t
 
 | corner | least headroom (mV), device and state | greatest branch change (%) | supply (mA) | power-down (uA) |
 |---|---|---|---|---|
-| tt | 88.5, out_onn at low | 4.01 | 0.426 | 0.0058 |
-| ss_cold | 102.3, fold_fpn at window | 4.61 | 0.405 | 0.0052 |
-| ff_hot | 61.7, out_onn at low | 3.66 | 0.441 | 0.0156 |
+| tt | 87.1, out_onn at low | 4.01 | 0.434 | 0.0062 |
+| ss_cold | 102.2, fold_fpn at window | 4.61 | 0.414 | 0.0055 |
+| ff_hot | 60.4, out_onn at low | 3.66 | 0.449 | 0.0178 |
 
 Every bound is met at every corner. The least headroom lies with the output NMOS at ICM = 0.3 V, where each output sits 0.3 V above VSS, and with the PMOS folding source at VDD/2 - 0.45 V at ss_cold.
 
@@ -356,9 +360,9 @@ Every bound is met at every corner. The least headroom lies with the output NMOS
 
 | corner | open-loop gain, measured and predicted | unity-gain frequency (MHz) | second pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | 8.23e5, 7.89e5 | 13.78, 13.23 | 22.1, 24.4 | 67.1, 69.8 |
-| ss_cold | 9.82e5, 1.00e6 | 14.71, 14.38 | 25.1, 26.9 | 69.4, 70.6 |
-| ff_hot | 7.73e5, 4.31e5 | 13.46, 12.77 | 18.8, 21.8 | 61.8, 67.2 |
+| tt | 8.23e5, 7.89e5 | 13.77, 13.23 | 22.1, 24.4 | 67.2, 69.8 |
+| ss_cold | 9.81e5, 1.00e6 | 14.69, 14.38 | 25.1, 26.9 | 69.4, 70.6 |
+| ff_hot | 7.72e5, 4.31e5 | 13.45, 12.77 | 18.8, 21.8 | 61.9, 67.2 |
 
 The unity-gain frequency and phase margin agree within 8 % at every corner. The open-loop gain agrees within 5 % at tt and ss_cold, and is 1.79 times the prediction at ff_hot. The second pole lies at 0.86 to 0.93 of the prediction.
 

@@ -116,7 +116,7 @@ These come from the run of `tests/test_port.py` on the tool machine, with the ru
 
 The PMOS pairs at the full tail give 1.9 % less gm than the NMOS pairs at tt (run match_tt). Every bound is met at every corner. The current at 0.3 V, where the conversion mirrors carry the steering current, is 246.3 uA at tt and 251.4 uA at ff_hot, and is not bound.
 
-The window CMRR is the weak point. At ss_cold THR lies at 1.096 V, inside the window, whose low edge is 1.05 V, as the plan places it. Near that edge the PMOS pairs carry part of the tail, and the difference of the NMOS and PMOS pair offsets moves with the common mode there. At tt the edge is 0.175 V above THR, and the residual PMOS share still gives 56.6 dB. A port whose common mode reaches that edge at full scale therefore has a common-mode-dependent offset of up to about 7 mV/V in the worst sample. The cmrr row is measured at VDD/2 and is met by a wide margin. Whether the THD at ss_cold feels this is a question for the THD bench of the whole core.
+The window CMRR is the weak point. At ss_cold THR lies at 1.096 V, inside the window, whose low edge is 1.05 V, as the plan places it. Near that edge the PMOS pairs carry part of the tail, and the difference of the NMOS and PMOS pair offsets moves with the common mode there. At tt the edge is 0.175 V above THR, and the residual PMOS share still gives 56.6 dB. A port whose common mode reaches that edge at full scale therefore has a common-mode-dependent offset of up to about 7 mV/V in the worst sample. The ports alone meet the bound at VDD/2, but the whole core fails the cmrr row (`signoff/pending`). Whether the THD at ss_cold feels this is a question for the THD bench of the whole core.
 
 ## Crossings
 
