@@ -170,14 +170,16 @@ The SG13G2 sweep at ff_cold stops at THR + 0.2 V, where the transient operating 
 
 These come from `sahel cfia --kit K --loop avg --corners C`, one run a corner, with the run folders in `build/cfia/K_avg_C`. A run stops at its first failed deck, so each corner ran alone. The option's decks let Newton's method try first, because the averagers' sense nodes hang on pseudoresistors that a transient of 60 us leaves unsettled.
 
-| kit, corner | gain error (%) | OCM - ICM (mV) | noise (nV/rtHz) | phase margin (deg) | CM phase margin (deg) | supply (mA) | power-down (uA) |
-|---|---|---|---|---|---|---|---|
-| SKY130 tt | 0.335 | 38.2 | 23.53 | 70.08 | 75.93 | 0.801 | 0.0013 |
-| SKY130 ff_cold | 0.574 | 66.5 | 39.69 | 66.67 | 70.55 | 0.833 | 0.0013 |
-| SKY130 ff_hot | 0.0787 | 10.9 | 22.91 | 69.59 | 70.37 | 0.882 | 0.0053 |
-| SG13G2 ff_cold | 0.0467 | -12.6 | 17.01 | 55.35 | 76.80 | 0.455 | 0.0089 |
+The option finds no working operating point at any corner that was run, so no row of it is met.
 
-At SKY130's ss_cold and ss_hot and at SG13G2's tt, ss_cold, ss_hot and ff_hot, the gain deck or the power deck stopped on its own check, since FBP or FBM moved by more than 0.2 V under the 1 uA test current. ngspice found those operating points only by the transient, and the averagers' sense nodes had not settled, so the core sat outside its working state. The option misses input_noise at SKY130's ff_cold, where the averaging loop leaves the outputs' common mode 66.5 mV above the input's and the unbalanced ports let the tail noise through. `signoff/pending` lists both kits' results as `sahel:miss:cfia_avg_sky130` and `sahel:miss:cfia_avg_sg13g2`. The default loop, cfia_cmfb, meets every row at every corner.
+| kit, corner | first failed deck | what it shows |
+|---|---|---|
+| SKY130 tt | gain | both outputs at VSS, OCM - ICM -1650 mV |
+| SKY130 ff_cold | gain | both outputs at VSS, OCM - ICM -1800 mV |
+| SKY130 ff_hot | gain | OCM - ICM 106.6 mV, and FBP moves by more than 0.2 V under the 1 uA test current |
+| SG13G2 ff_cold | power | the transient operating point fails on a time step too small, after the gain deck gave 0.0472 % with OCM - ICM -12.8 mV and the loop deck 55.37 deg |
+
+Newton's method now lands the SKY130 option in a state with its outputs at VSS, which it did not while the ports' steering also saw FB (the same deck at tt on those netlists met every row). The likely reason, from reading the circuit and not from a run, is that the old steering moved part of each tail to the PMOS pairs when FB sat low, while now both ports stay on their NMOS pairs at VDD/2, whose FB devices are off with FB at VSS. SKY130's ss_cold and ss_hot and SG13G2's tt, ss_cold, ss_hot and ff_hot were not run again. Before the change they stopped on the same node check. `signoff/pending` lists both kits' results as `sahel:miss:cfia_avg_sky130` and `sahel:miss:cfia_avg_sg13g2`. The default loop, cfia_cmfb, meets every row at every corner, and its decks find their operating points by the transient from zero.
 
 ## The open-loop core
 
