@@ -21,8 +21,8 @@ cloadn outn 0 5p
 .control
 set num_threads=1
 
-* Find the operating point at VDD/2 by a transient from zero, as the other
-* spec decks do
+* Start from the operating point at VDD/2, found by a transient from zero
+* as in the other spec decks, then run the ramp, the hold and the step
 optran 0 0 0 20n 60u 0
 tran 20n 40u 0 100n
 
